@@ -1,0 +1,27 @@
+* ============================================================================
+* lumped_cells.spice  Unselected rows as one scaled cell
+* ============================================================================
+* The devices must equal those of bitcell, which a test compares. Copies made
+* with m share one mismatch draw, and the kit divides their threshold spread
+* by sqrt(m), so this block adds almost no offset to the column.
+
+.subckt lumped_cells bl blb wl vdd vss rows=255
+
+* access
+xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows}
+xaccess_right blb wl qb vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows}
+
+* pull-down
+xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows}
+xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows}
+
+* pull-up
+xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.50u ng=1 m={rows}
+xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.50u ng=1 m={rows}
+
+* wire load, estimated a cell pitch
+xwire_bl      bl  vss cparasitic c={rows*0.3f} $ bitline, 0.3 fF a cell
+xwire_blb     blb vss cparasitic c={rows*0.3f} $ bitline, 0.3 fF a cell
+xwire_wl      wl  vss cparasitic c={rows*0.4f} $ wordline, 0.4 fF a cell
+
+.ends lumped_cells
