@@ -1,0 +1,43 @@
+# ============================================================================
+# Makefile  Build, simulate and sign off the GableColumn slice
+# ============================================================================
+
+PYTHON   ?= python3
+CONFIG   := signoff/gablecolumn.toml
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SEQUENCER := build/sequencer/sequencer.spice
+
+export TMPDIR := /tmp
+
+.PHONY: all netlist column test signoff check clean
+
+all: netlist
+
+# ---- Sequencer mapped to sg13g2_stdcell ------------------------------------
+netlist: $(SEQUENCER)
+
+build/sequencer/sequencer.json: rtl/sequencer.sv flow/synth.ys
+	mkdir -p build/sequencer
+	yosys -q -s flow/synth.ys
+
+$(SEQUENCER): build/sequencer/sequencer.json tools/yosys_to_spice.py
+	$(PYTHON) tools/yosys_to_spice.py $< $(STDCELL) $@
+
+# ---- Main job: the column at the typical corner ----------------------------
+column: netlist
+	signoff sim $(CONFIG) column --corner tt
+
+# ---- Tests and sign-off -----------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+check: netlist test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
