@@ -55,6 +55,7 @@ set errors = 0
 set access_worst = 0
 set split_worst = 1e9
 set missing = 0
+save v(vdd) v(xcol.xcell.q) v(dout_q) v(wl) v(sae) v(dout) v(dout_b) v(bl) v(blb)
 
 foreach value 1 0
   alterparam value = $value
@@ -90,7 +91,9 @@ foreach value 1 0
   if (t_wl ge 1) or (t_sae ge 1) or (t_out ge 1)
     set missing = 1
   else
-    meas tran split find v(bl,blb) at=$&t_sae
+    meas tran bl_at_sae  find v(bl)  at=$&t_sae
+    meas tran blb_at_sae find v(blb) at=$&t_sae
+    let split = bl_at_sae - blb_at_sae
     let access_ns = (t_out - t_wl)*1e9
     let split_mv = (2*expect - 1)*split*1000
     echo "read_access_{$value}_ns = $&access_ns"
