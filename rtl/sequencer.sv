@@ -20,9 +20,9 @@ module sequencer (
 );
 
     logic q0, q1;
-    logic phase_p0, phase_p2;
     logic req_q, wr_q;
-    logic clk_b, command_clk, read_clk, read_gate;
+    logic read, active_b;
+    logic command_clk, read_clk;
 
     // ---- Phase counter ------------------------------------------------------
     // Johnson code {q1,q0}: P0 = 00, P1 = 01, P2 = 11, P3 = 10.
@@ -31,47 +31,75 @@ module sequencer (
         if (!rst_n) {q1, q0} <= 2'b00;
         else        {q1, q0} <= {q0, ~q1};
 
-    assign phase_p0 = ~q1 & ~q0;
-    assign phase_p2 =  q1 &  q0;
-
     // ---- Command registers --------------------------------------------------
-    // The gate runs on the inverted clock, so GCLK rises at the falling edge
-    // inside P0. Every command-dependent output is then held inactive by
-    // q0 = q1 = 0, which keeps the outputs free of glitches.
+    // The clock rises at the falling clk edge inside P0 and falls at the start
+    // of P1. The decode below is built from kit cells so that synthesis keeps
+    // every gate in the order that holds its output free of glitches.
 
-    assign clk_b = ~clk;
-
-    sg13g2_lgcp_1 command_gate (
-        .GCLK (command_clk),
-        .CLK  (clk_b),
-        .GATE (phase_p0)
+    // The counter bits change a clock-to-Q delay after clk rises, so clk already holds this gate low.
+    sg13g2_nor3_1 command_clock_gate (
+        .Y (command_clk),
+        .A (q1),
+        .B (q0),
+        .C (clk)
     );
 
     always_ff @(posedge command_clk or negedge rst_n)
         if (!rst_n) {req_q, wr_q, din_q, sel_q} <= 4'b0000;
         else        {req_q, wr_q, din_q, sel_q} <= {req, wr, din, sel};
 
+    // ---- Control decode -----------------------------------------------------
+    // The command terms change only in P0, where q0 = q1 = 0 holds every
+    // output inactive.
+
+    sg13g2_nor2b_1 read_decode (
+        .Y   (read),
+        .A   (wr_q),
+        .B_N (req_q)
+    );
+
+    sg13g2_nand2_1 active_decode (
+        .Y (active_b),
+        .A (q0),
+        .B (req_q)
+    );
+
+    sg13g2_inv_1 precharge_driver (
+        .Y (pre_b),
+        .A (active_b)
+    );
+
+    sg13g2_nor2_1 wordline_gate (
+        .Y (wl_en),
+        .A (q1),
+        .B (active_b)
+    );
+
+    sg13g2_nor2_1 write_gate (
+        .Y (we),
+        .A (active_b),
+        .B (read)
+    );
+
+    sg13g2_and2_1 sense_gate (
+        .X (sae),
+        .A (q1),
+        .B (read)
+    );
+
     // ---- Read data capture --------------------------------------------------
-    // Clocked only at the edge that starts P3 of a read, so dout_q holds
-    // through writes and idle accesses.
+    // The clock rises when q0 falls at the start of P3 of a read and falls
+    // with sae at the start of P0, so dout_q holds through writes and idle
+    // accesses.
 
-    assign read_gate = phase_p2 & req_q & ~wr_q;
-
-    sg13g2_lgcp_1 read_capture_gate (
-        .GCLK (read_clk),
-        .CLK  (clk),
-        .GATE (read_gate)
+    sg13g2_nor2b_1 read_clock_gate (
+        .Y   (read_clk),
+        .A   (q0),
+        .B_N (sae)
     );
 
     always_ff @(posedge read_clk or negedge rst_n)
         if (!rst_n) dout_q <= 1'b0;
         else        dout_q <= dout;
-
-    // ---- Control decode -----------------------------------------------------
-
-    assign pre_b = q0 &       req_q;
-    assign wl_en = q0 & ~q1 & req_q;
-    assign we    = q0 &       req_q &  wr_q;
-    assign sae   = q1 &       req_q & ~wr_q;
 
 endmodule

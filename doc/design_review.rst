@@ -1,0 +1,117 @@
+..
+   ============================================================================
+   design_review.rst  Faults found in the plan and their coverage
+   ============================================================================
+
+=============================
+GableColumn design review
+=============================
+
+1. Scope
+========
+
+The plan of the slice was reviewed before design by readers who had no part in it and were given
+only the requirements and the plan. Each fault below was shown with a failing case. Faults 1 to 7
+are serious, because a row of the specification or the check would fail. Faults 11 to 13 come from
+a second reading of the plan. The state column gives the state of this landing.
+
+2. Findings
+===========
+
+The table lists each finding with its fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 1
+     - Nine or ten flip-flops on the 400 MHz clock draw 72 to 100 uA at tt, 1.20 V, before the
+       column's share.
+     - Serious
+     - Only the 2-bit Johnson counter sees every edge. The command, data, select and output
+       registers are clocked once an access through kit clock gates. The sequencer's share is
+       45 uA.
+     - Supply testbench, row supply_current. Estimate and result in section 3. The row is not
+       met and is listed as pending.
+   * - 2
+     - With dout taken from one latch node, one of the two reads gives no output crossing, so the
+       access measure fails and the run is void.
+     - Serious
+     - The sense amplifier drives equal inverters to dout and dout_b. Access is taken to the
+       first output crossing, the worse of reading 0 and 1.
+     - Column testbench, rows read_access and function. Both reads print their access time.
+       Met at tt (schematic).
+   * - 3
+     - With only the lumped cells initialized, a write that never flips the real cell still reads
+       back right at sf, -40 C, 1.08 V.
+     - Serious
+     - The real and the lumped cells start opposite to the value written. Errors count the stored
+       value before the write, after it, after the hold, after the read, and the value read.
+     - Column testbench, and the planted fault write_driver_open_stack, which leaves the cell
+       unwritten and must fail function_typical.
+   * - 4
+     - An extracted bitcell has no parameters, so instances with mult stop ngspice once the cell
+       is drawn.
+     - Serious
+     - bitcell has no parameters. lumped_cells carries the parameter rows and is never drawn.
+     - tests/test_cells.py compares the device sizes of the two cells. The extracted runs come
+       with the layout, which is not built yet.
+   * - 5
+     - The narrowest safe cell leaks about 1.6 nA at ff, 1.32 V, 105 C, and the first plan's
+       periphery and sequencer took the column to 0.85 uA.
+     - Serious
+     - Leakage budget of 487 nA. Long PMOS in the wordline drivers, stacked write pull-downs,
+       and the sequencer on its own rail vdd_seq.
+     - Leakage testbench, row hold_leakage. The cell leaks 2.27 nA here (section 3), so the row
+       is not met and is listed as pending.
+   * - 6
+     - A read SNM mean of 110 mV with a sigma of 18 mV leaves one standard error of margin over
+       50 samples.
+     - Serious
+     - Budget of 62 mV for mean minus 3 sigma, from the kit's full mismatch.
+     - snm testbench with 50 samples at every corner and both temperatures, row read_snm.
+   * - 7
+     - About 2,000 runs took an estimated 270 CPU minutes, 34 minutes on 8 cores.
+     - Serious
+     - A smaller sequencer, passes of about 40 ns, and a CPU time for each testbench.
+     - CPU time of each testbench and the wall time of CI, in the README.
+   * - 8
+     - Hold SNM at 0.8 V was taken with the wordline up.
+     - Minor
+     - Hold SNM is swept with sel low.
+     - snm testbench, stretch row hold_snm_retention.
+   * - 9
+     - dout_q stayed unknown after reset in Icarus.
+     - Minor
+     - Reset clears every flip-flop.
+     - Reset test in Icarus, row sequencer_reset. Not built yet, listed as pending.
+   * - 10
+     - Precharge overlaps the write at P1, and the restore budget ignored heat.
+     - Minor
+     - The overlap is counted in the supply budget. The restore budget is 4 ns at ss, at -40 and
+       105 C.
+     - Supply testbench, and the precharge testbench with its rows precharge_restore and
+       precharge_equal at ss, -40 and 105 C.
+   * - 11
+     - A weak precharge leaves a residue after a write, which a read of the other value then
+       sees with the wrong sign. A bench that reads back the value just written hides it.
+     - Serious
+     - Directly before each measured read, the opposite value is written to another row
+       (sel low). Errors, split and access come from that read.
+     - Column testbench, and the precharge rows above. Met at tt (schematic).
+   * - 12
+     - sel went straight to the wordline driver, so a new address presented during P1 could cut
+       short a write and overwrite another row.
+     - Serious
+     - sel is registered with the command (sel_q) and drives the wordline driver.
+     - Column testbench, which changes sel 0.5 ns after it is captured.
+   * - 13
+     - An output register clocked every access loses read data on the next write or idle access.
+     - Serious
+     - dout_q is clocked only at the start of P3 of a read.
+     - The sequencer testbench, which is not built yet and is listed as pending.
