@@ -15,7 +15,7 @@ xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 $ beta 1.5 over ac
 xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 $ same as left
 
 * pull-up
-xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.50u ng=1 $ long for leakage and an easy write
-xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.50u ng=1 $ same as left
+xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 $ long for hold leakage, read SNM falls with length
+xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 $ same as left
 
 .ends bitcell

@@ -16,8 +16,8 @@ xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows}
 xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows}
 
 * pull-up
-xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.50u ng=1 m={rows}
-xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.50u ng=1 m={rows}
+xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows}
+xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows}
 
 * wire load, estimated a cell pitch
 xwire_bl      bl  vss cparasitic c={rows*0.3f} $ bitline, 0.3 fF a cell

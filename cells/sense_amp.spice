@@ -15,7 +15,7 @@ XM5  nl   nlb vdd  vdd sg13_lv_pmos w=1.5u l=0.5u  ng=1   $ off at the decision,
 XM6  nlb  nl  vdd  vdd sg13_lv_pmos w=1.5u l=0.5u  ng=1   $ matched to XM5
 
 * Tail switch
-XM7  tail sae vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ minimum length for least off-current at ff and 105 C
+XM7  tail sae vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ narrow, because it leaks from both bitlines in hold
 
 * Output inverters
 XM8  dout   nlb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 $ strong pull-down keeps the trip point low
