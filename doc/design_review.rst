@@ -115,3 +115,52 @@ The table lists each finding with its fix and the run or test that covers it.
      - Serious
      - dout_q is clocked only at the start of P3 of a read.
      - The sequencer testbench, which is not built yet and is listed as pending.
+
+3. Figures behind findings 1 and 5
+==================================
+
+The sequencer's current was estimated from the typical Liberty (sg13g2_stdcell_typ_1p20V_25C)
+before any transistor run, for the first structure with two sg13g2_lgcp_1 clock gates. Event
+rates came from a gate-level run of alternating write and read, internal energy was read at 50 ps
+input slew and the actual net load, and each output net was given 5 fF. The table gives the
+estimate by group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Cells
+     - Estimate (uA)
+   * - Phase counter flip-flops, clock and data
+     - 2
+     - 30.8
+   * - Clock gates and clock inverter
+     - 3
+     - 21.9
+   * - Command, data and select flip-flops
+     - 4
+     - 13.6
+   * - Read data flip-flop
+     - 1
+     - 2.6
+   * - Decode gates
+     - 9
+     - 9.0
+   * - Total
+     - 19
+     - 77.9
+
+The supply testbench then gave 65.9 uA for that sequencer and 92.1 uA for the slice at tt, 1.20 V
+(transistors). The clock gates and the clock inverter were replaced by decodes of the counter (a
+nor3 of q1, q0 and clk for the command registers, a nor2b of q0 and sae for dout_q), and the
+supply testbench gave 45.9 uA for the sequencer and 71.6 uA for the slice. No Liberty estimate was
+made for the second structure.
+
+The cell's leakage was set against its read SNM in scratch runs of one cell with ideal bitlines,
+which are not kept in the project. The NMOS of this kit leak least at a width of 0.20 um (0.87 nA
+at ff, 1.32 V, 105 C), and both the access device and the pull-down of a held cell leak, so the
+NMOS of one cell take about 1.8 nA. The cell that landed (access 0.20/0.13 um, pull-down
+0.30/0.13 um, pull-up 0.15/0.60 um) brings the column to 0.596 uA in the leakage testbench at ff,
+1.32 V, 105 C, and its read SNM to a mean minus 3 sigma of 61.6 mV at ff, 105 C, 1.08 V in the
+snm testbench (both schematic). The read SNM is 0.4 mV under the 62 mV budget of finding 6 and
+meets its row.
