@@ -52,7 +52,31 @@ The figures below come from `signoff run signoff/gablecolumn.toml` on the schema
 (no layout is drawn yet), with the sequencer as the kit's transistor netlists. Rows held at 1.08 V
 run every corner at -40 and 105 C. Mismatch rows take 50 fixed-seed samples at each point.
 
-RESULTS_TABLE
+The table lists every row of the specification and the project's own rows, with the worst
+figure over the corners, where it occurred, and the netlist that made it.
+
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| function_typical (column) | 0 errors | 0 | tt | schematic, sequencer as stdcells |
+| function (column) | 0 errors | 0 | every corner | schematic, sequencer as stdcells |
+| read_snm (snm) | at least 50 mV | 61.6 mV | ff, 105 C, 1.08 V | schematic |
+| write_margin (write_margin) | at least 150 mV | 286.8 mV | ss, -40 C, 1.08 V | schematic |
+| read_access (column) | at most 5 ns | 2.39 ns | ss, 105 C, 1.08 V | schematic, extraction not done |
+| sa_offset (sa_offset) | at most 15 mV | 5.01 mV | ff, -40 C, 1.08 V | schematic, extraction not done |
+| bitline_split (column) | at least 100 mV | 338 mV | ss, 105 C, 1.08 V | schematic, extraction not done |
+| hold_leakage (leakage) | at most 0.6 uA | 0.596 uA | ff, 105 C, 1.32 V | schematic |
+| supply_current (supply) | at most 80 uA | 72.4 uA | tt | schematic, sequencer as stdcells |
+| model_read_access | at most 15 % | not built | | |
+| hold_snm_retention, stretch (snm) | at least 50 mV | 255.9 mV | ff, 105 C, 0.8 V | schematic |
+| sequencer_bench, sequencer_reset | 0 | not built | | |
+| sequencer_routed, slack_slow, slack_fast | 0, 0 ns, 0 ns | not built | | |
+| precharge_restore (precharge) | at most 10 mV | 0.03 mV | ss, 105 C | schematic |
+| precharge_equal (precharge) | at most 10 mV | 0.001 mV | ss, 105 C | schematic |
+
+The run ended in SIGNOFF OPEN, because the rows that are not built stand in `signoff/pending`.
+The planted fault `write_driver_open_stack` (an open pull-down stack in the write driver) was
+caught by function_typical. The rows marked extracted in the specification are met on the
+schematic only, since no layout is drawn yet.
 
 The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, 105 C,
 best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 105 C). The rows precharge_restore and
@@ -120,7 +144,8 @@ on one core, against the time the plan allows.
 The times include the start of `signoff sim`, about half a second. The snm and write_margin runs
 are slightly over the 3 s that the plan allows a DC sample.
 
-A whole CI run took CI_WALL on 8 cores.
+A whole run of `.ci/run` on a clean clone took 13 minutes of wall time on 8 cores (95 CPU
+minutes), against the 30 minutes it aims at.
 
 ## 6. Open items
 

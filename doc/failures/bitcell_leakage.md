@@ -15,9 +15,15 @@ held cell (the off pull-down and the off access device), so the NMOS alone take 
 
 ## Fix
 
-The access devices went to 0.20 um, the pull-downs to 0.30 um to keep a beta ratio of 1.5, and
-the pull-ups to 0.50 um length. The cell then leaks 2.27 nA, and the column 0.613 uA in the
-leakage testbench at ff, 1.32 V, 105 C (schematic). A longer pull-up lowers the leakage further but
-costs read SNM. In scratch runs of one cell with ideal bitlines (30 samples at ff, 105 C,
-1.08 V), 0.15/1.0 um gives 2.16 nA and a read SNM mean minus 3 sigma of 42 mV, against 2.27 nA
-and 68 mV for 0.15/0.50 um. The hold_leakage row stays pending.
+The access devices went to 0.20 um and the pull-downs to 0.30 um, to keep a beta ratio of 1.5.
+With 0.15/0.50 um pull-ups the column leaked 0.613 uA in the leakage testbench at ff, 1.32 V,
+105 C (schematic), of which about 31 nA came from the periphery. Three changes then brought it to
+0.596 uA: the write driver's data devices are gated by we, so both devices of each stack are off
+in hold (12.6 nA to 7.4 nA for the driver), the sense amplifier's tail went from 1.5 to 1.0 um,
+and the cell's pull-ups went to 0.60 um length.
+
+A longer pull-up costs read SNM. In scratch runs of one cell with ideal bitlines (30 samples at
+ff, 105 C, 1.08 V), 0.15/0.50 um gives 2.27 nA and a read SNM mean minus 3 sigma of 68 mV, and
+0.15/1.0 um gives 2.16 nA and 42 mV. On the column, 0.15/0.60 um gives 61.6 mV in the snm
+testbench at ff, 105 C, 1.08 V (50 samples, schematic), which meets the 50 mV row and falls 0.4 mV
+short of the 62 mV budget.
