@@ -8,16 +8,16 @@
 .subckt lumped_cells bl blb wl vdd vss rows=255
 
 * access
-xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows}
-xaccess_right blb wl qb vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows}
+xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xaccess_right blb wl qb vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 
 * pull-down
-xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows}
-xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows}
+xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 
 * pull-up
-xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows}
-xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows}
+xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
+xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
 
 * wire load, estimated a cell pitch
 xwire_bl      bl  vss cparasitic c={rows*0.3f} $ bitline, 0.3 fF a cell
