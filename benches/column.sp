@@ -88,7 +88,13 @@ foreach value 1 0
   if t_dout_b lt t_dout
     let t_out = t_dout_b
   end
-  if (t_wl ge 1) or (t_sae ge 1) or (t_out ge 1)
+
+  * a read must move exactly one output, the one of its value
+  let other_moved = expect*(t_dout_b lt 1) + (1 - expect)*(t_dout lt 1)
+  let errors_sum = $errors + other_moved
+  set errors = "$&errors_sum"
+
+  if (t_wl ge 1) or (t_sae ge 1) or (t_out ge 1) or (t_out le t_wl)
     set missing = 1
   else
     meas tran bl_at_sae  find v(bl)  at=$&t_sae
