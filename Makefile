@@ -7,12 +7,14 @@ CONFIG   := signoff/gablecolumn.toml
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER := build/sequencer/sequencer.spice
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS   := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist column test signoff check clean
+.PHONY: all netlist layout column test signoff check clean
 
-all: netlist
+all: netlist layout
 
 # ---- Sequencer mapped to sg13g2_stdcell ------------------------------------
 netlist: $(SEQUENCER)
@@ -23,6 +25,12 @@ build/sequencer/sequencer.json: rtl/sequencer.sv flow/synth.ys
 
 $(SEQUENCER): build/sequencer/sequencer.json tools/yosys_to_spice.py
 	$(PYTHON) tools/yosys_to_spice.py $< $(STDCELL) $@
+
+# ---- Layout drawn from the kit's PCells ----------------------------------------
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON_EXE) $< $@
 
 # ---- Main job: the column at the typical corner ----------------------------
 column: netlist
