@@ -2,9 +2,12 @@ GableColumn hold leakage of the column on vdd
 * ============================================================================
 * leakage.sp  Column supply current in hold
 * ============================================================================
-* Controls sit at their idle levels with precharge on. The real cell holds 1
-* and the lumped rows hold 0. Other columns on the wordline have a rail of
-* their own, so only this column's current is counted.
+* Controls sit at the levels that the sequencer drives with req low: precharge
+* off, wl_en, we and sae low, and din_q and sel_q at their reset value. The
+* bitlines float, and the operating point starts them at the level where their
+* leakage balances, which a long idle reaches. The real cell holds 1 and the
+* lumped rows hold 0. Other columns on the wordline have a rail of their own,
+* so only this column's current is counted.
 
 .include ../cells/column.spice
 
@@ -16,7 +19,7 @@ vbench  vdd_in   0 {vdd}
 vrows   vdd_rows 0 {vdd}
 
 * ---- Idle controls ----------------------------------------------------------
-vpre    pre_src   0 0
+vpre    pre_src   0 {vdd}
 rpre    pre_src   pre_b 500
 vwl_en  wl_en_src 0 0
 rwl_en  wl_en_src wl_en 500

@@ -4,7 +4,8 @@ GableColumn static noise margin: read and hold butterflies on the column
 * ============================================================================
 * Each storage node is forced in turn through a small resistance, and the
 * other node is written out for the snm tool. The force resistors stay at
-* 1 Tohm while their node is free.
+* 1 Tohm while their node is free. Read SNM has the wordline up, hold SNM has
+* sel low.
 
 .include ../cells/column.spice
 
@@ -46,20 +47,30 @@ let step_now = supply_now/200
 set supply = "$&supply_now"
 set step = "$&step_now"
 
-foreach mode read hold
-  alter rforce_q  1e-3
-  alter rforce_qb 1e12
-  dc vforce_q 0 $supply $step
-  wrdata {$mode}_a.txt v(xcol.xcell.qb)
-
-  alter rforce_q  1e12
-  alter rforce_qb 1e-3
-  dc vforce_qb 0 $supply $step
-  wrdata {$mode}_b.txt v(xcol.xcell.q)
-
-  * hold follows read, with the row deselected
+* ---- One butterfly a run ---------------------------------------------------
+* Below 0.9 V the column is in retention, so only the hold butterfly is swept.
+* Above it only the read butterfly is, which the read rows use. The snm tool
+* takes its arguments from butterfly.txt.
+if $supply lt 0.9
+  set mode = hold
   alter vsel dc=0
+else
+  set mode = read
 end
+
+alter rforce_q  1e-3
+alter rforce_qb 1e12
+dc vforce_q 0 $supply $step
+wrdata {$mode}_a.txt v(xcol.xcell.qb)
+
+alter rforce_q  1e12
+alter rforce_qb 1e-3
+dc vforce_qb 0 $supply $step
+wrdata {$mode}_b.txt v(xcol.xcell.q)
+
+echo "{$mode}_snm_mv" > butterfly.txt
+echo "{$mode}_a.txt" >> butterfly.txt
+echo "{$mode}_b.txt" >> butterfly.txt
 .endc
 
 .end

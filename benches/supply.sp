@@ -2,8 +2,9 @@ GableColumn supply current at 100 MHz, alternating write and read
 * ============================================================================
 * supply.sp  Average vdd and vdd_seq current, write and read
 * ============================================================================
-* Accesses alternate write 1, read, write 0, read. The average is taken over
-* four whole accesses after two accesses of settling.
+* Accesses alternate write 1, read, write 0, read, from 8.8 ns on. The average
+* is taken over four whole accesses after two accesses of settling. Inputs
+* change 0.5 ns after the falling clk edge in P3 that takes them.
 
 .include ../cells/column.spice
 .include ../build/sequencer/sequencer.spice
@@ -19,13 +20,13 @@ vbench     vdd_in   0 {vdd}
 * ---- Clock and inputs, 100 ps edges behind a source resistance ------------
 vclk   clk_src 0 pulse(0 {vdd} 1.25n 100p 100p 1.15n 2.5n)
 rclk   clk_src clk 100
-vrst   rst_src 0 pwl(0 0 4.4n 0 4.5n {vdd})
+vrst   rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rrst   rst_src rst_n 500
 vreq   req_src 0 {vdd}
 rreq   req_src req 500
-vwr    wr_src  0 pulse({vdd} 0 5.5n 100p 100p 9.9n 20n)
+vwr    wr_src  0 pulse({vdd} 0 8.05n 100p 100p 9.9n 20n)
 rwr    wr_src  wr 500
-vdin   din_src 0 pulse({vdd} 0 15.5n 100p 100p 19.9n 40n)
+vdin   din_src 0 pulse({vdd} 0 18.05n 100p 100p 19.9n 40n)
 rdin   din_src din 500
 vsel   sel_src 0 {vdd}
 rsel   sel_src sel 500
@@ -46,11 +47,11 @@ xload_q     dout_load dout_q vdd_in 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 5p 64n
+tran 20p 68.8n
 let column_current = -i(vsupply)
 let sequencer_current = -i(vsupply_sq)
-meas tran column_avg    avg column_current    from=23.75n to=63.75n
-meas tran sequencer_avg avg sequencer_current from=23.75n to=63.75n
+meas tran column_avg    avg column_current    from=28.8n to=68.8n
+meas tran sequencer_avg avg sequencer_current from=28.8n to=68.8n
 let column_ua = column_avg*1e6
 let sequencer_ua = sequencer_avg*1e6
 let supply_ua = column_ua + sequencer_ua

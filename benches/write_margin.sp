@@ -34,9 +34,9 @@ xload_dout   dout_q   0 dout   0 vdd 0 sg13g2_dfrbpq_1
 xload_dout_b dout_b_q 0 dout_b 0 vdd 0 sg13g2_dfrbpq_1
 
 * ---- Bitline ramps, bl first, then blb ------------------------------------
-vbl  bl_src  0 pwl(0 {vdd} 1n {vdd} 201n 0 203n 0 205n {vdd})
+vbl  bl_src  0 pwl(0 {vdd} 1n {vdd} 3n {0.8*vdd} 143n {0.1*vdd} 145n 0 147n 0 149n {vdd})
 rbl  bl_src  bl  1
-vblb blb_src 0 pwl(0 {vdd} 206n {vdd} 406n 0 408n 0 410n {vdd})
+vblb blb_src 0 pwl(0 {vdd} 150n {vdd} 152n {0.8*vdd} 292n {0.1*vdd} 294n 0 296n 0 298n {vdd})
 rblb blb_src blb 1
 
 .ic v(xcol.xcell.q)={vdd} v(xcol.xcell.qb)=0
@@ -45,15 +45,15 @@ rblb blb_src blb 1
 .control
 set num_threads=1
 save v(vdd) v(bl) v(blb) v(xcol.xcell.q) v(xcol.xcell.qb)
-tran 200p 410n
+tran 200p 298n
 meas tran supply find v(vdd) at=0.5n
 let half = supply/2
 
 * trips, which are absent where the cell never flips
 let trip_1 = 0
 let trip_0 = 0
-meas tran trip_1 find v(bl)  when v(xcol.xcell.q)=$&half  fall=1 from=1n   to=203n
-meas tran trip_0 find v(blb) when v(xcol.xcell.qb)=$&half fall=1 from=206n to=408n
+meas tran trip_1 find v(bl)  when v(xcol.xcell.q)=$&half  fall=1 from=1n   to=147n
+meas tran trip_0 find v(blb) when v(xcol.xcell.qb)=$&half fall=1 from=150n to=296n
 let trip_1_mv = trip_1*1000
 let trip_0_mv = trip_0*1000
 echo "write_trip_1_mv = $&trip_1_mv"

@@ -32,14 +32,22 @@ module sequencer (
         else        {q1, q0} <= {q0, ~q1};
 
     // ---- Command registers --------------------------------------------------
-    // The clock rises at the falling clk edge inside P0 and falls at the start
-    // of P1. The decode below is built from kit cells so that synthesis keeps
-    // every gate in the order that holds its output free of glitches.
+    // The command of the next access is taken at the falling clk edge inside
+    // P3, so that precharge can start half a phase before P0 when the column
+    // leaves idle. The gate is built from kit cells so that synthesis keeps the
+    // order that holds its output free of glitches.
+
+    logic q1_b;
+
+    sg13g2_inv_1 phase_invert (
+        .Y (q1_b),
+        .A (q1)
+    );
 
     // The counter bits change a clock-to-Q delay after clk rises, so clk already holds this gate low.
     sg13g2_nor3_1 command_clock_gate (
         .Y (command_clk),
-        .A (q1),
+        .A (q1_b),
         .B (q0),
         .C (clk)
     );
@@ -49,8 +57,9 @@ module sequencer (
         else        {req_q, wr_q, din_q, sel_q} <= {req, wr, din, sel};
 
     // ---- Control decode -----------------------------------------------------
-    // The command terms change only in P0, where q0 = q1 = 0 holds every
-    // output inactive.
+    // The command terms change only in the second half of P3, where q0 = 0
+    // holds wl_en, we and sae off. Precharge stays off while the column is idle,
+    // so the bitlines float and the cells leak less.
 
     sg13g2_nor2b_1 read_decode (
         .Y   (read),
@@ -64,9 +73,10 @@ module sequencer (
         .B (req_q)
     );
 
-    sg13g2_inv_1 precharge_driver (
-        .Y (pre_b),
-        .A (active_b)
+    sg13g2_nand2b_1 precharge_gate (
+        .Y   (pre_b),
+        .A_N (q0),
+        .B   (req_q)
     );
 
     sg13g2_nor2_1 wordline_gate (
@@ -81,20 +91,21 @@ module sequencer (
         .B (read)
     );
 
-    sg13g2_and2_1 sense_gate (
+    sg13g2_and3_1 sense_gate (
         .X (sae),
         .A (q1),
-        .B (read)
+        .B (q0),
+        .C (read)
     );
 
     // ---- Read data capture --------------------------------------------------
-    // The clock rises when q0 falls at the start of P3 of a read and falls
-    // with sae at the start of P0, so dout_q holds through writes and idle
-    // accesses.
+    // The clock rises at the falling clk edge inside P2 of a read, once the
+    // latch has resolved, and falls at the P3 edge, before sae does. dout_q
+    // holds through writes and idle accesses.
 
     sg13g2_nor2b_1 read_clock_gate (
         .Y   (read_clk),
-        .A   (q0),
+        .A   (clk),
         .B_N (sae)
     );
 

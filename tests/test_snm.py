@@ -296,6 +296,34 @@ def test_several_triples_print_one_line_each(tmp_path, good_pair):
     assert values[1] == pytest.approx(1000 * min(pwl_lobes(vdd, 4, 0.1)), abs=0.01)
 
 
+def test_arguments_from_file(tmp_path, good_pair):
+    listing = tmp_path / "butterfly.txt"
+    listing.write_text("hold_snm_mv\n{}\n{}\n".format(*good_pair))
+    result = run_cli("--vdd", "1.08", f"@{listing}")
+
+    assert result.returncode == 0
+    assert result.stdout == "hold_snm_mv = 405.000\n"
+
+
+def test_relative_files_from_folder(tmp_path, good_pair):
+    listing = tmp_path / "butterfly.txt"
+    listing.write_text("read_snm_mv\ngood_a.txt\ngood_b.txt\n")
+    result = run_cli("--vdd", "1.08", "--dir", tmp_path, f"@{listing}")
+    elsewhere = run_cli("--vdd", "1.08", f"@{listing}")
+
+    assert result.returncode == 0
+    assert result.stdout == "read_snm_mv = 405.000\n"
+    assert elsewhere.returncode != 0
+    assert elsewhere.stdout == ""
+
+
+def test_missing_argument_file_fails(tmp_path):
+    result = run_cli("--vdd", "1.08", f"@{tmp_path / 'butterfly.txt'}")
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_exact_line_without_header_and_with_descending_sweep(tmp_path):
     sweep = pwl_sweep(1.08, 4, 0.54, points=109)
     file_a = write_wrdata(tmp_path / "a.txt", sweep, header=False)

@@ -222,11 +222,15 @@ def supply_voltage(argument):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="snm.py",
+        fromfile_prefix_chars="@",
         description="Print 'NAME = value' with the static noise margin in mV "
                     "of each butterfly. FILE_A forces q and FILE_B forces qb. "
-                    "A monostable cell is reported as 0 with a note on stderr.")
+                    "A monostable cell is reported as 0 with a note on stderr. "
+                    "@FILE reads arguments from FILE, one a line.")
     parser.add_argument("--vdd", metavar="VOLTS",
                         help=f"supply in V (default: ${VDD_VARIABLE})")
+    parser.add_argument("--dir", metavar="FOLDER", default=".",
+                        help="folder of the sweep files named relatively")
     parser.add_argument("triples", nargs="+", metavar="NAME FILE_A FILE_B")
     args = parser.parse_args(argv)
 
@@ -235,7 +239,9 @@ def main(argv=None):
         parser.error(problem)
     if len(args.triples) % 3:
         parser.error("arguments must come in triples NAME FILE_A FILE_B")
-    triples = [args.triples[index:index + 3]
+    triples = [(args.triples[index],
+                os.path.join(args.dir, args.triples[index + 1]),
+                os.path.join(args.dir, args.triples[index + 2]))
                for index in range(0, len(args.triples), 3)]
     for name, _, _ in triples:
         if not NAME_PATTERN.match(name):
