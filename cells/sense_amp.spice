@@ -1,26 +1,38 @@
 * ============================================================================
 * sense_amp.spice  Latch sense amplifier with bitline isolation
 * ============================================================================
+* Both outputs are held low while sae is low, because the latch nodes follow
+* the bitlines down in a write and in a long idle. The header and the tail are
+* both off then, so no latch-node level from 0 V to supply draws current.
 
 .subckt sense_amp bl blb sae dout dout_b vdd vss
 
-* Bitline isolation
-XM1  nl   sae bl   vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ charges a latch node within the precharge time
-XM2  nlb  sae blb  vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ matched to XM1 so charge injection cancels
+* bitline isolation
+xiso_bl          latch     sae     bl        vdd sg13_lv_pmos w=1.0u l=0.13u ng=2 $ charges a latch node within the precharge time
+xiso_blb         latch_b   sae     blb       vdd sg13_lv_pmos w=1.0u l=0.13u ng=2 $ same as bl, so charge injection cancels
 
-* Cross-coupled latch
-XM3  nl   nlb tail vss sg13_lv_nmos w=3u   l=0.5u  ng=2   $ area for offset, about 4.5 mV sigma for the pair
-XM4  nlb  nl  tail vss sg13_lv_nmos w=3u   l=0.5u  ng=2   $ matched to XM3
-XM5  nl   nlb vdd  vdd sg13_lv_pmos w=1.5u l=0.5u  ng=1   $ off at the decision, so smaller than the NMOS
-XM6  nlb  nl  vdd  vdd sg13_lv_pmos w=1.5u l=0.5u  ng=1   $ matched to XM5
+* cross-coupled latch
+xlatch_n_left    latch     latch_b tail      vss sg13_lv_nmos w=3.0u l=0.50u ng=2 $ area for offset, about 4.5 mV sigma for the pair
+xlatch_n_right   latch_b   latch   tail      vss sg13_lv_nmos w=3.0u l=0.50u ng=2 $ same as left
+xlatch_p_left    latch     latch_b head      vdd sg13_lv_pmos w=1.5u l=0.50u ng=2 $ off at the decision, so smaller than the NMOS
+xlatch_p_right   latch_b   latch   head      vdd sg13_lv_pmos w=1.5u l=0.50u ng=2 $ same as left
 
-* Tail switch
-XM7  tail sae vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ narrow, because it leaks from both bitlines in hold
+* enables
+xtail            tail      sae     vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ narrow, because it leaks from both bitlines in hold
+xhead            head      sae_b   vdd       vdd sg13_lv_pmos w=1.0u l=0.20u ng=1 $ cuts the pull-ups off the bitlines while sae is low, 0.20 um for leakage
+xsae_inv_n       sae_b     sae     vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ narrow, because it leaks whenever sae is low
+xsae_inv_p       sae_b     sae     vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the return of the outputs after a read is not timed
 
-* Output inverters
-XM8  dout   nlb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 $ strong pull-down keeps the trip point low
-XM9  dout   nlb vdd vdd sg13_lv_pmos w=0.5u l=0.25u ng=1 $ weak and long, so the dip of the winning node does not trip it and it leaks little
-XM10 dout_b nl  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 $ equal to XM8 so both latch nodes carry the same load
-XM11 dout_b nl  vdd vdd sg13_lv_pmos w=0.5u l=0.25u ng=1 $ equal to XM9
+* dout is the latch node on the bl side, gated by sae
+xdout_nor_pa     dout_mid  sae_b   vdd       vdd sg13_lv_pmos w=1.0u l=0.25u ng=1 $ off while sae is low, long for leakage
+xdout_nor_pb     dout      latch_b dout_mid  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ sets the output rise, 0.42 ns from sae to 90% at ss, 105 C
+xdout_nor_na     dout      latch_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ low trip point, so the dip of the winning node moves the other output by under a quarter of supply
+xdout_nor_nb     dout      sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds the output low while the latch follows the bitlines
+
+* dout_b is the latch node on the blb side, gated by sae
+xdout_b_nor_pa   dout_b_mid sae_b  vdd       vdd sg13_lv_pmos w=1.0u l=0.25u ng=1 $ same as dout, so both latch nodes carry equal loads
+xdout_b_nor_pb   dout_b    latch   dout_b_mid vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ same as dout
+xdout_b_nor_na   dout_b    latch   vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ same as dout
+xdout_b_nor_nb   dout_b    sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as dout
 
 .ends sense_amp
