@@ -4,6 +4,7 @@
 
 PYTHON   ?= python3
 CONFIG   := signoff/gablecolumn.toml
+CONFIGS  := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER := build/sequencer/sequencer.spice
@@ -12,7 +13,7 @@ LAYOUTS   := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py,$
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout column test signoff check clean
+.PHONY: all netlist layout kit-rules column test signoff check clean
 
 all: netlist layout
 
@@ -32,6 +33,10 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
 
+# LU.b and the wide-line spacing rules, measured by the project's own script
+kit-rules: layout
+	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUTS)
+
 # ---- Main job: the column at the typical corner ----------------------------
 column: netlist
 	signoff sim $(CONFIG) column --corner tt
@@ -40,10 +45,16 @@ column: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+# Every configuration runs, so that one failure still leaves the others reported.
+signoff: netlist layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
-check: netlist test signoff
+check: netlist test kit-rules signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
