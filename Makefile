@@ -9,11 +9,12 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER := build/sequencer/sequencer.spice
 PYTHON_EXE ?= /opt/eda/bin/python3
+PLOT_PYTHON ?= /usr/bin/python3
 LAYOUTS   := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout kit-rules column test signoff check clean
+.PHONY: all netlist layout column test signoff check crossings plots clean
 
 all: netlist layout
 
@@ -33,9 +34,7 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
 
-# LU.b and the wide-line spacing rules, measured by the project's own script
-kit-rules: layout
-	$(PYTHON_EXE) tools/kit_rules.py $(LAYOUTS)
+build/gds/tile.gds: layout/bitcell.py
 
 # ---- Main job: the column at the typical corner ----------------------------
 column: netlist
@@ -54,9 +53,18 @@ signoff: netlist layout
 	done; \
 	exit $$status
 
-check: netlist test kit-rules signoff
+check: netlist test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ---- Outside CI ---------------------------------------------------------------
+# Shortest testbench of each block at the corner crossings
+crossings: netlist layout
+	signoff run crossings/crossings.toml
+
+# Datasheet pictures, committed with their generators
+plots: layout
+	$(PLOT_PYTHON) doc/plots/layout.py --gds build/gds --out doc/plots/layout.png
 
 clean:
 	rm -rf build

@@ -13,7 +13,8 @@ GableColumn design review
 The plan of the slice was reviewed before design by readers who had no part in it and were given
 only the requirements and the plan. Each fault below was shown with a failing case. Faults 1 to 7
 are serious, because a row of the specification or the check would fail. Faults 11 to 13 come from
-a second reading of the plan. The state column gives the state of this landing.
+a second reading of the plan, and faults 14 to 18 from a review of the first whole slice, its
+clean-clone CI run and its column waveforms. The state column gives the state of this landing.
 
 2. Findings
 ===========
@@ -67,8 +68,9 @@ The table lists each finding with its fix and the run or test that covers it.
      - Serious
      - Leakage budget of 487 nA. Long PMOS in the wordline drivers, stacked write pull-downs,
        and the sequencer on its own rail vdd_seq.
-     - Leakage testbench, row hold_leakage. The cell is over its 1.65 nA budget (section 3),
-       and the column meets the row with 0.596 uA at ff, 1.32 V, 105 C (schematic).
+     - Leakage testbench, row hold_leakage. The cell is over its 1.65 nA budget (section 3).
+       With precharge off in idle (finding 15) the column draws 0.398 uA at ff, 1.32 V, 105 C
+       (schematic).
    * - 6
      - A read SNM mean of 110 mV with a sigma of 18 mV leaves one standard error of margin over
        50 samples.
@@ -96,7 +98,7 @@ The table lists each finding with its fix and the run or test that covers it.
      - Precharge overlaps the write at P1, and the restore budget ignored heat.
      - Minor
      - The overlap is counted in the supply budget. The restore budget is 4 ns at ss, at -40 and
-       105 C.
+       105 C, and the precharge rows read the bitlines 3.5 ns after pre_b, which leaves margin.
      - Supply testbench, and the precharge testbench with its rows precharge_restore and
        precharge_equal at ss, -40 and 105 C.
    * - 11
@@ -117,6 +119,47 @@ The table lists each finding with its fix and the run or test that covers it.
      - Serious
      - dout_q is clocked only at the start of P3 of a read.
      - The sequencer testbench, which is not built yet and is listed as pending.
+   * - 14
+     - With only the system folders on PATH, the test command stopped at a pip install of
+       pytest, which Debian's externally managed Python refuses.
+     - Serious
+     - pytest comes from Debian's package python3-pytest, installed by apt where it is missing.
+     - .ci/run on a clean clone with an empty HOME and a PATH of system folders (README,
+       section on CI).
+   * - 15
+     - Hold leakage was 0.596 uA against 0.6 uA, and the drawn junctions can only add to it.
+     - Serious
+     - Precharge is off while the column is idle, and the command is taken at the falling clk
+       edge in P3, so the first access after an idle still has a full precharge. The sense
+       amplifier's outputs are NOR gates held low by sae, so a floating bitline draws no
+       current in the output stage.
+     - Leakage testbench, row hold_leakage, 0.398 uA at ff, 1.32 V, 105 C (schematic). The
+       column testbench reads straight out of idle with one bitline starting at 0 V. Attempts
+       are recorded under doc/failures (hold leakage margin).
+   * - 16
+     - The write driver pulled a bitline to 0 V while sae was low, and a latch node followed it
+       through its isolation device, so dout or dout_b rose to 0.43 to 0.67 V in every write.
+     - Serious
+     - The outputs are NOR gates of the latch nodes and the inverted sae, held low outside the
+       sense window.
+     - Column testbench, which counts an output above half supply outside the read window as
+       an error and prints output_outside_read for each idle stretch. At tt the outputs stay
+       under 8 mV outside the read (schematic).
+   * - 17
+     - read_access read 2.37 to 2.39 ns at every corner, because sae fires at the P2 edge, so
+       the row cannot show a slow cell.
+     - Minor
+     - The column testbench also prints the time from wl at half supply to a 100 mV bitline
+       split (read_V_N_split_100mv_ns), a figure with no row.
+     - Column testbench. The figure is 0.34 ns at tt and 0.49 ns at tt, 1.08 V, 105 C
+       (schematic).
+   * - 18
+     - CI took 22 minutes and 160 CPU minutes on 8 cores before any layout.
+     - Serious
+     - One butterfly a snm run, the column at a 20 ps step cap, shorter write-margin ramps and
+       a shorter offset search, each checked to move its figures by less than their
+       resolution.
+     - CPU time of each testbench and CI's wall and CPU time, in the README.
 
 3. Figures behind findings 1 and 5
 ==================================
