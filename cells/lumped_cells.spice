@@ -5,7 +5,7 @@
 * with m share one mismatch draw, and the kit divides their threshold spread
 * by sqrt(m), so this block adds almost no offset to the column.
 
-.subckt lumped_cells bl blb wl vdd vss rows=255 bitline_wire=0.62f
+.subckt lumped_cells bl blb wl vdd vss rows=255 bitline_wire=0.53f
 
 * access
 xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
@@ -20,7 +20,7 @@ xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell
 xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
 
 * wire load a cell pitch
-* bitline_wire is bl1 of the drawn tile, 2.48 fF over four cells, from
+* bitline_wire is bl1 of the drawn tile, 2.13 fF over four cells, from
 * signoff extract signoff/tile.toml tile. The tile's own row compares it.
 xwire_bl      bl  vss cparasitic c={rows*bitline_wire} $ bitline, extracted
 xwire_blb     blb vss cparasitic c={rows*bitline_wire} $ bitline, extracted

@@ -14,10 +14,10 @@ HEIGHT = 3.04                        # rows mirror, sharing bitline and vdd cont
 STRIP_X     = 0.45                   # access and pull-down diffusion, gates along x
 PULLUP_X    = 0.45
 PULLUP_Y    = 1.85
-BITLINE_X   = (0.30, 0.50)           # Metal2, held off the next column's blb
+BITLINE_X   = (0.55, 0.75)           # Metal2, over the strip, far from the next column
 NODE_X      = (0.10, 0.26)           # Metal1 storage node on the outer edge
 GATE_X      = (0.85, 0.98)           # GatPoly joining pull-down and pull-up gates
-VSS_X       = (1.15, 1.35)           # Metal2 on the centre line
+VSS_X       = (1.15, 1.35)           # Metal3 on the centre line, off the bitline layer
 WORDLINE_Y  = (0.22, 0.35)
 VSS_BAR_Y   = (0.97, 1.19)
 CROSS_LOW_Y = (0.49, 0.65)           # q to the right gate
@@ -55,6 +55,13 @@ def contact(drawing, x, y):
 
 def via1(drawing, x, y):
     drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def vss_drop(drawing, x, y):
+    """Metal1 up to the vss track, through a Metal2 landing."""
+    via1(drawing, x, y)
+    drawing.box("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    drawing.box("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 # ============================================================================
@@ -107,12 +114,11 @@ def draw_core(drawing):
 
     # vss: pull-down sources to the centre track
     drawing.box("Metal1", STRIP_X + 0.03, VSS_BAR_Y[0], right_strip + 0.27, VSS_BAR_Y[1])
-    via1(drawing, WIDTH / 2, sum(VSS_BAR_Y) / 2)
-    drawing.box("Metal2", VSS_X[0], 0, VSS_X[1], HEIGHT)
+    vss_drop(drawing, WIDTH / 2, sum(VSS_BAR_Y) / 2)
+    drawing.box("Metal3", VSS_X[0], 0, VSS_X[1], HEIGHT)
 
     # bitlines, contact shared with the row below
-    drawing.box("Metal1", BITLINE_X[0] - 0.05, -0.105, STRIP_X + 0.28, 0.105)
-    drawing.box("Metal1", right_strip + 0.02, -0.105, WIDTH - BITLINE_X[0] + 0.05, 0.105)
+    both(drawing, "Metal1", STRIP_X - 0.05, -0.115, BITLINE_X[1] + 0.09, 0.115)
     via1(drawing, sum(BITLINE_X) / 2, 0)
     via1(drawing, WIDTH - sum(BITLINE_X) / 2, 0)
     both(drawing, "Metal2", BITLINE_X[0], 0, BITLINE_X[1], HEIGHT)
@@ -140,8 +146,8 @@ def draw_frame(drawing):
 
     # substrate tie to the vss track
     drawing.device("ptap1", middle - 0.39, -1.40, w=0.78e-6, l=0.78e-6)
-    drawing.box("Metal2", VSS_X[0], -1.20, VSS_X[1], 0)
-    via1(drawing, middle, -1.01)
+    drawing.box("Metal3", VSS_X[0], -1.20, VSS_X[1], 0)
+    vss_drop(drawing, middle, -1.01)
 
     # well tie to the vdd rail
     drawing.device("ntap1", middle - 0.50, 3.55, w=1.0e-6, l=0.78e-6)
@@ -158,7 +164,7 @@ def draw_ports(drawing):
     drawing.port("Metal2", "bl", BITLINE_X[0], -0.30, BITLINE_X[1], HEIGHT)
     left, right = flip(*BITLINE_X)
     drawing.port("Metal2", "blb", left, -0.30, right, HEIGHT)
-    drawing.port("Metal2", "vss", VSS_X[0], -1.20, VSS_X[1], HEIGHT)
+    drawing.port("Metal3", "vss", VSS_X[0], -1.20, VSS_X[1], HEIGHT)
     drawing.port("Metal1", "vdd", 0, HEIGHT - 0.10, WIDTH, HEIGHT + 0.10)
     drawing.port("Metal1", "wl", WIDTH + 0.12, 0.105, WIDTH + 0.48, 0.465)
 

@@ -5,7 +5,7 @@
 import sys
 
 from kit import Drawing, pya, um
-from bitcell import BITLINE_X, HEIGHT, VSS_X, WIDTH, WORDLINE_Y, contact, core_cell, flip, via1
+from bitcell import BITLINE_X, HEIGHT, VSS_X, WIDTH, WORDLINE_Y, contact, core_cell, flip, vss_drop
 
 # ---- Array -------------------------------------------------------------------
 COLUMNS = 4
@@ -45,9 +45,9 @@ for row in range(ROWS):
 # ---- Substrate tie and vss --------------------------------------------------------
 drawing.device("ptap1", 0.30, TIE_Y, w=(COLUMNS * WIDTH - 0.60) * 1e-6, l=0.78e-6)
 for column in range(COLUMNS):
-    middle = column * WIDTH + WIDTH / 2
-    drawing.box("Metal2", VSS_X[0] + column * WIDTH, TIE_VIA_Y - 0.19, VSS_X[1] + column * WIDTH, 0)
-    via1(drawing, middle, TIE_VIA_Y)
+    offset = column * WIDTH
+    drawing.box("Metal3", VSS_X[0] + offset, TIE_VIA_Y - 0.19, VSS_X[1] + offset, 0)
+    vss_drop(drawing, offset + WIDTH / 2, TIE_VIA_Y)
 drawing.port("Metal1", "vss", 0.60, TIE_VIA_Y - 0.16, COLUMNS * WIDTH - 0.60, TIE_VIA_Y + 0.16)
 
 # ---- Well ties and vdd --------------------------------------------------------------

@@ -27,26 +27,30 @@ inner bitline 4.36 fF over four cells, of which 2.87 fF was to the next column's
 ### Cause
 
 The two bitlines of neighbouring columns ran 0.22 um apart over the whole height, with their
-Metal1 contact stubs 0.20 um apart.
+Metal1 contact stubs 0.20 um apart. The vss track on Metal2 at the centre line added 0.65 um
+spacing on the other side.
 
 ### Fix
 
-The bitlines were moved inward to 0.30 to 0.50 um, 0.60 um from the next column's blb. The inner
-bitline fell to 2.52 fF over four cells, 0.95 fF of it to the next column.
+The bitlines were moved over the access strips (0.55 to 0.75 um), 1.10 um from the next
+column's blb, and the vss track was moved up to Metal3 with a Metal2 landing at each via. The
+inner bitline fell to 2.13 fF over four cells.
 
-## 3. Via endcap after the bitline move
+## 3. Via endcap and Metal1 area at the bitline contact
 
 ### Failure
 
-The tile gave 24 V1.c1 violations at the bitline vias.
+An intermediate drawing gave 24 V1.c1 violations at the bitline vias in the tile, and a later
+one 24 M1.d violations (Metal1 area 0.09 um2) at the same stubs.
 
 ### Cause
 
-The Metal1 contact stub ended 0.015 um past the via, and a via at a Metal1 end needs 0.05 um.
+The Metal1 stub ended 0.015 um past the via, where a via at a Metal1 end needs 0.05 um. When
+the bitline moved over the strip, the stub was cut to 0.07 um2.
 
 ### Fix
 
-The stub was extended 0.05 um past the via on the outer side.
+The stub now runs from 0.05 um outside the strip to 0.09 um past the via and is 0.23 um tall.
 
 ## 4. Lumped cells against the tile
 
@@ -63,7 +67,10 @@ the storage node.
 
 ### Fix
 
-lumped_cells now carries bitline_wire = 0.62 fF, the extracted wire of the tile's inner bitline
-(2.48 fF) divided by four. The error is 1.6% at tt, 9.2% at ss and 6.2% at ff. The kit's cparasitic scales
-by 1.1 at ss and 0.9 at ff while the extraction does not, so about 8 points of the error at ss
-and ff come from the capacitor corner alone.
+lumped_cells now carries bitline_wire = 0.53 fF, the extracted wire of the tile's inner bitline
+(2.13 fF) divided by four. The error is 1.4% at tt, 8.7% at ss and 6.0% at ff. The kit's
+cparasitic scales by 1.1 at ss and 0.9 at ff while the extraction does not, so about 7 points of
+the error at ss and ff come from the capacitor corner alone.
+
+The heavier bitline slows the write driver's write_fall testbench at ss, 105 C from 1.16 ns to
+1.41 ns, above its 1.25 ns row.
