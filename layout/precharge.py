@@ -10,8 +10,8 @@ from kit import Drawing, pya, um
 PITCH       = 2.50
 ACTIVE_LEFT = 0.75                   # finger width runs along x
 FINGER      = 1.00
-BL_X        = (0.10, 0.40)           # Metal2 bitlines run the full height
-BLB_X       = (2.10, 2.40)
+BL_X        = (0.55, 0.75)           # Metal2 bitlines run the full height
+BLB_X       = (1.75, 1.95)
 VDD_X       = (1.10, 1.40)
 STRAP_X     = (0.35, 0.65)           # GatPoly joining every gate end
 
