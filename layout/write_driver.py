@@ -8,9 +8,13 @@ from kit import Drawing
 
 # ---- Column frame (um) -----------------------------------------------------
 WIDTH   = 2.50
-HEIGHT  = 13.70
-BL_X    = (0.10, 0.30)               # Metal2 bitlines over the precharge's own
+BASE    = 0.65                       # room for the bitline jogs at the bottom edge
+HEIGHT  = BASE + 13.70
+BL_X    = (0.10, 0.30)               # Metal2 bitlines inside the cell
 BLB_X   = (2.20, 2.40)
+BL_EDGE  = (0.55, 0.75)              # bitlines at the top and bottom edges, as the precharge's
+BLB_EDGE = (1.75, 1.95)
+JOG      = 0.20
 VSS_X   = (0.00, 0.16)               # Metal1 column joining the vss rails
 VDD_X   = (2.34, 2.50)               # Metal1 column joining the vdd rails
 GBL_X   = (0.565, 0.855)             # Metal2 gate_bl, stack up to row A
@@ -22,18 +26,18 @@ GBLB_X  = (1.80, 2.00)               # Metal3 gate_blb, stack up to row B
 
 # ---- Pull-down stack ---------------------------------------------------------
 STACK_X = 0.06                       # bl, gate_bl, mid_bl, we, vss, we, mid_blb, gate_blb, blb
-STACK_Y = (0.95, 2.50)               # two rows of 1.25 um fingers
+STACK_Y = (BASE + 0.95, BASE + 2.50)              # two rows of 1.25 um fingers
 FINGER  = 1.25
-GATE_Y  = 0.15                       # gate_bl and gate_blb contacts
-WE_Y    = 0.65                       # we strap and its contact
+GATE_Y  = BASE + 0.15                # gate_bl and gate_blb contacts
+WE_Y    = BASE + 0.65                # we strap and its contact
 
 # ---- Rails (bottom of each Metal1 rail) -----------------------------------
 # The taps' pSD must stay 0.30 um from every NMOS gate (pSD.j), and the ntap
 # is 0.52 um long so that its buried layer is 1 um wide (NBL.a).
-V1_Y     = 4.11
-D1_Y     = 7.25
-V2_Y     = 9.83
-D2_Y     = 12.97
+V1_Y     = BASE + 4.11
+D1_Y     = BASE + 7.25
+V2_Y     = BASE + 9.83
+D2_Y     = BASE + 12.97
 VSS_RAIL = 0.30
 VDD_RAIL = 0.46
 
@@ -163,11 +167,11 @@ strip(1.16, D1_Y + VDD_RAIL, P_C)
 strip(1.16, N_C + 0.30, V2_Y)
 
 # din_b on the left, we_b on the right
-JOG = (N_C, N_C + 0.16)
-drawing.box("Metal1", 0.40, P_C + 0.30, 0.56, JOG[1])
-drawing.box("Metal1", 0.40, JOG[0], 0.73, JOG[1])
-drawing.box("Metal1", 1.76, P_C + 0.30, 1.92, JOG[1])
-drawing.box("Metal1", 1.59, JOG[0], 1.92, JOG[1])
+OUTPUT_Y = (N_C, N_C + 0.16)
+drawing.box("Metal1", 0.40, P_C + 0.30, 0.56, OUTPUT_Y[1])
+drawing.box("Metal1", 0.40, OUTPUT_Y[0], 0.73, OUTPUT_Y[1])
+drawing.box("Metal1", 1.76, P_C + 0.30, 1.92, OUTPUT_Y[1])
+drawing.box("Metal1", 1.59, OUTPUT_Y[0], 1.92, OUTPUT_Y[1])
 
 # gates bridged from PMOS to NMOS
 for p_left, n_left in ((0.67, 0.84), (1.35, 1.35)):
@@ -209,8 +213,13 @@ drawing.box("Metal3", WE_X[0], WE_Y, WE_X[1], C_CONTACT + 0.10)
 drawing.box("Metal3", WE_X[0], C_CONTACT - 0.10, 1.575, C_CONTACT + 0.10)
 
 # ---- Ports -----------------------------------------------------------------------------
-drawing.port("Metal2", "bl", BL_X[0], 0.0, BL_X[1], HEIGHT)
-drawing.port("Metal2", "blb", BLB_X[0], 0.0, BLB_X[1], HEIGHT)
+drawing.port("Metal2", "bl", BL_X[0], JOG, BL_X[1], HEIGHT - JOG)
+drawing.port("Metal2", "blb", BLB_X[0], JOG, BLB_X[1], HEIGHT - JOG)
+for edge, jog in ((0.0, JOG), (HEIGHT - 2 * JOG, HEIGHT - 2 * JOG)):
+    drawing.box("Metal2", BL_EDGE[0], edge, BL_EDGE[1], edge + 2 * JOG)
+    drawing.box("Metal2", BLB_EDGE[0], edge, BLB_EDGE[1], edge + 2 * JOG)
+    drawing.box("Metal2", BL_X[0], jog, BL_EDGE[1], jog + JOG)
+    drawing.box("Metal2", BLB_EDGE[0], jog, BLB_X[1], jog + JOG)
 drawing.port("Metal2", "din", DIN_X[0], CONTACT_A, DIN_X[1], C_CONTACT)
 drawing.port("Metal3", "we", WE_X[0], WE_Y, WE_X[1], C_CONTACT)
 drawing.port("Metal1", "vss", VSS_X[0], V1_Y, 2.16, V1_Y + VSS_RAIL)
