@@ -36,20 +36,20 @@ xff_b   q_b vss dout_b vdd vdd vss sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-save v(vdd) v(sae) v(dout) v(dout_b)
+save v(vdd) v(sae) v(dout) v(dout_b) v(xsa.latch) v(xsa.latch_b)
 
-* ---- Bracket reads at +100 mV and -100 mV ----------------------------------
+* ---- Read at +100 mV -------------------------------------------------------
 * Every decision is read from the output levels at a fixed time, which cannot
 * fail. The crossing times are measured only once the levels show that both
 * edges happened.
 set valid = 1
 
-alterparam dv = 0.1
-reset
-tran 20p 2.5n
-meas tran one_dout   find v(dout)   at=2.4n
-meas tran one_dout_b find v(dout_b) at=2.4n
-let half = v(vdd)[0]/2
+tran 20p 1.9n
+meas tran one_dout   find v(dout)   at=1.8n
+meas tran one_dout_b find v(dout_b) at=1.8n
+let supply = v(vdd)[0]
+set supply = "$&supply"
+let half = $supply/2
 set half = "$&half"
 if (one_dout > 1.6*$half) & (one_dout_b < 0.4*$half)
   meas tran one_sae  when v(sae)=$half rise=1
@@ -60,11 +60,15 @@ else
   set valid = 0
 end
 
-alterparam dv = -0.1
-reset
-tran 20p 2.5n
-meas tran zero_dout   find v(dout)   at=2.4n
-meas tran zero_dout_b find v(dout_b) at=2.4n
+* ---- Read at -100 mV -------------------------------------------------------
+* The sources are altered in place, because alterparam with reset parses the
+* whole netlist again and cost as much as the transient itself.
+let drop_level = $supply - 0.1
+alter @vbl[pwl]  = [ 0 $supply 0.1n $supply 0.2n $&drop_level ]
+alter @vblb[pwl] = [ 0 $supply 0.1n $supply 0.2n $supply ]
+tran 20p 1.9n
+meas tran zero_dout   find v(dout)   at=1.8n
+meas tran zero_dout_b find v(dout_b) at=1.8n
 if (zero_dout_b > 1.6*$half) & (zero_dout < 0.4*$half)
   meas tran zero_sae  when v(sae)=$half rise=1
   meas tran zero_rise when v(dout_b)=$half rise=1
@@ -73,27 +77,54 @@ if (zero_dout_b > 1.6*$half) & (zero_dout < 0.4*$half)
 else
   set valid = 0
 end
+destroy all
 
-* ---- Binary search on dv ---------------------------------------------------
-set low  = -0.1
-set high = 0.1
-set step = 0
-while $step < 11
-  let mid = ($low + $high)/2
-  set mid = "$&mid"
-  alterparam dv = $mid
-  reset
-  tran 20p 2.5n
-  meas tran end_dout   find v(dout)   at=2.4n
-  meas tran end_dout_b find v(dout_b) at=2.4n
-  if end_dout > end_dout_b
-    set high = $mid
-  else
-    set low = $mid
+* ---- Bracket, then bisection on dv -----------------------------------------
+* The probe steps out from 0 by 4, 8, 16, 32 and 64 mV towards the offset
+* until the decision flips, and then halves the bracket down to 0.5 mV. A
+* probe only needs the sign of the decision, so it runs with a coarser step.
+* The sign is read from the latch nodes, because close to the offset both
+* outputs stay high for over a nanosecond at 1.08 V before one falls, while
+* the latch nodes have parted 0.7 ns after sae.
+set low   = -0.1
+set high  = 0.1
+set probe = 0
+set reach = 0.004
+set step  = 0
+let width = $high - $low
+while (width > 0.50001m) & ($step < 16)
+  let bl_level  = $supply - (abs($probe) - $probe)/2
+  let blb_level = $supply - (abs($probe) + $probe)/2
+  alter @vbl[pwl]  = [ 0 $supply 0.1n $supply 0.2n $&bl_level ]
+  alter @vblb[pwl] = [ 0 $supply 0.1n $supply 0.2n $&blb_level ]
+  tran 50p 1.9n 0 100p
+  meas tran end_latch   find v(xsa.latch)   at=1.8n
+  meas tran end_latch_b find v(xsa.latch_b) at=1.8n
+  set above = 0
+  if end_latch > end_latch_b
+    set above = 1
   end
   destroy all
-  let next = $step + 1
-  set step = "$&next"
+
+  if $above = 1
+    set high = $probe
+    let outward = -$reach
+  else
+    set low = $probe
+    let outward = $reach
+  end
+  let next = ($low + $high)/2
+  if ($reach > 0) & (outward > $low) & (outward < $high)
+    let next = outward
+    let wider = 2*$reach
+    set reach = "$&wider"
+  else
+    set reach = 0
+  end
+  set probe = "$&next"
+  let width = $high - $low
+  let count = $step + 1
+  set step = "$&count"
 end
 
 * ---- Figures ---------------------------------------------------------------
