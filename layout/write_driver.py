@@ -9,7 +9,7 @@ from kit import Drawing
 # ---- Column frame (um) -----------------------------------------------------
 WIDTH   = 2.50
 BASE    = 0.65                       # room for the bitline jogs at the bottom edge
-HEIGHT  = BASE + 13.70
+HEIGHT  = BASE + 14.70
 BL_X    = (0.10, 0.30)               # Metal2 bitlines inside the cell
 BLB_X   = (2.20, 2.40)
 BL_EDGE  = (0.55, 0.75)              # bitlines at the top and bottom edges, as the precharge's
@@ -17,7 +17,7 @@ BLB_EDGE = (1.75, 1.95)
 JOG      = 0.20
 VSS_X   = (0.00, 0.16)               # Metal1 column joining the vss rails
 VDD_X   = (2.34, 2.50)               # Metal1 column joining the vdd rails
-GBL_X   = (0.565, 0.855)             # Metal2 gate_bl, stack up to row A
+GBL_X   = (0.565, 0.855)             # Metal3 gate_bl, stack up to row A
 DIN_X   = (0.625, 0.915)             # Metal2 din, row A up to row C
 DIN_B_X = (0.515, 0.805)             # Metal2 din_b, row C up to row B
 WE_B_X  = (1.79, 1.99)               # Metal2 we_b, row A up to row B
@@ -26,18 +26,18 @@ GBLB_X  = (1.80, 2.00)               # Metal3 gate_blb, stack up to row B
 
 # ---- Pull-down stack ---------------------------------------------------------
 STACK_X = 0.06                       # bl, gate_bl, mid_bl, we, vss, we, mid_blb, gate_blb, blb
-STACK_Y = (BASE + 0.95, BASE + 2.50)              # two rows of 1.25 um fingers
-FINGER  = 1.25
+FINGER  = 1.75                       # two rows of fingers, half of each device
+STACK_Y = (BASE + 0.95, BASE + 0.95 + FINGER + 0.30)
 GATE_Y  = BASE + 0.15                # gate_bl and gate_blb contacts
 WE_Y    = BASE + 0.65                # we strap and its contact
 
 # ---- Rails (bottom of each Metal1 rail) -----------------------------------
 # The taps' pSD must stay 0.30 um from every NMOS gate (pSD.j), and the ntap
 # is 0.52 um long so that its buried layer is 1 um wide (NBL.a).
-V1_Y     = BASE + 4.11
-D1_Y     = BASE + 7.25
-V2_Y     = BASE + 9.83
-D2_Y     = BASE + 12.97
+V1_Y     = BASE + 5.11
+D1_Y     = V1_Y + 3.14
+V2_Y     = V1_Y + 5.72
+D2_Y     = V1_Y + 8.86
 VSS_RAIL = 0.30
 VDD_RAIL = 0.46
 
@@ -64,7 +64,7 @@ def strip(x, y1, y2):
 # ---- Stack devices ------------------------------------------------------------
 for bottom in STACK_Y:
     for finger in range(4):
-        drawing.device("nmos", STACK_X + 0.51 * finger, bottom, w=1.25e-6, l=0.13e-6, ng=1)
+        drawing.device("nmos", STACK_X + 0.51 * finger, bottom, w=FINGER * 1e-6, l=0.13e-6, ng=1)
 
 GAP       = (STACK_Y[0] + FINGER, STACK_Y[1])
 STACK_TOP = STACK_Y[1] + FINGER
@@ -76,7 +76,7 @@ for finger in range(4):
 
 # ---- Bitlines ----------------------------------------------------------------
 for bottom in STACK_Y:
-    for y in (bottom + 0.35, bottom + 0.90):
+    for y in (bottom + 0.35, bottom + 0.875, bottom + 1.40):
         via(region(STACK_X, 0, 0.51), y)
         via(region(STACK_X, 4, 0.51), y)
 
@@ -97,9 +97,11 @@ for x in (WE_LEFT, WE_RIGHT - 0.13):
 drawing.box("GatPoly", WE_LEFT, WE_Y - 0.15, WE_RIGHT, WE_Y + 0.15)
 gate_contact(1.23, WE_Y)
 
-# gate_bl leaves on Metal2, gate_blb and we on Metal3
+# gate_bl, gate_blb and we leave on Metal3
+# The Metal2 pads of the Metal3 stacks are grown to the minimum Metal2 area.
 drawing.box("Metal1", GBL_GATE - 0.065, GATE_Y - 0.105, GBL_X[1], GATE_Y + 0.105)
-via(0.71, GATE_Y)
+via(0.71, GATE_Y, "Metal3")
+drawing.box("Metal2", 0.565, GATE_Y - 0.10, 0.855, GATE_Y + 0.40)
 drawing.box("Metal1", 1.695, GATE_Y - 0.15, GBLB_GATE + 0.195, GATE_Y + 0.15)
 via(1.84, GATE_Y, "Metal3")
 drawing.box("Metal2", 1.695, GATE_Y - 0.10, 1.985, GATE_Y + 0.40)
@@ -120,23 +122,21 @@ def nor_row(bottom):
 
     for finger in range(2):
         drawing.device("nmos", left + 0.51 * finger, bottom, w=0.3e-6, l=0.13e-6, ng=1)
-        drawing.device("pmos", left - 0.07 + 0.58 * finger, p_bottom, w=0.6e-6, l=0.2e-6, ng=1)
+        drawing.device("pmos", left + 0.51 * finger, p_bottom, w=0.6e-6, l=0.13e-6, ng=1)
 
     # supplies
     strip(left + 0.66, bottom - 0.36, bottom)
-    strip(left + 0.08, p_bottom + 0.60, p_bottom + 1.08)
+    strip(left + 0.15, p_bottom + 0.60, p_bottom + 1.08)
 
     # output strap
     drawing.box("Metal1", left + 0.07, strap - 0.105, left + 1.36, strap + 0.105)
     drawing.box("Metal1", left + 0.07, top, left + 0.23, strap)
     drawing.box("Metal1", left + 1.09, top, left + 1.25, strap)
-    drawing.box("Metal1", left + 1.16, strap, left + 1.36, p_bottom)
+    drawing.box("Metal1", left + 1.16, strap, left + 1.36, p_bottom + 0.30)
 
     # gates bridged from NMOS to PMOS
-    for n_left, p_left, p_right in ((left + 0.34, left + 0.27, left + 0.47),
-                                   (left + 0.85, left + 0.85, left + 1.05)):
-        drawing.box("GatPoly", n_left, top, n_left + 0.13, top + 0.20)
-        drawing.box("GatPoly", p_left, top + 0.20, p_right, p_bottom)
+    for gate in (left + 0.34, left + 0.85):
+        drawing.box("GatPoly", gate, top, gate + 0.13, p_bottom)
 
     # data input on the left, we_b on the right
     for gate, landing, x1, x2 in ((0.35, 0.32, 0.175, 0.48), (0.85, 0.82, 0.675, 0.98)):
@@ -150,7 +150,8 @@ ROW_A = V1_Y + VSS_RAIL + 0.36
 ROW_B = V2_Y + VSS_RAIL + 0.36
 CONTACT_A, STRAP_A = nor_row(ROW_A)
 CONTACT_B, STRAP_B = nor_row(ROW_B)
-via(0.71, STRAP_A)
+via(0.71, STRAP_A, "Metal3")
+drawing.box("Metal2", 0.565, STRAP_A - 0.40, 0.855, STRAP_A + 0.10)
 via(1.40, STRAP_B, "Metal3")
 drawing.box("Metal2", 1.255, STRAP_B - 0.40, 1.545, STRAP_B + 0.10)
 
@@ -199,7 +200,7 @@ drawing.box("NWell", 0.02, ROW_A + 1.10 + 0.30 - 0.31, 2.31, P_C + 0.61)
 drawing.box("NWell", 0.07, ROW_B + 1.10 + 0.30 - 0.31, 2.29, HEIGHT)
 
 # ---- Metal2 and Metal3 runs -----------------------------------------------------------
-drawing.box("Metal2", GBL_X[0], GATE_Y, GBL_X[1], STRAP_A)
+drawing.box("Metal3", GBL_X[0], GATE_Y, GBL_X[1], STRAP_A)
 drawing.box("Metal2", DIN_X[0], CONTACT_A, DIN_X[1], C_CONTACT)
 drawing.box("Metal2", DIN_X[0], C_CONTACT - 0.10, 1.045, C_CONTACT + 0.10)
 drawing.box("Metal2", DIN_B_X[0], N_C + 0.15, DIN_B_X[1], CONTACT_B)
@@ -215,6 +216,7 @@ drawing.box("Metal3", WE_X[0], C_CONTACT - 0.10, 1.575, C_CONTACT + 0.10)
 # ---- Ports -----------------------------------------------------------------------------
 drawing.port("Metal2", "bl", BL_X[0], JOG, BL_X[1], HEIGHT - JOG)
 drawing.port("Metal2", "blb", BLB_X[0], JOG, BLB_X[1], HEIGHT - JOG)
+# The bitlines step over to the precharge's tracks at both edges.
 for edge, jog in ((0.0, JOG), (HEIGHT - 2 * JOG, HEIGHT - 2 * JOG)):
     drawing.box("Metal2", BL_EDGE[0], edge, BL_EDGE[1], edge + 2 * JOG)
     drawing.box("Metal2", BLB_EDGE[0], edge, BLB_EDGE[1], edge + 2 * JOG)

@@ -3,7 +3,7 @@
 ## Failure
 
 The write driver passes DRC alone, but two of them side by side at the column pitch would not.
-The pull-down stack is one diffusion of four 1.25 um fingers, 2.34 um wide, so its active lies
+The pull-down stack has rows of four fingers, 2.34 um wide, so its active lies
 0.06 um inside the cell's left and right edges and neighbouring stacks would sit 0.12 um apart
 (Act.b asks 0.21 um). The inner bitline runs (Metal2 at 0.10 to 0.30 um and 2.20 to 2.40 um) and
 the bl tap pads come within 0.10 um and 0.065 um of the edges (M2.b asks 0.21 um between cells).

@@ -1,10 +1,11 @@
-# Write driver misses its bitline fall row once drawn
+# Write driver missed its bitline fall row once drawn
 
 ## Failure
 
-The drawn write driver takes bl to 10% of vdd 1.33 ns after we at ss, 1.08 V, -40 C and 1.41 ns
-at 105 C, against a limit of 1.25 ns (`signoff run signoff/write_driver.toml`, extracted). The
-schematic gives 1.14 ns and 1.22 ns on the same testbench.
+The first drawn write driver (stack devices 2.5 um, nor PMOS 0.60/0.20 um) took bl to 10% of vdd
+1.33 ns after we at ss, 1.08 V, -40 C and 1.41 ns at 105 C, against a limit of 1.25 ns
+(`signoff run signoff/write_driver.toml`, extracted). The schematic gave 1.14 ns and 1.22 ns on
+the same testbench.
 
 ## Cause
 
@@ -12,11 +13,11 @@ The bitline is heavier than its 200 fF budget. With lumped_cells at 0.53 fF a ce
 wire from the extracted tile, in place of the 0.3 fF estimate, each bitline carries 230 fF at
 1.08 V and 256 fF at half supply (ss, 105 C, with the precharge, the sense amplifier and the
 extracted driver). The earlier 0.97 ns figure was taken on the estimated wire, so the schematic
-now keeps only 0.03 ns of margin.
+kept only 0.03 ns of margin.
 
-The drawing's wire capacitance takes the rest. With the extracted devices but none of the
-extracted wire capacitors, the figure is 1.17 ns at ss, 105 C. The gate nets are driven by the
-two series nor PMOS (0.60/0.20 um), which are weak at ss, and bitline fall couples back into them:
+The drawing's wire capacitance took the rest. With the extracted devices but none of the
+extracted wire capacitors, the figure was 1.17 ns at ss, 105 C. The gate nets are driven by the
+two series nor PMOS, which were weak at ss, and bitline fall couples back into them:
 
 | Extracted capacitors left out | write_0_ns | write_1_ns |
 |---|---|---|
@@ -28,16 +29,15 @@ two series nor PMOS (0.60/0.20 um), which are weak at ss, and bitline fall coupl
 
 ## Fix
 
-Not fixed. The driver's widths and lengths are held, and the gate nets cannot be wired within the
-0.03 ns that the schematic leaves. Schematic figures at ss, 105 C on the same testbench:
+The stack devices are 3.5 um wide and the nor PMOS 0.60/0.13 um, and the stack is drawn with
+1.75 um fingers. The drawn driver now takes 1.04 ns at ss, -40 C and 1.07 ns at 105 C
+(schematic 0.88 ns and 0.92 ns). Hold leakage of the column is 0.40 uA at ff, 1.32 V, 105 C
+(leakage testbench, schematic), inside its 0.6 uA row. Schematic figures at ss, 105 C for the
+single changes, on the 2.5 um drawing's testbench:
 
 | Change | write_ns |
 |---|---|
-| As drawn (stack devices 2.5 um) | 1.22 |
+| Stack devices 2.5 um, nor PMOS 0.20 um long | 1.22 |
 | Nor PMOS 0.13 um long | 1.14 |
 | Stack devices 3.0 um | 1.10 |
 | Stack devices 3.5 um | 1.02 |
-
-A 3.5 um stack, with the gate_bl and we_b runs moved off the bitlines, would leave room for the
-drawing. Wider stack devices raise the hold leakage, which has little margin left, so the
-choice is made with the leakage row.
