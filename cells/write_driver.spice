@@ -24,12 +24,16 @@ xblb_nor_nb gate_blb    we_b  vss         vss sg13_lv_nmos w=0.30u l=0.13u ng=1 
 xblb_nor_pa blb_nor_mid din_b vdd         vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 $ same as bl side
 xblb_nor_pb gate_blb    we_b  blb_nor_mid vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 $ same as bl side
 
-* bl falls to write 0
-xdata_bl    bl          gate_bl  mid_bl  vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ stack of two discharges the 256 fF extracted bitline in P1 at ss
-xwe_bl      mid_bl      we       vss     vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ equal to the data device
+* bl falls to write 0, two stacks of 1.75 um in parallel, one a layout row
+xdata_bl_low   bl          gate_bl  mid_bl_low   vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ 3.5 um a path discharges the 256 fF extracted bitline in P1 at ss
+xwe_bl_low     mid_bl_low  we       vss          vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ equal to the data device
+xdata_bl_high  bl          gate_bl  mid_bl_high  vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as the lower row
+xwe_bl_high    mid_bl_high we       vss          vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as the lower row
 
 * blb falls to write 1
-xdata_blb   blb         gate_blb mid_blb vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ same as bl side
-xwe_blb     mid_blb     we       vss     vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ same as bl side
+xdata_blb_low  blb          gate_blb mid_blb_low  vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as bl side
+xwe_blb_low    mid_blb_low  we       vss          vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as bl side
+xdata_blb_high blb          gate_blb mid_blb_high vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as bl side
+xwe_blb_high   mid_blb_high we       vss          vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as bl side
 
 .ends write_driver
