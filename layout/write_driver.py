@@ -42,9 +42,11 @@ def vss_rail(y):
     return y
 
 
+# The ntap is a 0.52 um square, so that its buried layer is 1 um wide (NBL.a)
+# and stays 1.5 um from the next column's (NBL.b).
 def vdd_rail(y):
     drawing.box("Metal1", VDD_RAIL_X[0], y, VDD_RAIL_X[1], y + VDD_RAIL)
-    drawing.device("ntap1", 0.42, y - 0.03, w=1.6e-6, l=0.52e-6)
+    drawing.device("ntap1", 0.99, y - 0.03, w=0.52e-6, l=0.52e-6)
     return y
 
 
