@@ -16,4 +16,5 @@ and their via column. The layout therefore holds two stacks in parallel.
 
 The schematic describes two parallel stacks of 1.75 um devices per bitline, one a row. The
 total width of each path stays 3.5 um, and the two stacks are equal, so the middle nodes stay
-at the same voltage and the figures do not move. LVS then matches 20 devices and 6 ports.
+at the same voltage. LVS then matches 20 devices and 6 ports. The schematic figure at ss,
+105 C moves from 0.92 ns to 0.95 ns, and the extracted one is 1.04 ns.

@@ -29,7 +29,8 @@ some of the wire capacitors left out.
 ## 3. Fix
 
 Each pull-down path was widened to 3.5 um, and the nor PMOS were shortened to 0.13 um. The
-schematic then gives 0.92 ns at ss, 105 C. The stack is drawn as two parallel stacks of 1.75 um
+schematic then gives 0.92 ns at ss, 105 C with each path as one two-finger stack, and 0.95 ns
+as drawn, with two single-finger stacks in parallel. The stack is drawn as two parallel stacks of 1.75 um
 fingers, one a row, and the gating between the two rows is crossed by the bitlines on Metal4,
 so that the gate nets run on Metal2 and Metal3 two layers away. The redrawn layout is described
 in the note on abutment at the column pitch. Coupling to the bitlines after the redraw is given
