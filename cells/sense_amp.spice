@@ -24,13 +24,13 @@ xsae_inv_n       sae_b     sae     vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=
 xsae_inv_p       sae_b     sae     vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the return of the outputs after a read is not timed
 
 * dout is the latch node on the bl side, gated by sae
-xdout_nor_pa     dout_mid  sae_b   vdd       vdd sg13_lv_pmos w=1.0u l=0.25u ng=1 $ off while sae is low, long for leakage
+xdout_nor_pa     dout_mid  sae_b   vdd       vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ minimum length for the drawn output rise; in hold it leaks only while pb is on
 xdout_nor_pb     dout      latch_b dout_mid  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ sets the output rise, 0.42 ns from sae to 90% at ss, 105 C
 xdout_nor_na     dout      latch_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ low trip point, so the dip of the winning node moves the other output by under a quarter of supply
 xdout_nor_nb     dout      sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds the output low while the latch follows the bitlines
 
 * dout_b is the latch node on the blb side, gated by sae
-xdout_b_nor_pa   dout_b_mid sae_b  vdd       vdd sg13_lv_pmos w=1.0u l=0.25u ng=1 $ same as dout, so both latch nodes carry equal loads
+xdout_b_nor_pa   dout_b_mid sae_b  vdd       vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ same as dout, so both latch nodes carry equal loads
 xdout_b_nor_pb   dout_b    latch   dout_b_mid vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ same as dout
 xdout_b_nor_na   dout_b    latch   vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ same as dout
 xdout_b_nor_nb   dout_b    sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as dout
