@@ -26,6 +26,16 @@ HIGH_PAD      = 0.70                 # above the NMOS top, gates of side B
 ISO_FINGER    = 0.50
 ISO_PITCH     = 0.51
 
+# ---- Metal3 trunks (um) -----------------------------------------------------------
+# The latch trunks sit on their drain columns between the bitline and supply
+# trunks, and sae keeps clear of sae_b.
+TRUNK_X = {
+    "tail": CENTRE - 0.30, "sae_b":  CENTRE + 0.30,
+    "dout": CENTRE - 0.90, "dout_b": CENTRE + 0.90,
+    "bl":   CENTRE - 1.50, "blb":    CENTRE + 1.50,
+    "vss":  CENTRE - 2.60, "vdd":    CENTRE + 2.60,
+    "sae":  CENTRE - 3.20, "head":   CENTRE + 3.20,
+}
 MATCHED = [("latch", "latch_b"), ("dout", "dout_b"), ("bl", "blb")]
 PORTS   = ["bl", "blb", "sae", "dout", "dout_b", "vdd", "vss"]
 THROUGH = ["bl", "blb", "vdd", "vss"]
@@ -44,7 +54,7 @@ def gate_contact(x, y):
 
 
 def wire(layer, x1, y1, x2, y2, half=0.08):
-    """Straight wire of width 2 half between two points on one axis."""
+    """Wire of width 2 * half between two points on one axis."""
     drawing.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
@@ -111,14 +121,6 @@ class Row:
 
 
 # ---- Substrate tie -----------------------------------------------------------------
-# The latch trunks are flanked by the supply trunks, and sae keeps clear of sae_b.
-TRUNK_X = {
-    "tail": CENTRE - 0.30, "sae_b":   CENTRE + 0.30,
-    "dout": CENTRE - 0.90, "dout_b":  CENTRE + 0.90,
-    "bl":   CENTRE - 1.50, "blb":     CENTRE + 1.50,
-    "vss":  CENTRE - 2.60, "vdd":     CENTRE + 2.60,
-    "sae":  CENTRE - 3.20, "head":    CENTRE + 3.20,
-}
 drawing.device("ptap1", TRUNK_X["vss"] - 0.39, 0.20, w=0.78e-6, l=0.78e-6)
 stacks.append(("vss", TRUNK_X["vss"], 0.59))
 
@@ -313,6 +315,7 @@ for net, x, y in stacks:
     reach_y[net] = (min(low, y), max(high, y))
 
 # ---- Trunks and ports --------------------------------------------------------------------
+# both trunks of a pair span the same height
 for pair in MATCHED:
     low = min(reach_y[net][0] for net in pair)
     high = max(reach_y[net][1] for net in pair)
