@@ -1,8 +1,10 @@
 * ============================================================================
-* column.spice  Column slice assembly with estimated wire loads
+* column.spice  Column slice assembly of the drawn blocks
 * ============================================================================
 * The leaf blocks are listed cells, so sign-off supplies their netlists and
-* drops these includes. They are kept for runs by hand.
+* drops these includes. They are kept for runs by hand. The blocks abut in the
+* column, so their extractions carry all of the bitline and wordline wiring,
+* and the unselected rows carry the tile's per-cell wiring in lumped_cells.
 
 .include bitcell.spice
 .include lumped_cells.spice
@@ -25,10 +27,5 @@ xsense     bl blb sae dout dout_b vdd vss sense_amp
 * wordlines
 xwl_row0  sel wl_en wl      vdd vss wl_driver
 xwl_rows  vss wl_en wl_rows vdd vss wl_driver $ holds the 255 unselected rows low
-
-* wire load
-xwire_bl  bl  vss cparasitic c=10.3f $ row 0 pitch and periphery routing
-xwire_blb blb vss cparasitic c=10.3f $ same as bl
-xwire_wl  wl  vss cparasitic c=0.4f  $ row 0 pitch, other columns hang on the port
 
 .ends column

@@ -53,8 +53,9 @@ The table lists each finding with its fix and the run or test that covers it.
      - Serious
      - The real and the lumped cells start opposite to the value written. Errors count the stored
        value before the write, after it, after the hold, after the read, and the value read.
-     - Column testbench, and the planted fault write_driver_open_stack, which leaves the cell
-       unwritten and is caught by function_typical.
+     - Column testbench, and the planted fault write_driver_open_bl, which opens the write
+       driver's path to bl in the column assembly, leaves the cell unwritten and must be caught
+       by function_typical.
    * - 4
      - An extracted bitcell has no parameters, so instances with mult stop ngspice once the cell
        is drawn.
