@@ -2,7 +2,7 @@ sense_amp resolve time on the column's bitline load
 * ============================================================================
 * sa_resolve.sp  Resolve time of sense_amp with a 100 mV split
 * ============================================================================
-* Each bitline carries 256 unselected rows and 10.3 fF, the plan's estimate
+* Each bitline carries 256 unselected rows and 10.3 fF, an estimate
 * of periphery routing, which stands here for the wiring of the precharge and
 * write driver, left out of this bench. The split is set by a source behind 500 ohm and settles before sae.
 

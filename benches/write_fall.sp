@@ -5,7 +5,7 @@ GableColumn write driver bitline fall on the column's bitline load, driver alone
 * Each bitline carries what the column hangs on it: 256 rows of access
 * devices and wire, the precharge with pre_b high, the sense amplifier with
 * sae low (its isolation devices are on, so the latch nodes ride along) and
-* 10.3 fF, the plan's estimate of periphery routing, which stands here for the
+* 10.3 fF, an estimate of periphery routing, which stands here for the
 * wiring of the precharge and sense amplifier, simulated as schematics. The rows hold the value the write
 * removes, so their leakage holds the falling line up. din settles long
 * before we rises, as in P0. The first pass writes 0 (bl falls), the second

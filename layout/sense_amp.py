@@ -7,7 +7,7 @@ import sys
 from kit import Drawing
 
 # ---- Frame (um) ----------------------------------------------------------------
-WIDTH         = 7.85                 # five pitches of the 1.57 um bitcell
+WIDTH         = 7.85                 # ten Metal3 trunks 0.60 um apart, and margin
 CENTRE        = WIDTH / 2
 TRACK_PITCH   = 0.42                 # Metal2 tracks along x
 DEVICE_GAP    = 0.25                 # active to active between devices

@@ -25,64 +25,150 @@ circuits and validation.
 ```
  clk (400 MHz) --+                   +---------------------- column -------------------------+
  rst_n req wr    |                   | precharge and equalizer (PMOS)         <-- pre_b       |
- din sel      ---+->+------------+   | bl ===+==============+===============+==== blb         |
-                    | sequencer  |-->|       | bitcell      | lumped_cells  | wire load       |
- dout_q <-----------+ (sg13g2    |   |       | (row 0)      | (255 rows,    | (cparasitic)    |
-                    |  stdcells) |   |       |              |  opposite)    |                 |
-                    +------------+   | write driver (gated NMOS stacks)       <-- we din_q    |
-  pre_b wl_en we din_q sel_q sae     | sense amplifier (latch, tail)          <-- sae --> dout |
-  (vdd_seq rail)                     | wordline driver, row 0                 <-- sel_q wl_en |
-                                     | wordline driver, 255 rows held low                     |
+ din sel      ---+->+------------+   | bl ===+==============+=================== blb          |
+                    | sequencer  |-->|       | bitcell      | lumped_cells                    |
+ dout_q <-----------+ (sg13g2    |   |       | (row 0)      | (255 rows, opposite value)      |
+                    |  stdcells) |   | write driver (gated NMOS stacks)       <-- we din_q    |
+                    +------------+   | sense amplifier (latch, tail)          <-- sae --> dout |
+  pre_b wl_en we din_q sel_q sae     | wordline driver, row 0                 <-- sel_q wl_en |
+  (vdd_seq rail)                     | wordline driver, 255 rows held low                     |
                                      +------------------------- vdd rail ---------------------+
                                        wl --> 31 other columns (lumped_cells, own rail)
 ```
 
 A 400 MHz clock gives four 2.5 ns phases for each 10 ns access, as the following table shows.
+The command of the next access is registered at the falling clk edge inside P3. While req is low
+the precharge is off and the bitlines float, which keeps the hold current low, and the first access
+after an idle still gets the second half of P3 and all of P0 to precharge.
 
 | Phase | Read | Write |
 |---|---|---|
-| P0 | Precharge, command registered at the falling clk edge | Same |
+| P0 | Precharge | Precharge |
 | P1 | Precharge off, wl_en high | Precharge off, wl_en high, we high |
-| P2 | wl_en low, sae high | wl_en low, we high |
-| P3 | Precharge, sae held, dout_q captured at the start of P3 | we low, precharge |
+| P2 | wl_en low, sae high, dout_q captured at the falling clk edge | wl_en low, we high |
+| P3 | sae low, precharge, next command registered | we low, precharge, next command registered |
+
+The sense amplifier's outputs are NOR gates of the latch nodes and the inverted sae, so dout and
+dout_b stay low outside P2 of a read, whatever the bitlines do.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/gablecolumn.toml` on the schematic netlists
-(no layout is drawn yet), with the sequencer as the kit's transistor netlists. Rows held at 1.08 V
-run every corner at -40 and 105 C. Mismatch rows take 50 fixed-seed samples at each point.
+The figures below come from one run of `.ci/run` on a clean clone, which runs
+`signoff run signoff/gablecolumn.toml` and the configurations of the drawn blocks. The bitcell,
+precharge, write driver, sense amplifier and wordline driver are simulated on their extracted
+netlists (Magic, with wiring capacitance). lumped_cells is never drawn and carries the tile's
+per-cell bitline wiring of 0.53 fF, and the sequencer is the kit's transistor netlists of its
+standard cells. Because those cells have no layout, the sign-off table labels every row "met on
+the schematic". Rows held at 1.08 V run every corner at -40 and 105 C, and mismatch rows take 50
+fixed-seed samples at each point.
 
-The table lists every row of the specification and the project's own rows, with the worst
-figure over the corners, where it occurred, and the netlist that made it.
+The table lists every row of the specification and the project's own rows, with the worst figure
+over the corners, where it occurred, and the figure of the previous landing, which had no layout,
+estimated wire loads and precharge on in idle.
 
-| Row | Limit | Figure | Where | Netlist |
+| Row (testbench) | Limit | Figure | Where | Previous landing |
 |---|---|---|---|---|
-| function_typical (column) | 0 errors | 0 | tt | schematic, sequencer as stdcells |
-| function (column) | 0 errors | 0 | every corner | schematic, sequencer as stdcells |
-| read_snm (snm) | at least 50 mV | 61.6 mV | ff, 105 C, 1.08 V | schematic |
-| write_margin (write_margin) | at least 150 mV | 286.8 mV | ss, -40 C, 1.08 V | schematic |
-| read_access (column) | at most 5 ns | 2.39 ns | ss, 105 C, 1.08 V | schematic, extraction not done |
-| sa_offset (sa_offset) | at most 15 mV | 5.01 mV | ff, -40 C, 1.08 V | schematic, extraction not done |
-| bitline_split (column) | at least 100 mV | 338 mV | ss, 105 C, 1.08 V | schematic, extraction not done |
-| hold_leakage (leakage) | at most 0.6 uA | 0.596 uA | ff, 105 C, 1.32 V | schematic |
-| supply_current (supply) | at most 80 uA | 72.4 uA | tt | schematic, sequencer as stdcells |
+| function_typical (column) | 0 errors | 0 | tt | 0 |
+| function (column) | 0 errors | 0 | every corner | 0 |
+| read_snm (snm) | at least 50 mV | 59.2 mV | ff, 105 C, 1.08 V | 61.6 mV |
+| write_margin (write_margin) | at least 150 mV | 282.0 mV | ss, -40 C, 1.08 V | 286.8 mV |
+| read_access (column) | at most 5 ns | 2.65 ns | ss, -40 C, 1.08 V | 2.39 ns |
+| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | 5.01 mV |
+| bitline_split (column) | at least 100 mV | 251.8 mV | ss, 105 C, 1.08 V | 338 mV |
+| hold_leakage (leakage) | at most 0.6 uA | 0.412 uA | ff, 105 C, 1.32 V | 0.596 uA |
+| supply_current (supply) | at most 80 uA | 78.4 uA | tt | 72.4 uA |
+| hold_snm_retention, stretch (snm) | at least 50 mV | 253.9 mV | ff, 105 C, 0.8 V | 255.9 mV |
+| precharge_restore (precharge) | at most 10 mV | 0.12 mV | ss, 105 C | 0.03 mV |
+| precharge_equal (precharge) | at most 10 mV | 0.001 mV | ss, -40 C | 0.001 mV |
 | model_read_access | at most 15 % | not built | | |
-| hold_snm_retention, stretch (snm) | at least 50 mV | 255.9 mV | ff, 105 C, 0.8 V | schematic |
 | sequencer_bench, sequencer_reset | 0 | not built | | |
 | sequencer_routed, slack_slow, slack_fast | 0, 0 ns, 0 ns | not built | | |
-| precharge_restore (precharge) | at most 10 mV | 0.03 mV | ss, 105 C | schematic |
-| precharge_equal (precharge) | at most 10 mV | 0.001 mV | ss, 105 C | schematic |
 
 The run ended in SIGNOFF OPEN, because the rows that are not built stand in `signoff/pending`.
-The planted fault `write_driver_open_stack` (an open pull-down stack in the write driver) was
-caught by function_typical. The rows marked extracted in the specification are met on the
-schematic only, since no layout is drawn yet.
+The planted fault `write_driver_open_bl`, which opens the write driver's bl pin in the column
+assembly, was caught by function_typical with 5 wrong values.
+
+read_access rose by 0.26 ns and bitline_split fell by 86 mV between the landings. Earlier in this
+landing, with every block but the sense amplifier extracted, the wire estimates removed and
+lumped_cells carrying the tile's 0.53 fF a cell in place of the 0.3 fF estimate, the column gave
+2.46 ns and 260 mV at ss (`signoff sim`, column testbench). With the sense amplifier extracted too
+it gives 2.65 ns and 251.8 mV, and the extracted sense amplifier resolves in 0.44 ns at ss, 105 C
+against 0.27 ns on its schematic (`signoff sim signoff/sense_amp.toml sa_resolve --corner ss
+--schematic`). hold_leakage fell by 0.18 uA, and the leakage testbench gave 0.398 uA on the
+schematic with precharge off in idle. supply_current rose by 6 uA between the landings and stands
+1.6 uA under its limit. read_snm is 2.8 mV under the 62 mV budget that the cell was sized for, and
+meets its row.
+
+The column testbench also prints the time from wl at half supply to a 100 mV bitline split, a
+figure with no row, and the highest dout or dout_b outside the read, which it counts as an error
+above half supply. The table gives the worst of the four reads at each corner at 1.08 V, from the
+same run.
+
+| Corner | Temperature | wl to 100 mV split | Outputs outside the read |
+|---|---|---|---|
+| tt | 105 C | 0.68 ns | 7.3 mV |
+| ss | 105 C | 0.93 ns | 64.6 mV |
+| ss | -40 C | 0.90 ns | 68.4 mV |
+| ff | 105 C | 0.51 ns | 8.5 mV |
+| sf | 105 C | 0.76 ns | 9.6 mV |
+| fs | 105 C | 0.61 ns | 7.7 mV |
 
 The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, 105 C,
 best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 105 C). The rows precharge_restore and
-precharge_equal are the project's own and are not locked.
+precharge_equal are the project's own and are not locked. The corner crossings (slow devices
+cold, fast devices hot at low supply, and passives against the devices) are run outside CI by
+`make crossings`, and every row holds there, as `doc/crossings.md` shows.
 
-## 3. Blocks
+## 3. Drawn blocks
+
+Each block is drawn by one KLayout script under `layout/` from the kit's PCells (sg13_lv_nmos,
+sg13_lv_pmos, ptap1, ntap1), with wires, contacts and vias placed by coordinates. `make layout`
+writes `build/gds/CELL.gds`, and no GDS is committed. Each block has its own configuration
+`signoff/CELL.toml` of kind analog, with DRC in the kit's KLayout deck, LVS by Magic and netgen,
+and one row simulated on its extraction at tt, ss and ff, at -40 and 105 C. The column pitch is the
+bitcell's width of 2.50 um. The table gives each block's size and its row, from the same CI run,
+where every block configuration ended in SIGNOFF PASS with no DRC error and an LVS match.
+
+| Block | Size (um) | Area (um2) | Width in column pitches | Row | Limit | Figure (extracted) |
+|---|---|---|---|---|---|---|
+| bitcell | 2.50 x 3.04 | 7.60 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C |
+| tile (4 x 4 bitcells and taps) | 12.18 x 13.74 | 167.35 | 4.87 | bitline capacitance against lumped_cells | within 10 % | 8.74 %, ss |
+| precharge | 2.50 x 6.60 | 16.50 | 1 | restore from a full write | at most 10 mV | 0.12 mV, ff, 105 C |
+| write_driver | 2.50 x 21.90 | 54.75 | 1 | bitline fall | at most 1.25 ns | 1.04 ns, ss, 105 C |
+| sense_amp | 7.85 x 21.60 | 169.56 | 3.14 | resolve time, 100 mV split | at most 0.5 ns | 0.44 ns, ss, 105 C |
+| wl_driver | 10.83 x 1.91 | 20.63 | on the row side | wl rise with 32 columns | at most 300 ps | 229 ps, ss, 105 C |
+
+The bitcell's signed-off layout adds a test frame with its taps around the core, 2.98 x 6.03 um
+(17.97 um2), and its core is the one the tile abuts. The tile's area includes one row of substrate
+taps and its well taps on the left. The precharge and write driver are one column pitch wide. The
+sense amplifier is 3.14 pitches wide, so a bank with one sense amplifier per column needs it
+folded or shared through a column multiplexer. The wordline driver sits on the row's side, 1.91 um
+tall against the 3.04 um row pitch.
+
+In the sense amplifier the latch pairs and the isolation pair are each interdigitated (A B A B)
+with a dummy at each end of the row. The planted fault `sense_amp_open_tail` is a patch to
+`layout/sense_amp.py` that draws the tail device's drain strip without its Metal1 run and via, so
+the latch sources are cut off from the tail. LVS catches it in `signoff/sense_amp.toml`.
+
+The latch-up rule LU.b and the wide-line spacing rules M1.e, M2.e to M5.e and TM2.bR are in the
+kit's KLayout deck that signoff runs, and every one of them ran on every block. The DRC logs under
+`build/signoff/CELL/drc/` name each rule as it is executed, at the same lines for every block.
+
+| Rule | Log line |
+|---|---|
+| LU.b | front.log, line 414 |
+| M1.e | back.log, line 354 |
+| M2.e | back.log, line 361 |
+| M3.e | back.log, line 367 |
+| M4.e | back.log, line 373 |
+| M5.e | back.log, line 379 |
+| TM2.bR | back.log, line 428 |
+
+![Drawn tile and periphery](doc/plots/layout.png)
+
+The picture is generated by `doc/plots/layout.py` from the GDS files (`make plots`).
+
+## 4. Blocks and ports
 
 Each block is one hand-written SPICE file with the reason for each size beside the device. The
 table lists them.
@@ -90,23 +176,25 @@ table lists them.
 | File | Block | Ports |
 |---|---|---|
 | `cells/bitcell.spice` | 6T cell, no parameters | bl blb wl vdd vss |
-| `cells/lumped_cells.spice` | unselected rows, parameter rows | bl blb wl vdd vss |
+| `cells/lumped_cells.spice` | unselected rows, parameters rows and bitline_wire | bl blb wl vdd vss |
+| `cells/tile.spice` | 4 x 4 bitcells, the drawn tile's schematic | bl0 to bl3, blb0 to blb3, wl0 to wl3, vdd, vss |
 | `cells/precharge.spice` | PMOS pull-ups and equalizer | bl blb pre_b vdd |
 | `cells/write_driver.spice` | we-gated stacked NMOS pull-downs | bl blb din we vdd vss |
-| `cells/sense_amp.spice` | latch over an NMOS tail, PMOS isolation | bl blb sae dout dout_b vdd vss |
+| `cells/sense_amp.spice` | latch over an NMOS tail, PMOS isolation, NOR outputs | bl blb sae dout dout_b vdd vss |
 | `cells/wl_driver.spice` | NAND2 and inverter | sel wl_en wl vdd vss |
-| `cells/column.spice` | assembly with estimated wire loads | pre_b wl_en sel we din sae dout dout_b bl blb wl vdd vss |
+| `cells/column.spice` | assembly of the blocks | pre_b wl_en sel we din sae dout dout_b bl blb wl vdd vss |
 | `rtl/sequencer.sv` | phase counter and decode | clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q |
 
-Wire loads are estimated at 0.3 fF a cell on each bitline and 0.4 fF a cell on the wordline with
-the kit's cparasitic, plus 10 fF of periphery routing on each bitline.
+The blocks abut in the column, so their extractions carry all of the bitline and wordline wiring,
+and lumped_cells carries the wiring of the 255 unselected rows.
 
-## 4. Use
+## 5. Use
 
 The project needs the sign-off command `signoff`, which is installed on the machine and judges
-the benches, corners and rows. Only a run whose last line is SIGNOFF PASS is signed off. It also
-needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, and the IHP SG13G2
-PDK under `$PDK_ROOT`.
+the benches, corners, layouts and rows. Only a run whose last line is SIGNOFF PASS is signed off.
+It also needs ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout with its Python module,
+Magic, netgen, Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest comes from
+Debian's package python3-pytest, because Debian's Python refuses a pip install.
 
 The main job maps the sequencer and runs the column testbench at the typical corner, printing its
 figures:
@@ -115,42 +203,47 @@ figures:
 make column
 ```
 
-The tests build everything from source, run the pytest tests, run `signoff run` whole, and print
-the open items:
+The tests build everything from source, draw the layouts, run the pytest tests, run `signoff run`
+on every configuration under `signoff/`, and print the open items:
 
 ```
 make check
 ```
 
-`.ci/run` checks and installs what it uses, then calls `make check`.
+`.ci/run` checks and installs what it uses, then calls `make check`. `make crossings` runs the
+corner crossings and `make plots` redraws the layout picture, both outside CI.
 
-## 5. Testbenches
+## 6. Testbenches
 
 Every testbench is a plain ngspice deck under `benches/`. Inputs arrive through a source
 resistance with 100 ps edges or through a kit cell on a bench rail, and dout and dout_b each load a
-kit flip-flop's D pin. The table gives the CPU time of one run at tt, measured with `signoff sim`
-on one core, against the time the plan allows.
+kit flip-flop's D pin. The table gives the mean time of one run in the CI run above, taken from
+each run's files, with eight runs in parallel on eight cores. Each run has one thread, so its time
+is close to its CPU time.
 
-| Testbench | Method | CPU a run (s) | Allowed (s) |
-|---|---|---|---|
-| column | transient, two passes of write, opposite write and read, with the sequencer | 57 | 300 |
-| snm | DC butterflies for read and hold, then `tools/snm.py` | 3.2 | 3 |
-| write_margin | slow transient ramp of each bitline, 400 ns | 3.6 | 3 |
-| sa_offset | transient binary search, 13 transients | 4.1 | 6 |
-| leakage | transient hold, average vdd current | 2.4 | 60 |
-| supply | transient, alternating write and read, vdd plus vdd_seq | 49 | 300 |
-| precharge | transient restore from a full write | 1.5 | none given |
+| Testbench | Method | Runs in CI | Time a run (s) | CPU in CI (min) |
+|---|---|---|---|---|
+| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 41.7 | 10.4 |
+| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 2.0 | 33.1 |
+| write_margin | slow transient ramp of each bitline | 500 | 3.7 | 30.6 |
+| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 1.8 | 14.7 |
+| leakage | transient hold, average vdd current | 1 | 1.8 | 0.03 |
+| supply | transient, alternating write and read, vdd plus vdd_seq | 1 | 34.1 | 0.6 |
+| precharge | transient restore from a full write | 2 | 1.6 | 0.05 |
 
-The times include the start of `signoff sim`, about half a second. The snm and write_margin runs
-are slightly over the 3 s that the plan allows a DC sample.
+The block testbenches (bitcell_read, tile_cap, precharge_restore, write_fall, sa_resolve and
+wl_rise) take 1 to 4 s of wall time for all the runs of their row, and DRC takes 5 to 7 s a
+block.
 
-A whole run of `.ci/run` on a clean clone took 13 minutes of wall time on 8 cores (95 CPU
-minutes), against the 30 minutes it aims at.
+The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
+took 13.0 minutes of wall time and 93.3 CPU minutes on 8 cores, within the 20 minutes and 110 CPU
+minutes that CI is held to. From its CPU time, a machine with 2 cores would take about 47
+minutes.
 
-## 6. Open items
+## 7. Open items
 
 Every row not met and every part not built yet is listed in `signoff/pending`, which CI prints.
-At this landing the layout and extraction, the real-number model, the sequencer testbench and reset
-test, the OpenROAD flow, the datasheet and the corner crossings are not built. The rows that
-depend on them are printed as failed and listed. Design failures met on the way are described in
+At this landing the real-number model, the sequencer testbench and reset test, the OpenROAD flow
+of the sequencer, the datasheet, and the model and logic faults are not built. The rows that depend
+on them are printed as failed and listed. Design failures met on the way are described in
 `doc/failures/`, and the review of the plan is in `doc/design_review.rst`.

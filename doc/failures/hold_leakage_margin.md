@@ -26,3 +26,7 @@ value) and starts the bitlines at the level where their leakage balances. It gav
 1.32 V, 105 C (`signoff sim signoff/gablecolumn.toml leakage`, schematic). The column testbench
 now reads straight out of idle with the bitline that must stay high starting at 0 V, and the
 precharge rows read the bitlines 3.5 ns after pre_b.
+
+With the bitcell, precharge, write driver, sense amplifier and wordline driver drawn and simulated
+on their extraction, the same testbench gave 0.412 uA in the clean-clone run of `.ci/run`, which
+meets the aim of 0.57 uA.
