@@ -24,6 +24,6 @@ xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell
 * signoff extract signoff/tile.toml tile. The tile's own row compares it.
 xwire_bl      bl  vss cparasitic c={rows*bitline_wire} $ bitline, extracted
 xwire_blb     blb vss cparasitic c={rows*bitline_wire} $ bitline, extracted
-xwire_wl      wl  vss cparasitic c={rows*0.4f}         $ wordline, 0.4 fF a cell estimated, above the tile's 0.30 to 0.32 fF
+xwire_wl      wl  vss cparasitic c={rows*0.4f}         $ wordline, 0.4 fF a cell estimated, above 0.30 to 0.32 fF in the drawn tile
 
 .ends lumped_cells
