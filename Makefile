@@ -2,7 +2,7 @@
 # Makefile  Build, simulate and sign off the GableColumn slice
 # ============================================================================
 
-PYTHON   ?= python3
+PYTHON   ?= /usr/bin/python3
 CONFIG   := signoff/gablecolumn.toml
 CONFIGS  := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 KIT      := $(PDK_ROOT)/ihp-sg13g2

@@ -194,7 +194,8 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 the benches, corners, layouts and rows. Only a run whose last line is SIGNOFF PASS is signed off.
 It also needs ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout with its Python module,
 Magic, netgen, Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest comes from
-Debian's package python3-pytest, because Debian's Python refuses a pip install.
+Debian's package python3-pytest, because Debian's Python refuses a pip install, and the Makefile
+runs the tests on Debian's own /usr/bin/python3, whatever python3 comes first on PATH.
 
 The main job maps the sequencer and runs the column testbench at the typical corner, printing its
 figures:
