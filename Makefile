@@ -62,9 +62,22 @@ check: netlist test signoff
 crossings: netlist layout
 	signoff run crossings/crossings.toml
 
-# Datasheet pictures, committed with their generators
-plots: layout
+# Datasheet pictures, committed with their generators. Each picture's run
+# goes under build/plots, and the column's waveforms are simulated again there.
+PLOT_RUNS := build/plots
+PLOT_JOBS := 3
+
+plots: netlist layout
 	$(PLOT_PYTHON) doc/plots/layout.py --gds build/gds --out doc/plots/layout.png
+	signoff sim $(CONFIG) snm --corner ff --at vdd=1.08 --at temp=105 --samples 50 \
+	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/snm_ff105
+	$(PLOT_PYTHON) doc/plots/read_butterfly.py --run $(PLOT_RUNS)/snm_ff105 --out doc/plots/read_butterfly.png
+	signoff sim $(CONFIG) column --corner ss --at temp=105 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/column_ss105
+	$(PLOT_PYTHON) doc/plots/read_waveform.py --run $(PLOT_RUNS)/column_ss105 \
+	  --work $(PLOT_RUNS)/column_ss105_waves --out doc/plots/read_waveform.png
+	signoff sim $(CONFIG) sa_offset --corner ff --at vdd=1.08 --at temp=105 --samples 50 \
+	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/sa_offset_ff105
+	$(PLOT_PYTHON) doc/plots/sa_offset.py --run $(PLOT_RUNS)/sa_offset_ff105 --out doc/plots/sa_offset.png
 
 clean:
 	rm -rf build

@@ -3,9 +3,10 @@ GableColumn precharge restore of a fully written bitline pair
 * precharge.sp  Bitline restore after a full write
 * ============================================================================
 * bl starts at 0 V and blb at supply, as a write leaves them. Precharge is
-* asserted through a kit buffer, and both lines are read 3.5 ns after pre_b
-* crosses half supply. After a long idle, precharge has 3.75 ns, from the
-* falling clk edge in P3 to the start of P1.
+* asserted through a kit buffer, and both lines are read 2.5 ns after pre_b
+* crosses half supply. When the column leaves idle, pre_b falls from the
+* command register, and the sequencer's timing constraints hold it to the P0
+* edge, so precharge has at least the 2.5 ns of P0 before P1.
 
 .include ../cells/column.spice
 
@@ -49,7 +50,7 @@ tran 10p 6n
 meas tran supply find v(vdd) at=0.2n
 let half = supply/2
 meas tran t_pre when v(pre_b)=$&half fall=1
-let t_restored = t_pre + 3.5n
+let t_restored = t_pre + 2.5n
 meas tran bl_end  find v(bl)  at=$&t_restored
 meas tran blb_end find v(blb) at=$&t_restored
 let restore_mv = (supply - bl_end)*1000

@@ -4,7 +4,7 @@ GableColumn precharge restore of a fully written bitline pair, block alone
 * ============================================================================
 * The write left bl at 0 V and blb at supply. The 256 rows hold the value
 * opposite to that write, so their access leakage pulls on blb through the
-* whole restore. The restore is read 3.5 ns after pre_b crosses half supply.
+* whole restore. The restore is read 2.5 ns after pre_b crosses half supply.
 
 .include ../cells/lumped_cells.spice
 
@@ -38,7 +38,7 @@ meas tran t_pre when v(pre_b)=$&half fall=1
 if t_pre le 0.5n
   echo "pre_b never fell, so no figure is printed"
 else
-  let t_restored = t_pre + 3.5n
+  let t_restored = t_pre + 2.5n
   let gap_bl  = (v(vdd) - v(bl))*1000
   let gap_blb = (v(vdd) - v(blb))*1000
   meas tran gap_bl_end  find gap_bl  at=$&t_restored

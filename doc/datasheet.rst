@@ -1,0 +1,888 @@
+..
+   ============================================================================
+   datasheet.rst  GableColumn 6T SRAM column slice datasheet
+   ============================================================================
+
+=======================================
+GableColumn 6T SRAM column slice
+=======================================
+
+1. Description
+==============
+
+GableColumn is one column of a 256-row by 32-column SRAM bank for the data memory of a
+microcontroller, on the IHP SG13G2 PDK. The slice holds one bitline pair with 256 six-transistor
+cells in sg13_lv devices, a PMOS precharge and equalizer, a data-gated NMOS write driver, a latch
+sense amplifier with PMOS isolation, a CMOS wordline driver, and a four-phase sequencer written
+in SystemVerilog and mapped to sg13g2_stdcell. A 400 MHz clock divides each 10 ns access into four
+2.5 ns phases. Read access is at most 5 ns at 1.08 V from wordline rise to sense output, and is
+2.65 ns at the slowest corner.
+
+One cell is simulated as drawn and extracted. It shares its bitlines with one lumped equivalent of
+the other 255 cells, which holds the opposite value, so bitline capacitance and unselected-cell
+leakage take their worst size and sign in every figure below.
+
+The block diagram shows the sequencer, the column and the wordline that leaves the slice for the
+other 31 columns of the row.
+
+::
+
+   clk (400 MHz) --+                   +---------------------- column -------------------------+
+   rst_n req wr    |                   | precharge and equalizer (PMOS)         <-- pre_b       |
+   din sel      ---+->+------------+   | bl ===+==============+=================== blb          |
+                      | sequencer  |-->|       | bitcell      | lumped_cells                    |
+   dout_q <-----------+ (sg13g2    |   |       | (row 0)      | (255 rows, opposite value)      |
+                      |  stdcells) |   | write driver (gated NMOS stacks)       <-- we din_q    |
+                      +------------+   | sense amplifier (latch, tail)          <-- sae --> dout |
+    pre_b wl_en we din_q sel_q sae     | wordline driver, row 0                 <-- sel_q wl_en |
+    (vdd_seq rail)                     | wordline driver, 255 rows held low                     |
+                                       +------------------------- vdd rail ---------------------+
+                                         wl --> 31 other columns (lumped_cells, own rail)
+
+The sense amplifier's outputs are NOR gates of the latch nodes and the inverted sae, so dout and
+dout_b stay low outside the sense window of a read. Precharge is off while the column is idle, so
+the bitlines float and the hold current stays low.
+
+2. Pins
+=======
+
+The slice has the pins in the following table. Inputs are registered by the sequencer, which runs
+from its own rail vdd_seq.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 66
+
+   * - Pin
+     - Direction
+     - Rail
+     - Function
+   * - clk
+     - input
+     - vdd_seq
+     - Phase clock, 400 MHz. Four periods make one access.
+   * - rst_n
+     - input
+     - vdd_seq
+     - Asynchronous reset, active low. Clears every flip-flop and puts the counter in P0.
+   * - req
+     - input
+     - vdd_seq
+     - Access request for the next access. With req low the column is idle and precharge is off.
+   * - wr
+     - input
+     - vdd_seq
+     - High for a write, low for a read.
+   * - din
+     - input
+     - vdd_seq
+     - Write data.
+   * - sel
+     - input
+     - vdd_seq
+     - Row select. High raises the wordline of row 0, low leaves it low (an access to another row).
+   * - dout_q
+     - output
+     - vdd_seq
+     - Read data, registered in P2 of a read and held through writes and idle accesses.
+   * - wl
+     - output
+     - vdd
+     - Wordline of row 0, which continues to the other 31 columns of the row.
+   * - vdd
+     - supply
+     -
+     - Column supply: cells, precharge, write driver, sense amplifier and wordline drivers.
+   * - vdd_seq
+     - supply
+     -
+     - Sequencer supply, kept apart from vdd so that hold leakage is measured on the column alone.
+   * - vss
+     - ground
+     -
+     - Ground and substrate.
+
+The sequencer drives the column through the internal signals listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Signal
+     - Function
+   * - pre_b
+     - Precharge and equalize while low.
+   * - wl_en
+     - Wordline enable, ANDed with sel_q in the wordline driver.
+   * - we
+     - Write enable of the write driver.
+   * - din_q, sel_q
+     - Registered data and row select, stable through the access.
+   * - sae
+     - Sense enable. Fires the latch and isolates it from the bitlines.
+   * - dout, dout_b
+     - Sense outputs, each loaded by a kit flip-flop's D pin.
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet is held over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd and vdd_seq
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Retention supply, hold only (stretch row)
+     -
+     - 0.80
+     -
+     - V
+   * - Temperature
+     - -40
+     - 25
+     - 105
+     - C
+   * - Clock frequency
+     -
+     - 400
+     -
+     - MHz
+   * - Access rate
+     -
+     - 100
+     -
+     - MHz
+
+The corners are listed in the next table. Rows held at 1.08 V run every corner at that supply and
+at both -40 and 105 C, in addition to the corner's own point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors, bipolar
+   * - tt
+     - typical
+     - 1.20
+     - 25
+     - typical
+   * - ss
+     - slow NMOS, slow PMOS
+     - 1.08
+     - -40
+     - wcs
+   * - ff
+     - fast NMOS, fast PMOS
+     - 1.32
+     - 105
+     - bcs
+   * - sf
+     - slow NMOS, fast PMOS
+     - 1.08
+     - -40
+     - typical
+   * - fs
+     - fast NMOS, slow PMOS
+     - 1.08
+     - 105
+     - typical
+
+In the testbenches, every input arrives with 100 ps edges through a source resistance (100 ohm
+for clk, 500 ohm for the others) or from a kit cell on a testbench rail, and dout and dout_b each
+drive the D pin of a kit flip-flop (sg13g2_dfrbpq_1).
+
+4. Access timing
+================
+
+4.1 Phases
+----------
+
+Each access takes four phases of the 400 MHz clock, as the following table shows. The command of
+the next access (req, wr, din and sel) is registered at the falling clk edge inside P3, so the
+inputs must be stable around that edge. The testbenches change them 0.5 ns after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Phase
+     - Read
+     - Write
+   * - P0
+     - Precharge
+     - Precharge
+   * - P1
+     - Precharge off, wl_en high
+     - Precharge off, wl_en high, we high
+   * - P2
+     - wl_en low, sae high, dout_q captured at the falling clk edge
+     - wl_en low, we high
+   * - P3
+     - sae low, precharge, next command registered
+     - we low, precharge, next command registered
+
+The first access after an idle still gets the second half of P3 and all of P0 to precharge,
+because precharge turns on as soon as req is registered.
+
+4.2 Measured edges
+------------------
+
+The edges of the second read of each value at ss, 1.08 V, 105 C are given in the following
+table, from the column testbench on the extracted blocks (run column_ss105, section 9.1, simulated
+again with waveforms written). Each time is taken at half supply from the clock edge that starts
+the phase, and both values give the same times within 10 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Event
+     - From
+     - Delay (ns)
+   * - pre_b rises, precharge off
+     - P1 edge
+     - 0.43
+   * - wl rises
+     - P1 edge
+     - 0.81
+   * - sae rises
+     - P2 edge
+     - 0.55
+   * - wl falls
+     - P2 edge
+     - 0.72
+   * - dout or dout_b rises
+     - sae rising
+     - 0.40
+   * - dout_q captured (sequencer read clock rises)
+     - dout rising
+     - 0.38
+   * - pre_b falls, precharge on
+     - P3 edge
+     - 0.44
+   * - sae falls
+     - P3 edge
+     - 0.48
+   * - dout or dout_b falls
+     - P3 edge
+     - 0.88
+
+Read access, from wl to the first output at half supply, is 2.64 ns in this run. Note that the
+wordline falls 0.17 ns after sae rises at this corner, because wl_en and sae leave the same clock
+edge and the wordline driver is the slower path. The overlap does no harm, because the cell keeps
+pulling down the bitline that is already lower, which falls a further 23 mV, while the isolation
+devices cut the latch off from the bitlines as sae completes its rise. The sense window closes
+and precharge returns within 40 ps of each other at the P3 edge.
+
+.. figure:: plots/read_waveform.png
+   :width: 100%
+
+   Second read of 1 and of 0 at ss, 1.08 V, 105 C, with the phases shaded (generated by
+   ``doc/plots/read_waveform.py`` from run column_ss105).
+
+4.3 Split time
+--------------
+
+Read access is set mostly by the sequencer's phases, so the column testbench also prints the time
+from wl at half supply to a 100 mV bitline split, a figure with no row. The following table gives
+the worst of the four reads at each corner at 1.08 V, with the highest level of dout or dout_b
+outside the read (CI run, extracted blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - wl to 100 mV split (ns)
+     - Outputs outside the read (mV)
+   * - tt
+     - 105
+     - 0.68
+     - 7.3
+   * - ss
+     - 105
+     - 0.93
+     - 64.6
+   * - ss
+     - -40
+     - 0.90
+     - 68.4
+   * - ff
+     - 105
+     - 0.51
+     - 8.5
+   * - sf
+     - 105
+     - 0.76
+     - 9.6
+   * - fs
+     - 105
+     - 0.61
+     - 7.7
+
+5. Electrical characteristics
+=============================
+
+5.1 Rows of the specification
+-----------------------------
+
+The following table lists every row of the specification with its limit, the worst figure over
+its corners and where it occurred. The run names are defined in section 9.1. "Extracted" means
+that the bitcell, precharge, write driver, sense amplifier and wordline driver are simulated on
+their extracted netlists, while lumped_cells and the sequencer's kit cells, which have no layout,
+stay netlists. The sign-off command therefore prints these rows as met on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 12 20
+
+   * - Row (testbench)
+     - Limit
+     - Figure
+     - Status
+     - Where
+     - Netlist
+     - Run
+   * - function_typical (column)
+     - 0 errors
+     - 0
+     - met
+     - tt
+     - extracted
+     - CI
+   * - function (column)
+     - 0 errors
+     - 0
+     - met
+     - every corner
+     - extracted
+     - CI, column_ss105
+   * - read_snm (snm), mean minus 3 sigma
+     - at least 50 mV
+     - 59.2 mV
+     - met
+     - ff, 1.08 V, 105 C
+     - extracted
+     - CI, snm_ff105
+   * - write_margin (write_margin), mean minus 3 sigma
+     - at least 150 mV
+     - 282.0 mV
+     - met
+     - ss, 1.08 V, -40 C
+     - extracted
+     - CI
+   * - read_access (column)
+     - at most 5 ns
+     - 2.65 ns
+     - met
+     - ss, 1.08 V, -40 C
+     - extracted
+     - CI
+   * - sa_offset (sa_offset), sigma
+     - at most 15 mV
+     - 4.94 mV
+     - met
+     - ff, 1.08 V, 105 C
+     - extracted
+     - CI, sa_offset_ff105
+   * - bitline_split (column)
+     - at least 100 mV
+     - 251.8 mV
+     - met
+     - ss, 1.08 V, 105 C
+     - extracted
+     - CI, column_ss105
+   * - hold_leakage (leakage)
+     - at most 0.6 uA
+     - 0.412 uA
+     - met
+     - ff, 1.32 V, 105 C
+     - extracted
+     - CI, supply_leakage
+   * - supply_current (supply)
+     - at most 80 uA
+     - 78.4 uA
+     - met
+     - tt
+     - extracted
+     - CI, supply_leakage
+   * - model_read_access (model)
+     - at most 15 %
+     - not yet run
+     - pending
+     - tt
+     - model against extracted
+     - not yet run
+   * - hold_snm_retention (snm), stretch, mean minus 3 sigma
+     - at least 50 mV
+     - 253.9 mV
+     - met
+     - ff, 0.8 V, 105 C
+     - extracted
+     - CI
+   * - sequencer_bench (sequencer_bench)
+     - 0 failed checks
+     - not yet run
+     - pending
+     - tt
+     - model and RTL
+     - not yet run
+   * - sequencer_reset (sequencer_bench)
+     - 0 unknown outputs
+     - not yet run
+     - pending
+     - tt
+     - RTL
+     - not yet run
+   * - sequencer_routed (sequencer_flow)
+     - 0 violations
+     - not yet run
+     - pending
+     - tt
+     - routed layout
+     - not yet run
+   * - sequencer_slack_slow (sequencer_flow)
+     - at least 0 ns
+     - not yet run
+     - pending
+     - slow, 5 % derate
+     - routed layout
+     - not yet run
+   * - sequencer_slack_fast (sequencer_flow)
+     - at least 0 ns
+     - not yet run
+     - pending
+     - fast, 5 % derate
+     - routed layout
+     - not yet run
+
+Where a run of section 9.1 repeats a point of the CI run, it gives the same figure: 59.16 mV read
+SNM, 4.94 mV offset sigma, 251.8 mV split, 0.412 uA hold leakage and 78.4 uA supply current.
+At ss, 1.08 V, 105 C the column run gives 2.647 ns read access, against 2.65 ns at -40 C.
+
+5.2 Rows of the project
+-----------------------
+
+The project adds the rows in the following table. The precharge rows of the slice's configuration
+run on the column's precharge testbench at ss, -40 and 105 C. Each drawn block also has a
+configuration of its own, with one row simulated on that block's extraction alone at tt, ss and
+ff, at -40 and 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 12 12 14 8 10
+
+   * - Row (configuration)
+     - Quantity
+     - Limit
+     - Figure
+     - Where
+     - Netlist
+     - Run
+   * - precharge_restore (slice)
+     - lower bitline below vdd 3.5 ns after precharge, from a full write
+     - at most 10 mV
+     - 0.12 mV
+     - ss, 105 C
+     - extracted
+     - CI
+   * - precharge_equal (slice)
+     - bitline difference 3.5 ns after precharge, from a full write
+     - at most 10 mV
+     - 0.001 mV
+     - ss, -40 C
+     - extracted
+     - CI
+   * - bitcell_read (bitcell)
+     - read current into the low node, bitline near vdd, 1.08 V
+     - at least 15 uA
+     - 28.05 uA
+     - ss, 105 C
+     - extracted
+     - CI
+   * - tile_cap (tile)
+     - per-cell bitline capacitance of lumped_cells against the tile, magnitude
+     - at most 10 %
+     - 8.74 %
+     - ss
+     - extracted
+     - CI
+   * - precharge_restore (precharge)
+     - lower bitline below vdd 3.5 ns after pre_b falls, from a full write
+     - at most 10 mV
+     - 0.12 mV
+     - ff, 105 C
+     - extracted
+     - CI
+   * - write_fall (write_driver)
+     - we to bitline at 10 % of vdd on the column's bitline load
+     - at most 1.25 ns
+     - 1.04 ns
+     - ss, 105 C
+     - extracted
+     - CI
+   * - sa_resolve (sense_amp)
+     - sae to output at half supply, 100 mV split
+     - at most 0.5 ns
+     - 0.44 ns
+     - ss, 105 C
+     - extracted
+     - CI
+   * - wl_rise (wl_driver)
+     - wordline 10-90 % rise with 32 columns
+     - at most 300 ps
+     - 229 ps
+     - ss, 105 C
+     - extracted
+     - CI
+
+5.3 Read stability and sense offset
+-----------------------------------
+
+The read butterflies of the 50 mismatch samples at the read SNM row's worst point are shown below
+(run snm_ff105). Their read SNM has a mean of 95.3 mV and a sigma of 12.04 mV, so mean minus
+3 sigma is 59.2 mV. The lowest sample gives 65.5 mV and the highest 122.0 mV. The butterfly is
+taken on the column with the wordline up through its driver, and the bitlines are held by the
+precharge devices against the lumped cells' leakage rather than by ideal sources.
+
+.. figure:: plots/read_butterfly.png
+   :width: 100%
+
+   Read butterflies at ff, 1.08 V, 105 C, 50 samples, with the inscribed square of the first
+   sample's smaller lobe (generated by ``doc/plots/read_butterfly.py`` from run snm_ff105).
+
+The sense amplifier's raw offset at its worst point (run sa_offset_ff105) has a mean of +0.66 mV
+and a sigma of 4.94 mV over 50 samples, from -10.75 to +11.25 mV. The search resolves the offset
+to 0.5 mV. No trim is provided. The same samples resolve a 100 mV split in 0.25 to 0.27 ns.
+
+.. figure:: plots/sa_offset.png
+   :width: 100%
+
+   Sense amplifier offset at ff, 1.08 V, 105 C, 50 samples (generated by
+   ``doc/plots/sa_offset.py`` from run sa_offset_ff105).
+
+5.4 Rows that do not apply
+--------------------------
+
+No block contains a feedback amplifier or a self-biased bias circuit, so no stability or start-up
+row applies. ngspice's transient analysis is noiseless, so a noise figure of this clocked circuit
+could only be an estimate from a .noise analysis, and would be labelled as one. The design quotes
+no noise figure.
+
+6. Supply and leakage
+=====================
+
+Supply current is taken at tt, 1.20 V, 25 C with alternating write and read at 100 MHz, and
+counts both rails. The split between the rails is given in the following table (run
+supply_leakage, extracted blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Average current (uA)
+   * - vdd (column)
+     - 30.95
+   * - vdd_seq (sequencer)
+     - 47.48
+   * - Total, row supply_current (limit 80 uA)
+     - 78.43
+
+The total corresponds to 0.94 pJ an access at 1.20 V. The sequencer draws most of it, because its
+phase counter sees every 400 MHz edge.
+
+Hold leakage is the average vdd current of the idle column at ff, 1.32 V, 105 C, with the
+sequencer's rail excluded. It is 0.412 uA against a limit of 0.6 uA (CI run and run
+supply_leakage, extracted blocks). The budget behind it is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget (nA)
+   * - 256 cells at 1.65 nA
+     - 422
+   * - Two wordline drivers
+     - 30
+   * - Write driver
+     - 20
+   * - Sense amplifier and precharge
+     - 15
+   * - Total
+     - 487
+
+With precharge off in idle, the column draws 0.398 uA on the schematic and 0.412 uA with the
+drawn blocks extracted.
+
+7. Layout
+=========
+
+Each block is drawn from the PDK's PCells under ordinary logic rules, checked by DRC and LVS, and
+simulated on its extraction. The column pitch is the bitcell's width of 2.50 um and the row pitch
+its height of 3.04 um. The following table gives each block's size against the pitch (CI run,
+every block configuration ended in SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Width in column pitches
+   * - bitcell
+     - 2.50 x 3.04
+     - 7.60
+     - 1
+   * - tile, 4 x 4 bitcells with taps
+     - 12.18 x 13.74
+     - 167.35
+     - 4.87
+   * - precharge
+     - 2.50 x 6.60
+     - 16.50
+     - 1
+   * - write_driver
+     - 2.50 x 21.90
+     - 54.75
+     - 1
+   * - sense_amp
+     - 7.85 x 21.60
+     - 169.56
+     - 3.14
+   * - wl_driver
+     - 10.83 x 1.91
+     - 20.63
+     - on the row side, 1.91 um of the 3.04 um row pitch
+
+The precharge and write driver fit the column pitch. The sense amplifier is 3.14 pitches wide,
+so a bank with one sense amplifier per column needs it folded or shared through a column
+multiplexer. A column of 256 cells is 778 um tall, and the precharge, write driver and sense
+amplifier add 50.1 um to it. The tile's area includes one row of substrate taps and its well taps.
+The sequencer maps to 17 standard cells of 424.6 um2 (Yosys cell area, not placed). Its placed
+and routed area comes from the OpenROAD flow, which is not yet run.
+
+.. figure:: plots/layout.png
+   :width: 60%
+
+   Drawn tile and periphery (generated by ``doc/plots/layout.py`` from the GDS files that
+   ``make layout`` draws).
+
+8. Model and agreement
+======================
+
+A real-number SystemVerilog model of the column reads like its equations. It gives the wordline
+delay, the bitline split from the read current, the unselected-cell leakage and the bitline
+capacitance, the sensing time, the access time, the hold leakage and the energy of an access.
+Its parameters come from block simulations at the same corner, and its read access is compared
+with the column testbench on the extracted blocks at tt. The following table gives the agreement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors (extracted)
+     - Difference
+     - Limit
+     - Run
+   * - Read access at tt
+     - not yet run
+     - not yet run
+     - not yet run
+     - at most 15 %
+     - not yet run
+
+The model's parameters are listed in the following table with the block run that sets each one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value at tt
+     - Block run
+   * - Wordline delay
+     - not yet run
+     - not yet run
+   * - Read current
+     - not yet run
+     - not yet run
+   * - Bitline capacitance
+     - not yet run
+     - not yet run
+   * - Unselected-cell leakage
+     - not yet run
+     - not yet run
+   * - Sensing time
+     - not yet run
+     - not yet run
+
+9. Verification
+===============
+
+9.1 Runs
+--------
+
+Every figure in this datasheet comes from one of the runs in the following table. The CI run is
+``.ci/run`` on a clean clone, which runs ``signoff run`` on every configuration of the slice and of
+the drawn blocks. Its figures are recorded in the project overview (GableColumn, section 2,
+Results, and section 3, Drawn blocks). The other runs are made by ``make plots`` or by hand, from
+the project's root.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Run
+     - Command
+   * - CI
+     - ``.ci/run`` (``make check``)
+   * - snm_ff105
+     - ``signoff sim signoff/gablecolumn.toml snm --corner ff --at vdd=1.08 --at temp=105
+       --samples 50 --out build/plots/snm_ff105``
+   * - column_ss105
+     - ``signoff sim signoff/gablecolumn.toml column --corner ss --at temp=105
+       --out build/plots/column_ss105``, then its deck again with waveforms written, by
+       ``doc/plots/read_waveform.py``
+   * - sa_offset_ff105
+     - ``signoff sim signoff/gablecolumn.toml sa_offset --corner ff --at vdd=1.08 --at temp=105
+       --samples 50 --out build/plots/sa_offset_ff105``
+   * - supply_leakage
+     - ``signoff sim signoff/gablecolumn.toml supply leakage --out build/datasheet/supply_leakage``
+   * - crossings
+     - ``make crossings``
+
+9.2 Testbenches
+---------------
+
+Every testbench is a plain ngspice deck with one thread a run and fixed seeds. The following table
+lists the testbenches of the slice with their method and the CPU time of one run in the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 10 20
+
+   * - Testbench
+     - Method
+     - Runs in CI
+     - Time a run (s)
+   * - column
+     - transient of the whole slice with the sequencer, two passes of read, write, opposite write
+       to another row and read
+     - 15
+     - 41.7
+   * - snm
+     - DC butterfly, read or hold, then the static noise margin tool
+     - 1,000
+     - 2.0
+   * - write_margin
+     - slow transient ramp of each bitline with the wordline at supply
+     - 500
+     - 3.7
+   * - sa_offset
+     - transient bracket and bisection of the input to 0.5 mV
+     - 500
+     - 1.8
+   * - leakage
+     - transient hold, average vdd current after settling
+     - 1
+     - 1.8
+   * - supply
+     - transient, alternating write and read, vdd and vdd_seq
+     - 1
+     - 34.1
+   * - precharge
+     - transient restore from a full write
+     - 2
+     - 1.6
+
+The block testbenches (bitcell_read, tile_cap, precharge_restore, write_fall, sa_resolve and
+wl_rise) take 1 to 4 s of wall time for all the runs of their row. The whole CI run took 13.0
+minutes of wall time and 93.3 CPU minutes on 8 cores.
+
+9.3 Corners and mismatch
+------------------------
+
+Each row runs at the corners of section 3. The rows held at 1.08 V run every corner at -40 and
+105 C. The read SNM, write margin and offset rows, and the stretch row for hold SNM, take 50
+mismatch samples with fixed seeds at each point, through the PDK's mismatch library sections. The
+column's margins are measured with the real cell against lumped_cells, whose copies share one
+mismatch draw, so the unselected rows add almost no offset.
+
+9.4 Corner crossings
+--------------------
+
+Outside CI, the shortest testbench of each block and the column testbenches run once, with
+nominal devices, at four crossings of the corners' devices, supply, temperature and passives.
+They are slow and cold devices with worst-case and with best-case passives, fast and hot devices
+at 1.08 V, and fast and hot devices at 1.32 V with worst-case passives. Every row holds at every
+crossing (GableColumn corner crossings, section 4). The tightest are the tile's capacitance match
+with heavy wires (9.1 % against 10 %) and the sense amplifier's resolve time when slow and cold
+(0.42 ns against 0.5 ns).
+
+9.5 Planted faults and tests
+----------------------------
+
+Each planted fault is a patch applied to a copy of the project, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - write_driver_open_bl
+     - the write driver's bl pin is left unconnected in the column assembly
+     - function_typical, 5 wrong values (CI)
+   * - sense_amp_open_tail
+     - the tail device's drain strip is drawn without its Metal1 run and via
+     - LVS of the sense amplifier (CI)
+   * - model fault
+     - a circuit fault that moves a figure of the model
+     - not yet run
+   * - logic fault
+     - a fault in the sequencer
+     - not yet run
+
+The static noise margin tool is covered by pytest tests with butterflies of known answer, unequal
+lobes in both orders, monostable cells and broken or truncated sweeps, which must fail. A second
+test file checks that lumped_cells repeats the bitcell's devices, that the bitcell takes no
+parameters, and that no subcircuit of the project carries m.
+
+10. Open items
+==============
+
+Every row not met and every part not built stands in the project's list of open items, which CI
+prints after each run. At this landing it reads as follows.
+
+::
+
+   gablecolumn:spec:model_read_access     no model yet, so no figure: the real-number model and its command bench come with the model
+   gablecolumn:spec:sequencer_bench       no figure yet: the self-checking sequencer bench around the model comes with the model
+   gablecolumn:spec:sequencer_reset       no figure yet: the reset test in Icarus comes with the sequencer bench
+   gablecolumn:spec:sequencer_routed      no figure yet: the stock OpenROAD flow script for the sequencer is not written
+   gablecolumn:spec:sequencer_slack_slow  no figure yet: slack comes from the OpenROAD flow, which is not written
+   gablecolumn:spec:sequencer_slack_fast  no figure yet: slack comes from the OpenROAD flow, which is not written
+   model           the real-number SystemVerilog model of the column, with parameters from block runs
+   sequencer_bench self-checking bench around the model, reset test in Icarus, and the check that dout_q holds through writes and idle accesses
+   sequencer_flow  the kit's stock OpenROAD flow for the sequencer at slow and fast corners with a 5% derate
+   datasheet       the datasheet
+   fault_model     a circuit fault that moves a figure of the model comes with the model
+   fault_logic     a logic fault comes with the sequencer bench
+
+The CI run ended in SIGNOFF OPEN, because every row that failed stands in this list. Later work
+would add read and write assist by wordline underdrive, a replica-timed sense enable, and Liberty
+and LEF views.

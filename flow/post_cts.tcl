@@ -1,0 +1,12 @@
+# ============================================================================
+# post_cts.tcl  Port budgets on the built tree, then timing repair
+# ============================================================================
+
+# The SDC is read again so that its port delays count from the built tree.
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

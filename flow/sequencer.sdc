@@ -1,0 +1,67 @@
+# ============================================================================
+# sequencer.sdc  Sequencer timing constraints at 400 MHz
+# ============================================================================
+
+source /opt/signoff/sdc.tcl
+
+# ---- Clocks -----------------------------------------------------------------
+create_clock -name clk -period 2.500 [get_ports clk]
+
+# The command registers are clocked by command_clock_gate, which passes the
+# falling clk edge inside P3 once an access (edges 2 and 3 of every eight).
+# -combinational keeps the latency on the gate's clk input, because OpenSTA
+# otherwise takes the late latency through the counter flip-flops.
+create_generated_clock -name command_clk -source [get_ports clk] -edges {2 3 10} \
+    -combinational [get_pins command_clock_gate/Y]
+
+# dout_q is clocked by read_clock_gate at the falling clk edge inside P2 of a
+# read, again once an access. Without -combinational its late latency runs
+# through req_q and sae, about 1.4 ns too long.
+create_generated_clock -name read_clk -source [get_ports clk] -edges {2 3 10} \
+    -combinational [get_pins read_clock_gate/Y]
+
+set_clock_uncertainty -setup 0.10 [all_clocks]
+set_clock_uncertainty -hold  0.05 [all_clocks]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# ---- Environment ------------------------------------------------------------
+set inputs  [get_ports {rst_n req wr din sel dout}]
+set outputs [get_ports {pre_b wl_en we din_q sel_q sae dout_q}]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
+set_load 0.010 $outputs
+
+# ---- Port budgets -----------------------------------------------------------
+# Delays count from the mean clock arrival at the registers once the tree is
+# built, and from the clock port before it.
+set outside [at_mean_arrival clk]
+set_input_delay  {*}$outside -max 0.50 $inputs
+set_input_delay  {*}$outside -min 0.10 $inputs
+set_output_delay {*}$outside -max 0.50 $outputs
+set_output_delay {*}$outside -min 0.00 $outputs
+
+# pre_b drives the precharge devices alone, so it has no setup to meet. It
+# must fall by the P0 edge, which leaves precharge all of P0 when the column
+# leaves idle, and the precharge rows read the restore 2.5 ns after pre_b.
+set_output_delay {*}$outside -max 0.00 [get_ports pre_b]
+
+# ---- Exceptions -------------------------------------------------------------
+# The command registers change in the second half of P3, where q0 = 0 holds
+# wl_en, we and sae low, and the column ignores din_q and sel_q until we and
+# wl_en rise. These outputs are first used at the P1 edge, one cycle after
+# the P0 edge. pre_b keeps its half-cycle check to the P0 edge, because
+# precharge starts from req_q when the column leaves idle.
+set_multicycle_path -setup 2 -from [get_clocks command_clk] \
+    -to [get_ports {wl_en we sae din_q sel_q}]
+set_multicycle_path -hold 1 -from [get_clocks command_clk] \
+    -to [get_ports {wl_en we sae din_q sel_q}]
+
+# ---- Derates ----------------------------------------------------------------
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late  1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late  1.05 -net_delay

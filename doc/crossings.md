@@ -56,6 +56,9 @@ extractions, with lumped_cells and the sequencer as netlists.
 | column | write_margin | write_margin | ss_cold | 353 mV | at least 150 mV | met | extracted |
 | sense_amp | sa_offset | sa_offset | ss_cold | 0.75 mV | at most 15 mV | met | extracted |
 
+The precharge restore is read 2.5 ns after pre_b falls, the whole of P0, which is what the
+sequencer's timing constraints leave precharge when the column leaves idle.
+
 Every row holds at every crossing. The tightest are the tile's capacitance match with heavy
 wires (9.1% against 10%) and the sense amplifier's resolve time when slow and cold (0.42 ns
 against 0.5 ns). The write driver, whose bitline carries about 230 fF at 1.08 V against a
@@ -74,7 +77,7 @@ The table gives each row's figure at each crossing.
 |---|---|---|---|---|---|
 | bitcell_read | uA | 28.90 | 45.02 | 28.90 | 75.14 |
 | tile_cap | % | 8.74 | 5.90 | 6.11 | 9.12 |
-| precharge_restore | mV | 0.0013 | 0.138 | 0.0001 | 0.125 |
+| precharge_restore | mV | 0.084 | 0.138 | 0.017 | 0.125 |
 | write_fall | ns | 1.023 | 0.658 | 0.951 | 0.524 |
 | sa_resolve | ns | 0.416 | 0.264 | 0.416 | 0.195 |
 | wl_rise | ps | 189.7 | 165.4 | 177.5 | 137.5 |
