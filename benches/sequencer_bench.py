@@ -77,9 +77,9 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    column = ROOT / "model/column.sv"
+    column = [ROOT / "model/slice.sv", ROOT / "model/column.sv"]
     models = [STDCELL / "sg13g2_udp.v", STDCELL / "sg13g2_stdcell.v"]
-    for path in models + [RTL, column]:
+    for path in models + [RTL] + column:
         if not path.is_file():
             fail(f"{path} is missing")
 
@@ -89,9 +89,9 @@ def main():
     if NETLIST.stat().st_mtime < RTL.stat().st_mtime:
         fail(f"{NETLIST.relative_to(ROOT)} is older than {RTL.relative_to(ROOT)}, run make netlist")
 
-    bench = simulate("sequencer_bench", [ROOT / "benches/sequencer_bench.sv", column, RTL] + models,
+    bench = simulate("sequencer_bench", [ROOT / "benches/sequencer_bench.sv"] + column + [RTL] + models,
                      work, BENCH_FIGURES)
-    reset = simulate("sequencer_reset", [ROOT / "benches/sequencer_reset.sv", column, NETLIST] + models,
+    reset = simulate("sequencer_reset", [ROOT / "benches/sequencer_reset.sv"] + column + [NETLIST] + models,
                      work, RESET_FIGURES)
 
     if bench["accesses"] < MIN_ACCESSES or bench["reads_checked"] == 0:

@@ -27,42 +27,11 @@ module sequencer_bench;
     logic din = 1'b0;
     logic sel = 1'b0;
 
-    logic pre_b, wl_en, we, din_q, sel_q, sae, dout_q;
-    logic dout, dout_b;
+    wire  pre_b, wl_en, we, din_q, sel_q, sae, dout_q;
+    wire  dout, dout_b;
     real  bl, blb, wl;
 
-    sequencer sequencer (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .req    (req),
-        .wr     (wr),
-        .din    (din),
-        .sel    (sel),
-        .dout   (dout),
-        .pre_b  (pre_b),
-        .wl_en  (wl_en),
-        .we     (we),
-        .din_q  (din_q),
-        .sel_q  (sel_q),
-        .sae    (sae),
-        .dout_q (dout_q)
-    );
-
-    column column (
-        .pre_b  (pre_b),
-        .wl_en  (wl_en),
-        .sel    (sel_q),
-        .we     (we),
-        .din    (din_q),
-        .sae    (sae),
-        .dout   (dout),
-        .dout_b (dout_b),
-        .bl     (bl),
-        .blb    (blb),
-        .wl     (wl),
-        .vdd    (vdd),
-        .vss    (vss)
-    );
+    slice slice (.*);
 
     always #(PERIOD / 2.0) clk = ~clk;
 
@@ -120,7 +89,7 @@ module sequencer_bench;
     // any level that persists.
 
     wire #(SETTLE) wordline_in_precharge = checking && wl_en === 1'b1 && pre_b === 1'b0;
-    wire #(SETTLE) row_in_precharge      = checking && column.wl_on === 1'b1 && pre_b === 1'b0;
+    wire #(SETTLE) row_in_precharge      = checking && slice.column.wl_on === 1'b1 && pre_b === 1'b0;
     wire #(SETTLE) write_in_precharge    = checking && we === 1'b1 && pre_b === 1'b0;
     wire #(SETTLE) write_outside_write   = checking && we === 1'b1 && !writing;
     wire #(SETTLE) sense_outside_read    = checking && sae === 1'b1 && !reading;
@@ -190,8 +159,8 @@ module sequencer_bench;
             fail($sformatf("dout_q changed %0d times in one access", dout_q_changes));
 
         if (writing && running.sel) stored = running.din;
-        if (column.q !== stored)
-            fail($sformatf("row 0 holds %b, expected %b", column.q, stored));
+        if (slice.column.q !== stored)
+            fail($sformatf("row 0 holds %b, expected %b", slice.column.q, stored));
 
         if (reading) begin
             reads = reads + 1;
@@ -223,7 +192,7 @@ module sequencer_bench;
     initial begin
         rst_n = 1'bx;
         stored = $random(seed);
-        column.q = stored;
+        slice.column.q = stored;
         held = 1'b0;
 
         #0.3 rst_n = 1'b0;

@@ -29,38 +29,7 @@ module sequencer_reset;
     wire dout, dout_b;
     real bl, blb, wl;
 
-    sequencer sequencer (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .req    (req),
-        .wr     (wr),
-        .din    (din),
-        .sel    (sel),
-        .dout   (dout),
-        .pre_b  (pre_b),
-        .wl_en  (wl_en),
-        .we     (we),
-        .din_q  (din_q),
-        .sel_q  (sel_q),
-        .sae    (sae),
-        .dout_q (dout_q)
-    );
-
-    column column (
-        .pre_b  (pre_b),
-        .wl_en  (wl_en),
-        .sel    (sel_q),
-        .we     (we),
-        .din    (din_q),
-        .sae    (sae),
-        .dout   (dout),
-        .dout_b (dout_b),
-        .bl     (bl),
-        .blb    (blb),
-        .wl     (wl),
-        .vdd    (vdd),
-        .vss    (vss)
-    );
+    slice slice (.*);
 
     always #(PERIOD / 2.0) clk = ~clk;
 
@@ -129,7 +98,7 @@ module sequencer_reset;
 
     initial begin
         rst_n = 1'bx;
-        column.q = 1'b0;
+        slice.column.q = 1'b0;
 
         #0.3   rst_n = 1'b0;
         #0.075 sampling = 1'b1;

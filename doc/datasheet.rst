@@ -234,8 +234,11 @@ inputs must be stable around that edge. The testbenches change them 0.5 ns after
      - sae low, precharge, next command registered
      - we low, precharge, next command registered
 
-The first access after an idle still gets the second half of P3 and all of P0 to precharge,
-because precharge turns on as soon as req is registered.
+The first access after an idle still gets all of P0 to precharge, because precharge turns on
+as soon as req is registered and the sequencer's timing constraints hold pre_b to the P0 edge. In
+the transistor runs it also gets most of the second half of P3. rst_n clears the data and select
+registers, so a reset asserted during a write can leave row 0 with the cleared value, and an
+access must not be reset if its row is to be kept.
 
 4.2 Measured edges
 ------------------
@@ -421,11 +424,11 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - CI, supply_leakage
    * - model_read_access (model)
      - at most 15 %
-     - not yet run
-     - pending
+     - 3.28 %
+     - met
      - tt
      - model against extracted
-     - not yet run
+     - CI
    * - hold_snm_retention (snm), stretch, mean minus 3 sigma
      - at least 50 mV
      - 253.9 mV
@@ -435,39 +438,39 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - CI
    * - sequencer_bench (sequencer_bench)
      - 0 failed checks
-     - not yet run
-     - pending
-     - tt
-     - model and RTL
-     - not yet run
+     - 0 in 1,200 accesses
+     - met
+     - no corner
+     - RTL with the model
+     - CI
    * - sequencer_reset (sequencer_bench)
      - 0 unknown outputs
-     - not yet run
-     - pending
-     - tt
-     - RTL
-     - not yet run
+     - 0 in 4,375 samples
+     - met
+     - no corner
+     - mapped netlist
+     - CI
    * - sequencer_routed (sequencer_flow)
      - 0 violations
-     - not yet run
-     - pending
-     - tt
+     - 0
+     - met
+     - no corner
      - routed layout
-     - not yet run
+     - CI
    * - sequencer_slack_slow (sequencer_flow)
      - at least 0 ns
-     - not yet run
-     - pending
-     - slow, 5 % derate
+     - 0.229 ns (setup)
+     - met
+     - slow, 1.08 V, 125 C, 5 % derate
      - routed layout
-     - not yet run
+     - CI
    * - sequencer_slack_fast (sequencer_flow)
      - at least 0 ns
-     - not yet run
-     - pending
-     - fast, 5 % derate
+     - 0.107 ns (hold)
+     - met
+     - fast, 1.32 V, -40 C, 5 % derate
      - routed layout
-     - not yet run
+     - CI
 
 Where a run of section 9.1 repeats a point of the CI run, it gives the same figure: 59.16 mV read
 SNM, 4.94 mV offset sigma, 251.8 mV split, 0.412 uA hold leakage and 78.4 uA supply current.
@@ -477,7 +480,10 @@ At ss, 1.08 V, 105 C the column run gives 2.647 ns read access, against 2.65 ns 
 -----------------------
 
 The project adds the rows in the following table. The precharge rows of the slice's configuration
-run on the column's precharge testbench at ss, -40 and 105 C. Each drawn block also has a
+run on the column's precharge testbench at ss, -40 and 105 C, and read the bitlines 2.5 ns after
+pre_b, the whole of P0 that the sequencer's timing guarantees when the column leaves idle.
+sequencer_constrained holds every endpoint of the routed sequencer timed, so that no slack is met
+by leaving a path out. Each drawn block also has a
 configuration of its own, with one row simulated on that block's extraction alone at tt, ss and
 ff, at -40 and 105 C.
 
@@ -493,18 +499,25 @@ ff, at -40 and 105 C.
      - Netlist
      - Run
    * - precharge_restore (slice)
-     - lower bitline below vdd 3.5 ns after precharge, from a full write
+     - lower bitline below vdd 2.5 ns after precharge, from a full write
      - at most 10 mV
-     - 0.12 mV
+     - 1.11 mV
      - ss, 105 C
      - extracted
      - CI
    * - precharge_equal (slice)
-     - bitline difference 3.5 ns after precharge, from a full write
+     - bitline difference 2.5 ns after precharge, from a full write
      - at most 10 mV
-     - 0.001 mV
-     - ss, -40 C
+     - 0.05 mV
+     - ss, 105 C
      - extracted
+     - CI
+   * - sequencer_constrained (slice)
+     - timing endpoints of the routed sequencer left unconstrained, either corner
+     - 0
+     - 0 of 27
+     - slow and fast
+     - routed layout
      - CI
    * - bitcell_read (bitcell)
      - read current into the low node, bitline near vdd, 1.08 V
@@ -521,10 +534,10 @@ ff, at -40 and 105 C.
      - extracted
      - CI
    * - precharge_restore (precharge)
-     - lower bitline below vdd 3.5 ns after pre_b falls, from a full write
+     - lower bitline below vdd 2.5 ns after pre_b falls, from a full write
      - at most 10 mV
-     - 0.12 mV
-     - ff, 105 C
+     - 0.26 mV
+     - ss, 105 C
      - extracted
      - CI
    * - write_fall (write_driver)
@@ -671,8 +684,9 @@ The precharge and write driver fit the column pitch. The sense amplifier is 3.14
 so a bank with one sense amplifier per column needs it folded or shared through a column
 multiplexer. A column of 256 cells is 778 um tall, and the precharge, write driver and sense
 amplifier add 50.1 um to it. The tile's area includes one row of substrate taps and its well taps.
-The sequencer maps to 17 standard cells of 424.6 um2 (Yosys cell area, not placed). Its placed
-and routed area comes from the OpenROAD flow, which is not yet run.
+The sequencer maps to 17 standard cells of 424.6 um2 (Yosys cell area). Through the stock
+OpenROAD flow it is placed and routed on a core of 4,226 um2 (65.8 x 66.2 um, the smallest that
+the platform's power grid takes), with 41 cells in all (CI run, sequencer_flow).
 
 .. figure:: plots/layout.png
    :width: 60%
@@ -683,11 +697,102 @@ and routed area comes from the OpenROAD flow, which is not yet run.
 8. Model and agreement
 ======================
 
-A real-number SystemVerilog model of the column reads like its equations. It gives the wordline
-delay, the bitline split from the read current, the unselected-cell leakage and the bitline
-capacitance, the sensing time, the access time, the hold leakage and the energy of an access.
-Its parameters come from block simulations at the same corner, and its read access is compared
-with the column testbench on the extracted blocks at tt. The following table gives the agreement.
+8.1 Equations
+-------------
+
+``model/column.sv`` is a real-number SystemVerilog model of the column with the ports of the
+transistor column. It runs with the sequencer's RTL in Icarus and follows these equations, with
+every time counted from the sequencer's clock edges.
+
+* The wordline rises T_WL_ON after wl_en and falls T_WL_OFF after it.
+* Precharge restores both bitlines to vdd.
+* With the row on, the cell's low node draws I_READ from its bitline. The 255 unselected rows
+  hold the opposite value and draw I_LEAK from the other bitline from the moment precharge turns
+  off. The split when sae rises is therefore
+  ΔV = (I_READ (t_sae − t_wl) − I_LEAK (t_sae − t_pre)) / C_BL.
+* The latch resolves in t_sense = T_SENSE + TAU_SENSE ln(vdd / ΔV), and read access is
+  t_sae − t_wl + t_sense.
+* The write driver turns on T_WRITE after we, and the driven bitline falls as
+  vdd exp(−t / TAU_WRITE). The cell takes the new value when that line passes V_TRIP with the
+  row on.
+* Hold leakage is I_HOLD_CELL + 255 I_HOLD_ROW.
+* Each access draws C_BL vdd for every volt that precharge restores on each bitline,
+  C_WL vdd² for each wordline pulse and E_SENSE for each sense.
+
+8.2 Parameters
+--------------
+
+The model testbench ``model`` (``model/run.py``) simulates four block decks at the corner of the
+run through the sign-off command's corner header and extracted netlists, derives the parameters,
+runs the model, and runs the column testbench on the same netlists. It writes no cache and reads
+no other testbench's results. The parameters at tt come from the CI run and those at ss, 1.08 V,
+105 C from run model_ss105, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 14 14 24
+
+   * - Parameter
+     - Meaning
+     - tt
+     - ss, 105 C
+     - Block deck
+   * - I_READ
+     - cell read current, bitline at vdd
+     - 53.4 uA
+     - 28.1 uA
+     - cell
+   * - I_LEAK
+     - 255 unselected rows into the high bitline
+     - 0.84 nA
+     - 2.27 nA
+     - cell
+   * - I_HOLD_CELL, I_HOLD_ROW
+     - hold current of the cell and of one lumped row
+     - 19.0, 19.9 pA
+     - 32.5, 32.8 pA
+     - cell
+   * - C_BL
+     - one bitline with every block on it
+     - 219.4 fF
+     - 235.0 fF
+     - bitline
+   * - T_WRITE, TAU_WRITE
+     - write driver dead time and fall constant
+     - 0.333, 0.127 ns
+     - 0.553, 0.207 ns
+     - bitline
+   * - V_TRIP
+     - bitline level that flips the cell
+     - 518 mV
+     - 428 mV
+     - bitline
+   * - T_WL_ON, T_WL_OFF
+     - wordline gate input to wl at half supply
+     - 0.218, 0.227 ns
+     - 0.346, 0.360 ns
+     - wordline
+   * - C_WL
+     - wordline charge over vdd, 32 columns
+     - 39.1 fF
+     - 39.5 fF
+     - wordline
+   * - T_SENSE, TAU_SENSE
+     - sense delay and regeneration constant, from 50 and 300 mV splits
+     - 0.177, 0.035 ns
+     - 0.296, 0.061 ns
+     - sense
+   * - E_SENSE
+     - energy of one sense
+     - 57.7 fJ
+     - 41.8 fJ
+     - sense
+
+8.3 Agreement
+-------------
+
+The model's worst read of the column testbench's pattern is compared with the transistors' in the
+following table. Only the row at tt is held by the specification (model_read_access).
 
 .. list-table::
    :header-rows: 1
@@ -699,35 +804,43 @@ with the column testbench on the extracted blocks at tt. The following table giv
      - Limit
      - Run
    * - Read access at tt
-     - not yet run
-     - not yet run
-     - not yet run
+     - 2.486 ns
+     - 2.570 ns
+     - 3.28 %
      - at most 15 %
-     - not yet run
+     - CI
+   * - Split at sae at tt
+     - 555.5 mV
+     - 518.6 mV
+     - +7.1 %
+     -
+     - CI
+   * - Read access at ss, 1.08 V, 105 C
+     - 2.538 ns
+     - 2.647 ns
+     - 4.10 %
+     -
+     - model_ss105
+   * - Split at sae at ss, 1.08 V, 105 C
+     - 257.1 mV
+     - 251.8 mV
+     - +2.1 %
+     -
+     - model_ss105
 
-The model's parameters are listed in the following table with the block run that sets each one.
+Read access is set mostly by the sequencer's phases (2.5 ns from the P1 edge to the P2 edge),
+so the split is where a wrong model would show. The model reads 5 to 37 mV high, because it holds
+the cell's current at its value with the bitline at vdd while the real current falls with the
+bitline. The model is 0.08 to 0.11 ns fast, because the RTL's gates have no delay. The model
+raises sae at the P2 edge and starts T_WL_ON at the P1 edge. In the transistors at ss, 105 C, sae
+follows the P2 edge by 0.55 ns through a flip-flop and an AND gate, and wl rises 0.81 ns after
+the P1 edge (section 4.2), of which T_WL_ON is 0.35 ns, so the flip-flop and NAND gate ahead of
+the wordline gate take 0.46 ns. The 0.09 ns between the two paths is most of the difference.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Value at tt
-     - Block run
-   * - Wordline delay
-     - not yet run
-     - not yet run
-   * - Read current
-     - not yet run
-     - not yet run
-   * - Bitline capacitance
-     - not yet run
-     - not yet run
-   * - Unselected-cell leakage
-     - not yet run
-     - not yet run
-   * - Sensing time
-     - not yet run
-     - not yet run
+At tt the model gives 392 fJ an access, averaged over the column testbench's reads and writes,
+against 371 fJ from the column's own rail in the supply testbench (30.95 uA for 10 ns at 1.20 V,
+run supply_leakage). Its hold current of the 256 cells is 5.1 nA at tt with the bitlines at vdd,
+while the hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbench.
 
 9. Verification
 ===============
@@ -761,14 +874,19 @@ the project's root.
        --samples 50 --out build/plots/sa_offset_ff105``
    * - supply_leakage
      - ``signoff sim signoff/gablecolumn.toml supply leakage --out build/datasheet/supply_leakage``
+   * - model_ss105
+     - ``signoff sim signoff/gablecolumn.toml model --corner ss --at temp=105
+       --out build/model_ss105``
    * - crossings
      - ``make crossings``
 
 9.2 Testbenches
 ---------------
 
-Every testbench is a plain ngspice deck with one thread a run and fixed seeds. The following table
-lists the testbenches of the slice with their method and the CPU time of one run in the CI run.
+Every transistor testbench is a plain ngspice deck with one thread a run and fixed seeds. The
+model, the sequencer testbench and the flow are command testbenches. The following table lists
+the testbenches of the slice with their method and the mean wall time of one run in the CI run,
+with eight runs at once on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -782,23 +900,23 @@ lists the testbenches of the slice with their method and the CPU time of one run
      - transient of the whole slice with the sequencer, two passes of read, write, opposite write
        to another row and read
      - 15
-     - 41.7
+     - 43.4
    * - snm
      - DC butterfly, read or hold, then the static noise margin tool
      - 1,000
-     - 2.0
+     - 1.7
    * - write_margin
      - slow transient ramp of each bitline with the wordline at supply
      - 500
-     - 3.7
+     - 3.6
    * - sa_offset
      - transient bracket and bisection of the input to 0.5 mV
      - 500
-     - 1.8
+     - 1.6
    * - leakage
      - transient hold, average vdd current after settling
      - 1
-     - 1.8
+     - 1.6
    * - supply
      - transient, alternating write and read, vdd and vdd_seq
      - 1
@@ -806,11 +924,28 @@ lists the testbenches of the slice with their method and the CPU time of one run
    * - precharge
      - transient restore from a full write
      - 2
-     - 1.6
+     - 1.5
+   * - model
+     - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
+       all at tt
+     - 1
+     - 63
+   * - sequencer_bench
+     - 1,200 seeded accesses of the RTL with the model, each read checked against a reference
+       memory, dout_q held through writes and idle accesses, and the phase rules on every access;
+       then the reset test of the mapped netlist with the kit's cell models, which counts output
+       samples at X or Z
+     - 1
+     - under 1
+   * - sequencer_flow
+     - the PDK's stock OpenROAD flow, then OpenSTA on the routed design with its extracted
+       parasitics, one corner's Liberty at a time, with a 5 % derate
+     - 1
+     - 50
 
 The block testbenches (bitcell_read, tile_cap, precharge_restore, write_fall, sa_resolve and
-wl_rise) take 1 to 4 s of wall time for all the runs of their row. The whole CI run took 13.0
-minutes of wall time and 93.3 CPU minutes on 8 cores.
+wl_rise) take 1 to 4 s of wall time for all the runs of their row. The whole CI run took 13.3
+minutes of wall time and 89.4 CPU minutes on 8 cores.
 
 9.3 Corners and mismatch
 ------------------------
@@ -850,39 +985,30 @@ Each planted fault is a patch applied to a copy of the project, as the following
    * - sense_amp_open_tail
      - the tail device's drain strip is drawn without its Metal1 run and via
      - LVS of the sense amplifier (CI)
-   * - model fault
-     - a circuit fault that moves a figure of the model
-     - not yet run
-   * - logic fault
-     - a fault in the sequencer
-     - not yet run
+   * - lumped_pulldown_width
+     - one pull-down of lumped_cells typed 3.0 um wide in place of 0.30 um. At tt it moves the
+       model's hold current of a row from 19.9 to 115.7 pA (``signoff sim`` of the model
+       testbench at tt on a patched copy)
+     - hold_leakage, 3.77 uA against 0.6 uA at ff, 1.32 V, 105 C (CI)
+   * - sequencer_sense_read_term
+     - the sequencer's sense gate built without its read term, so sae and the dout_q clock also
+       fire in writes and idle accesses
+     - sequencer_bench, 2,328 failed checks (CI)
 
 The static noise margin tool is covered by pytest tests with butterflies of known answer, unequal
 lobes in both orders, monostable cells and broken or truncated sweeps, which must fail. A second
 test file checks that lumped_cells repeats the bitcell's devices, that the bitcell takes no
-parameters, and that no subcircuit of the project carries m.
+parameters, and that no subcircuit of the project carries m. A third checks the model
+testbench's arithmetic (the sense constants from two known points, the worst read in either
+order, and missing or garbled figures, which must fail) and the model itself, whose split and
+read access must follow the equations of section 8.1 in an Icarus run with a strong row leakage.
 
 10. Open items
 ==============
 
 Every row not met and every part not built stands in the project's list of open items, which CI
-prints after each run. At this landing it reads as follows.
+prints after each run. At this landing every row of the specification and of the project is met
+on every configuration, and the list holds no row. The CI run ended in SIGNOFF PASS on the slice
+and on each drawn block.
 
-::
-
-   gablecolumn:spec:model_read_access     no model yet, so no figure: the real-number model and its command bench come with the model
-   gablecolumn:spec:sequencer_bench       no figure yet: the self-checking sequencer bench around the model comes with the model
-   gablecolumn:spec:sequencer_reset       no figure yet: the reset test in Icarus comes with the sequencer bench
-   gablecolumn:spec:sequencer_routed      no figure yet: the stock OpenROAD flow script for the sequencer is not written
-   gablecolumn:spec:sequencer_slack_slow  no figure yet: slack comes from the OpenROAD flow, which is not written
-   gablecolumn:spec:sequencer_slack_fast  no figure yet: slack comes from the OpenROAD flow, which is not written
-   model           the real-number SystemVerilog model of the column, with parameters from block runs
-   sequencer_bench self-checking bench around the model, reset test in Icarus, and the check that dout_q holds through writes and idle accesses
-   sequencer_flow  the kit's stock OpenROAD flow for the sequencer at slow and fast corners with a 5% derate
-   datasheet       the datasheet
-   fault_model     a circuit fault that moves a figure of the model comes with the model
-   fault_logic     a logic fault comes with the sequencer bench
-
-The CI run ended in SIGNOFF OPEN, because every row that failed stands in this list. Later work
-would add read and write assist by wordline underdrive, a replica-timed sense enable, and Liberty
-and LEF views.
+Later work would add read and write assist by wordline underdrive.

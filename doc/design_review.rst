@@ -84,7 +84,8 @@ The table lists each finding with its fix and the run or test that covers it.
      - Serious
      - A smaller sequencer, passes of about 40 ns, and a CPU time for each testbench.
      - CPU time of each testbench and the wall time of CI, in the README. CI took 13 minutes and
-       93 CPU minutes on 8 cores with the drawn blocks checked and extracted.
+       89 CPU minutes on 8 cores with the drawn blocks checked and extracted, the model, the
+       sequencer testbench and the sequencer's flow.
    * - 8
      - Hold SNM at 0.8 V was taken with the wordline up.
      - Minor
@@ -94,12 +95,15 @@ The table lists each finding with its fix and the run or test that covers it.
      - dout_q stayed unknown after reset in Icarus.
      - Minor
      - Reset clears every flip-flop.
-     - Reset test in Icarus, row sequencer_reset. Not built yet, listed as pending.
+     - Reset test in Icarus on the mapped netlist with the kit's cell models, row
+       sequencer_reset. No output is unknown in 4,375 samples. With dout_q's reset tied off in a
+       scratch copy of the netlist the test counted 179.
    * - 10
      - Precharge overlaps the write at P1, and the restore budget ignored heat.
      - Minor
-     - The overlap is counted in the supply budget. The restore budget is 4 ns at ss, at -40 and
-       105 C, and the precharge rows read the bitlines 3.5 ns after pre_b, which leaves margin.
+     - The overlap is counted in the supply budget. When the column leaves idle, the routed
+       sequencer's timing holds pre_b to the P0 edge, so the precharge rows read the bitlines
+       2.5 ns after pre_b, the whole of P0.
      - Supply testbench, and the precharge testbench with its rows precharge_restore and
        precharge_equal at ss, -40 and 105 C.
    * - 11
@@ -120,12 +124,16 @@ The table lists each finding with its fix and the run or test that covers it.
      - An output register clocked every access loses read data on the next write or idle access.
      - Serious
      - dout_q is clocked only at the start of P3 of a read.
-     - The sequencer testbench, which is not built yet and is listed as pending.
+     - The sequencer testbench around the column model (row sequencer_bench), which fails any
+       change of dout_q outside a read and checks dout_q after every write and idle access. It
+       found no failure in 1,200 accesses. The planted fault sequencer_sense_read_term, which
+       fires sae and the dout_q clock in every access, must fail it.
    * - 14
      - With only the system folders on PATH, the test command stopped at a pip install of
        pytest, which Debian's externally managed Python refuses.
      - Serious
-     - pytest comes from Debian's package python3-pytest, installed by apt where it is missing.
+     - pytest comes from Debian's package python3-pytest, installed by apt where it is missing,
+       and the tests run on Debian's own /usr/bin/python3, whatever python3 is first on PATH.
      - .ci/run on a clean clone with an empty HOME and a PATH of system folders (README,
        section on CI).
    * - 15
@@ -155,7 +163,9 @@ The table lists each finding with its fix and the run or test that covers it.
      - The column testbench also prints the time from wl at half supply to a 100 mV bitline
        split (read_V_N_split_100mv_ns), a figure with no row.
      - Column testbench. The figure is 0.46 ns at tt and 0.93 ns at ss, 1.08 V, 105 C (drawn
-       blocks extracted).
+       blocks extracted). The model testbench prints the model's split at sae beside the
+       transistors' (555.5 against 518.6 mV at tt), and the datasheet (section 8) says which
+       part of the access each phase sets.
    * - 18
      - CI took 22 minutes and 160 CPU minutes on 8 cores before any layout.
      - Serious
@@ -163,7 +173,7 @@ The table lists each finding with its fix and the run or test that covers it.
        a shorter offset search, each checked to move its figures by less than their
        resolution.
      - CPU time of each testbench and CI's wall and CPU time, in the README. With the layout
-       checks and extracted runs in, CI took 13 minutes and 93 CPU minutes on 8 cores.
+       checks and extracted runs in, CI took 13 minutes and 89 CPU minutes on 8 cores.
 
 3. Figures behind findings 1 and 5
 ==================================

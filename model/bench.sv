@@ -22,42 +22,11 @@ module bench;
     logic din;
     logic sel = 1'b1;
 
-    logic pre_b, wl_en, we, din_q, sel_q, sae, dout_q;
-    logic dout, dout_b;
+    wire  pre_b, wl_en, we, din_q, sel_q, sae, dout_q;
+    wire  dout, dout_b;
     real  bl, blb, wl;
 
-    sequencer sequencer (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .req    (req),
-        .wr     (wr),
-        .din    (din),
-        .sel    (sel),
-        .dout   (dout),
-        .pre_b  (pre_b),
-        .wl_en  (wl_en),
-        .we     (we),
-        .din_q  (din_q),
-        .sel_q  (sel_q),
-        .sae    (sae),
-        .dout_q (dout_q)
-    );
-
-    column column (
-        .pre_b  (pre_b),
-        .wl_en  (wl_en),
-        .sel    (sel_q),
-        .we     (we),
-        .din    (din_q),
-        .sae    (sae),
-        .dout   (dout),
-        .dout_b (dout_b),
-        .bl     (bl),
-        .blb    (blb),
-        .wl     (wl),
-        .vdd    (vdd),
-        .vss    (vss)
-    );
+    slice slice (.*);
 
     initial begin
         if (!$value$plusargs("vdd=%f", vdd)) vdd = 1.2;
@@ -65,9 +34,9 @@ module bench;
         din = value;
 
         // row 0 holds the opposite value, and the line that stays high is low
-        column.q   = !value;
-        column.bl  = value ? vdd : 0.0;
-        column.blb = value ? 0.0 : vdd;
+        slice.column.q   = !value;
+        slice.column.bl  = value ? vdd : 0.0;
+        slice.column.blb = value ? 0.0 : vdd;
     end
 
     initial begin
@@ -94,12 +63,12 @@ module bench;
     int  reads = 0;
     int  wrong = 0;
 
-    always @(posedge column.wl_on) t_wl = $realtime;
+    always @(posedge slice.column.wl_on) t_wl = $realtime;
 
     always @(posedge dout or posedge dout_b) begin
         reads = reads + 1;
         access_ns = $realtime - t_wl;
-        split_mv  = (column.held_q ? 1.0 : -1.0) * column.split_at_sae * 1000.0;
+        split_mv  = (slice.column.held_q ? 1.0 : -1.0) * slice.column.split_at_sae * 1000.0;
         $display("model_read_%0d_%0d_access_ns = %0.4f", value, reads, access_ns);
         $display("model_read_%0d_%0d_split_mv = %0.2f", value, reads, split_mv);
         if (access_ns > worst_access) worst_access = access_ns;
@@ -108,13 +77,13 @@ module bench;
 
     final begin
         if (dout_q !== value[0]) wrong = wrong + 1;
-        if (column.q !== value[0]) wrong = wrong + 1;
+        if (slice.column.q !== value[0]) wrong = wrong + 1;
         if (reads != 2) wrong = wrong + 1;
         $display("model_%0d_errors = %0d", value, wrong);
         $display("model_%0d_access_ns = %0.4f", value, worst_access);
         $display("model_%0d_split_mv = %0.2f", value, worst_split);
-        $display("model_%0d_energy_fj = %0.2f", value, column.energy * 1.0e15);
-        $display("model_hold_leakage_ua = %0.4f", column.hold_current * 1.0e6);
+        $display("model_%0d_energy_fj = %0.2f", value, slice.column.energy * 1.0e15);
+        $display("model_hold_leakage_ua = %0.4f", slice.column.hold_current * 1.0e6);
     end
 
 endmodule

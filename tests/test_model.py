@@ -82,14 +82,14 @@ def model_pass(tmp_path_factory):
     work = tmp_path_factory.mktemp("model")
     (work / "parameters.sv").write_text(
         "module parameters;\n"
-        "    defparam bench.column.I_READ = 40e-6;\n"
-        "    defparam bench.column.I_LEAK = 10e-6;\n"
-        "    defparam bench.column.C_BL = 300e-15;\n"
-        "    defparam bench.column.T_WL_ON = 0.2;\n"
-        "    defparam bench.column.T_SENSE = 0.15;\n"
-        "    defparam bench.column.TAU_SENSE = 0.04;\n"
+        "    defparam bench.slice.column.I_READ = 40e-6;\n"
+        "    defparam bench.slice.column.I_LEAK = 10e-6;\n"
+        "    defparam bench.slice.column.C_BL = 300e-15;\n"
+        "    defparam bench.slice.column.T_WL_ON = 0.2;\n"
+        "    defparam bench.slice.column.T_SENSE = 0.15;\n"
+        "    defparam bench.slice.column.TAU_SENSE = 0.04;\n"
         "endmodule\n")
-    sources = [ROOT / "model/bench.sv", ROOT / "model/column.sv", ROOT / "rtl/sequencer.sv",
+    sources = [ROOT / "model/bench.sv", ROOT / "model/slice.sv", ROOT / "model/column.sv", ROOT / "rtl/sequencer.sv",
                KIT_VERILOG / "sg13g2_udp.v", KIT_VERILOG / "sg13g2_stdcell.v", work / "parameters.sv"]
     subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", "model.vvp"] + [str(s) for s in sources],
                    cwd=work, check=True, capture_output=True)

@@ -21,35 +21,15 @@ from matplotlib.patches import Rectangle  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
 import snm  # noqa: E402
+from runs import RunError, sample_folders  # noqa: E402
 
 FIGURE   = "read_snm_mv"
-SAMPLE   = re.compile(r"(?P<point>.+)_sample_(?P<number>\d+)\Z")
 SUPPLY   = re.compile(r"vdd_(?P<volts>[0-9.]+)")
 LINE     = re.compile(r"(?P<name>\w+) = (?P<value>\S+)\Z")
 
 
-class RunError(Exception):
-    pass
-
 
 # ---- Reading the run ---------------------------------------------------------
-
-def sample_folders(run):
-    bench = os.path.join(run, "spec", "snm")
-    if not os.path.isdir(bench):
-        raise RunError(f"{bench}: no snm runs")
-    samples = {}
-    for name in os.listdir(bench):
-        match = SAMPLE.match(name)
-        if match:
-            samples[int(match["number"])] = (match["point"], os.path.join(bench, name))
-    if not samples:
-        raise RunError(f"{bench}: no mismatch samples")
-    points = {point for point, _ in samples.values()}
-    if len(points) != 1:
-        raise RunError(f"{bench}: samples of several points ({', '.join(sorted(points))})")
-    return points.pop(), [samples[number][1] for number in sorted(samples)]
-
 
 def printed_figure(folder):
     path = os.path.join(folder, "post.log")
@@ -115,7 +95,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        point, folders = sample_folders(arguments.run)
+        point, folders = sample_folders(arguments.run, "snm")
         supply = SUPPLY.search(point)
         if not supply:
             raise RunError(f"{point}: no supply in the point's name")

@@ -19,6 +19,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from runs import RunError  # noqa: E402
 
 NODES   = ["clk", "pre_b", "wl", "sae", "bl", "blb", "dout", "dout_b", "xcol.xcell.q", "xseq.read_clk"]
 WINDOW  = (37.5, 47.5)      # ns, P3 of the opposite write to the end of the pass
@@ -38,9 +39,6 @@ TRACES = [
 ]
 PHASES = ["P1", "P2", "P3", "P0"]
 
-
-class RunError(Exception):
-    pass
 
 
 # ---- Rerun with waveforms --------------------------------------------------------

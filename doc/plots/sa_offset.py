@@ -18,35 +18,15 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from runs import RunError, sample_folders  # noqa: E402
 
 FIGURE     = "offset_mv"
 RESOLUTION = 0.5          # mV, width of the search's last bracket
-SAMPLE     = re.compile(r"(?P<point>.+)_sample_(?P<number>\d+)\Z")
 LINE       = re.compile(r"offset_mv\s*=\s*(?P<value>\S+)\s*\Z")
 
 
-class RunError(Exception):
-    pass
-
 
 # ---- Reading the run ---------------------------------------------------------
-
-def sample_folders(run):
-    bench = os.path.join(run, "spec", "sa_offset")
-    if not os.path.isdir(bench):
-        raise RunError(f"{bench}: no sa_offset runs")
-    samples = {}
-    for name in os.listdir(bench):
-        match = SAMPLE.match(name)
-        if match:
-            samples[int(match["number"])] = (match["point"], os.path.join(bench, name))
-    if not samples:
-        raise RunError(f"{bench}: no mismatch samples")
-    points = {point for point, _ in samples.values()}
-    if len(points) != 1:
-        raise RunError(f"{bench}: samples of several points ({', '.join(sorted(points))})")
-    return points.pop(), [samples[number][1] for number in sorted(samples)]
-
 
 def printed_offset(folder):
     path = os.path.join(folder, "run.log")
@@ -78,7 +58,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        point, folders = sample_folders(arguments.run)
+        point, folders = sample_folders(arguments.run, "sa_offset")
         offsets = [printed_offset(folder) for folder in folders]
     except RunError as error:
         print(f"sa_offset.py: {error}", file=sys.stderr)

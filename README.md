@@ -63,41 +63,55 @@ the schematic". Rows held at 1.08 V run every corner at -40 and 105 C, and misma
 fixed-seed samples at each point.
 
 The table lists every row of the specification and the project's own rows, with the worst figure
-over the corners, where it occurred, and the figure of the previous landing, which had no layout,
-estimated wire loads and precharge on in idle.
+over the corners, where it occurred, and the netlist it comes from. The sequencer's rows are
+judged by command testbenches that no process corner reaches: the testbench and reset test run in
+Icarus, and the flow times its own slow and fast corners.
 
-| Row (testbench) | Limit | Figure | Where | Previous landing |
+| Row (testbench) | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| function_typical (column) | 0 errors | 0 | tt | 0 |
-| function (column) | 0 errors | 0 | every corner | 0 |
-| read_snm (snm) | at least 50 mV | 59.2 mV | ff, 105 C, 1.08 V | 61.6 mV |
-| write_margin (write_margin) | at least 150 mV | 282.0 mV | ss, -40 C, 1.08 V | 286.8 mV |
-| read_access (column) | at most 5 ns | 2.65 ns | ss, -40 C, 1.08 V | 2.39 ns |
-| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | 5.01 mV |
-| bitline_split (column) | at least 100 mV | 251.8 mV | ss, 105 C, 1.08 V | 338 mV |
-| hold_leakage (leakage) | at most 0.6 uA | 0.412 uA | ff, 105 C, 1.32 V | 0.596 uA |
-| supply_current (supply) | at most 80 uA | 78.4 uA | tt | 72.4 uA |
-| hold_snm_retention, stretch (snm) | at least 50 mV | 253.9 mV | ff, 105 C, 0.8 V | 255.9 mV |
-| precharge_restore (precharge) | at most 10 mV | 0.12 mV | ss, 105 C | 0.03 mV |
-| precharge_equal (precharge) | at most 10 mV | 0.001 mV | ss, -40 C | 0.001 mV |
-| model_read_access | at most 15 % | not built | | |
-| sequencer_bench, sequencer_reset | 0 | not built | | |
-| sequencer_routed, slack_slow, slack_fast | 0, 0 ns, 0 ns | not built | | |
+| function_typical (column) | 0 errors | 0 | tt | extracted |
+| function (column) | 0 errors | 0 | every corner | extracted |
+| read_snm (snm) | at least 50 mV | 59.2 mV | ff, 105 C, 1.08 V | extracted |
+| write_margin (write_margin) | at least 150 mV | 282.0 mV | ss, -40 C, 1.08 V | extracted |
+| read_access (column) | at most 5 ns | 2.65 ns | ss, -40 C, 1.08 V | extracted |
+| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | extracted |
+| bitline_split (column) | at least 100 mV | 251.8 mV | ss, 105 C, 1.08 V | extracted |
+| hold_leakage (leakage) | at most 0.6 uA | 0.412 uA | ff, 105 C, 1.32 V | extracted |
+| supply_current (supply) | at most 80 uA | 78.4 uA | tt | extracted |
+| model_read_access (model) | at most 15 % | 3.28 % | tt | model against extracted |
+| hold_snm_retention, stretch (snm) | at least 50 mV | 253.9 mV | ff, 105 C, 0.8 V | extracted |
+| sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model |
+| sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 in 4,375 samples | no corner | mapped netlist |
+| sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed |
+| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.229 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed |
+| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.107 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed |
+| sequencer_constrained (sequencer_flow) | 0 endpoints | 0 of 27 | slow and fast | routed |
+| precharge_restore (precharge) | at most 10 mV | 1.11 mV | ss, 105 C | extracted |
+| precharge_equal (precharge) | at most 10 mV | 0.05 mV | ss, 105 C | extracted |
 
-The run ended in SIGNOFF OPEN, because the rows that are not built stand in `signoff/pending`.
-The planted fault `write_driver_open_bl`, which opens the write driver's bl pin in the column
-assembly, was caught by function_typical with 5 wrong values.
+The run ended in SIGNOFF PASS on the slice and on every drawn block. The three planted faults of
+the slice were caught: `write_driver_open_bl`, which opens the write driver's bl pin in the column
+assembly, by function_typical with 5 wrong values; `lumped_pulldown_width`, which types one
+pull-down of lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 3.77 uA; and
+`sequencer_sense_read_term`, which builds the sense gate without its read term, by sequencer_bench
+with 2,328 failed checks.
 
-read_access rose by 0.26 ns and bitline_split fell by 86 mV between the landings. Earlier in this
-landing, with every block but the sense amplifier extracted, the wire estimates removed and
-lumped_cells carrying the tile's 0.53 fF a cell in place of the 0.3 fF estimate, the column gave
-2.46 ns and 260 mV at ss (`signoff sim`, column testbench). With the sense amplifier extracted too
-it gives 2.65 ns and 251.8 mV, and the extracted sense amplifier resolves in 0.44 ns at ss, 105 C
-against 0.27 ns on its schematic (`signoff sim signoff/sense_amp.toml sa_resolve --corner ss
---schematic`). hold_leakage fell by 0.18 uA, and the leakage testbench gave 0.398 uA on the
-schematic with precharge off in idle. supply_current rose by 6 uA between the landings and stands
-1.6 uA under its limit. read_snm is 2.8 mV under the 62 mV budget that the cell was sized for, and
-meets its row.
+Every figure of the transistor rows equals that of the previous landing, except the precharge
+rows, which now read the bitlines 2.5 ns after pre_b in place of 3.5 ns (0.12 mV and 0.001 mV
+before). When the column leaves idle, the routed sequencer's timing holds pre_b to the P0 edge, so
+precharge is only sure of P0 (`doc/failures/sequencer_precharge_slack.md`). The model and the
+sequencer's rows are new.
+
+When the core was drawn, read_access rose by 0.26 ns and bitline_split fell by 86 mV against the
+schematic column with estimated wire loads (2.39 ns and 338 mV). With every block but the sense
+amplifier extracted, the wire estimates removed and lumped_cells carrying the tile's 0.53 fF a
+cell in place of the 0.3 fF estimate, the column gave 2.46 ns and 260 mV at ss (`signoff sim`,
+column testbench). With the sense amplifier extracted too it gives 2.65 ns and 251.8 mV, and the
+extracted sense amplifier resolves in 0.44 ns at ss, 105 C against 0.27 ns on its schematic
+(`signoff sim signoff/sense_amp.toml sa_resolve --corner ss --schematic`). Precharge off in idle
+brought hold_leakage from 0.596 to 0.398 uA on the schematic. supply_current stands 1.6 uA under
+its limit, and read_snm is 2.8 mV under the 62 mV budget that the cell was sized for and meets its
+row.
 
 The column testbench also prints the time from wl at half supply to a 100 mV bitline split, a
 figure with no row, and the highest dout or dout_b outside the read, which it counts as an error
@@ -112,6 +126,18 @@ same run.
 | ff | 105 C | 0.51 ns | 8.5 mV |
 | sf | 105 C | 0.76 ns | 9.6 mV |
 | fs | 105 C | 0.61 ns | 7.7 mV |
+
+The real-number model (`model/column.sv`) takes its parameters from four block decks simulated at
+the run's corner on the extracted blocks, runs with the sequencer's RTL in Icarus, and is compared
+with the column testbench on the same netlists. The table gives its worst read beside the
+transistors', at tt from the CI run and at ss, 1.08 V, 105 C from `signoff sim
+signoff/gablecolumn.toml model --corner ss --at temp=105`. The datasheet (section 8) gives its
+equations and parameters.
+
+| Corner | Model access | Transistor access | Difference | Model split | Transistor split |
+|---|---|---|---|---|---|
+| tt | 2.486 ns | 2.570 ns | 3.28 % | 555.5 mV | 518.6 mV |
+| ss, 105 C, 1.08 V | 2.538 ns | 2.647 ns | 4.10 % | 257.1 mV | 251.8 mV |
 
 The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, 105 C,
 best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 105 C). The rows precharge_restore and
@@ -133,7 +159,7 @@ where every block configuration ended in SIGNOFF PASS with no DRC error and an L
 |---|---|---|---|---|---|---|
 | bitcell | 2.50 x 3.04 | 7.60 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C |
 | tile (4 x 4 bitcells and taps) | 12.18 x 13.74 | 167.35 | 4.87 | bitline capacitance against lumped_cells | within 10 % | 8.74 %, ss |
-| precharge | 2.50 x 6.60 | 16.50 | 1 | restore from a full write | at most 10 mV | 0.12 mV, ff, 105 C |
+| precharge | 2.50 x 6.60 | 16.50 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.26 mV, ss, 105 C |
 | write_driver | 2.50 x 21.90 | 54.75 | 1 | bitline fall | at most 1.25 ns | 1.04 ns, ss, 105 C |
 | sense_amp | 7.85 x 21.60 | 169.56 | 3.14 | resolve time, 100 mV split | at most 0.5 ns | 0.44 ns, ss, 105 C |
 | wl_driver | 10.83 x 1.91 | 20.63 | on the row side | wl rise with 32 columns | at most 300 ps | 229 ps, ss, 105 C |
@@ -168,6 +194,11 @@ kit's KLayout deck that signoff runs, and every one of them ran on every block. 
 
 The picture is generated by `doc/plots/layout.py` from the GDS files (`make plots`).
 
+The sequencer is not drawn by hand. The kit's stock OpenROAD flow places and routes it
+(`flow/sequencer_flow.py`, with `flow/config.mk` and `flow/sequencer.sdc`) on a core of
+4,226 um2, the smallest that the platform's power grid takes, with 41 cells in all. The flow
+took 50 s of wall time and 58 s of CPU time in the CI run.
+
 ## 4. Blocks and ports
 
 Each block is one hand-written SPICE file with the reason for each size beside the device. The
@@ -184,6 +215,8 @@ table lists them.
 | `cells/wl_driver.spice` | NAND2 and inverter | sel wl_en wl vdd vss |
 | `cells/column.spice` | assembly of the blocks | pre_b wl_en sel we din sae dout dout_b bl blb wl vdd vss |
 | `rtl/sequencer.sv` | phase counter and decode | clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q |
+| `model/column.sv` | real-number model of the column | as `cells/column.spice`, with real bl, blb, wl, vdd, vss |
+| `model/slice.sv` | the sequencer driving the model, for the Icarus testbenches | clk rst_n req wr din sel, the control signals, dout_q |
 
 The blocks abut in the column, so their extractions carry all of the bitline and wordline wiring,
 and lumped_cells carries the wiring of the 255 unselected rows.
@@ -192,10 +225,11 @@ and lumped_cells carries the wiring of the 255 unselected rows.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and judges
 the benches, corners, layouts and rows. Only a run whose last line is SIGNOFF PASS is signed off.
-It also needs ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout with its Python module,
-Magic, netgen, Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest comes from
-Debian's package python3-pytest, because Debian's Python refuses a pip install, and the Makefile
-runs the tests on Debian's own /usr/bin/python3, whatever python3 comes first on PATH.
+It also needs ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts, KLayout with its Python module, Magic, netgen, Python 3 with pytest, and
+the IHP SG13G2 PDK under `$PDK_ROOT`. pytest comes from Debian's package python3-pytest, because
+Debian's Python refuses a pip install, and the Makefile runs the tests on Debian's own
+/usr/bin/python3, whatever python3 comes first on PATH.
 
 The main job maps the sequencer and runs the column testbench at the typical corner, printing its
 figures:
@@ -211,12 +245,17 @@ on every configuration under `signoff/`, and print the open items:
 make check
 ```
 
-`.ci/run` checks and installs what it uses, then calls `make check`. `make crossings` runs the
-corner crossings and `make plots` redraws the layout picture, both outside CI.
+`.ci/run` checks and installs what it uses, then calls `make check`. Outside CI, `make crossings`
+runs the corner crossings, and `make plots` runs the read butterfly, column and offset simulations
+under `build/plots` and redraws the four pictures of the datasheet, `doc/datasheet.rst`. The flow
+needs OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default) with its ihp-sg13g2
+platform.
 
 ## 6. Testbenches
 
-Every testbench is a plain ngspice deck under `benches/`. Inputs arrive through a source
+Every transistor testbench is a plain ngspice deck under `benches/`, and the model, the sequencer
+testbench and the flow are command testbenches (`model/run.py`, `benches/sequencer_bench.py` and
+`flow/sequencer_flow.py`). Inputs arrive through a source
 resistance with 100 ps edges or through a kit cell on a bench rail, and dout and dout_b each load a
 kit flip-flop's D pin. The table gives the mean time of one run in the CI run above, taken from
 each run's files, with eight runs in parallel on eight cores. Each run has one thread, so its time
@@ -224,27 +263,29 @@ is close to its CPU time.
 
 | Testbench | Method | Runs in CI | Time a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 41.7 | 10.4 |
-| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 2.0 | 33.1 |
-| write_margin | slow transient ramp of each bitline | 500 | 3.7 | 30.6 |
-| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 1.8 | 14.7 |
-| leakage | transient hold, average vdd current | 1 | 1.8 | 0.03 |
+| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 43.4 | 10.9 |
+| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 1.7 | 28.3 |
+| write_margin | slow transient ramp of each bitline | 500 | 3.6 | 30.3 |
+| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 1.6 | 13.4 |
+| leakage | transient hold, average vdd current | 1 | 1.6 | 0.03 |
 | supply | transient, alternating write and read, vdd plus vdd_seq | 1 | 34.1 | 0.6 |
-| precharge | transient restore from a full write | 2 | 1.6 | 0.05 |
+| precharge | transient restore from a full write | 2 | 1.5 | 0.05 |
+| model | command: four block decks, the model in Icarus and the column testbench at tt | 1 | 63 | 1.1 |
+| sequencer_bench | command: 1,200 accesses of the RTL with the model, and the reset test of the mapped netlist, in Icarus | 1 | under 1 | 0.01 |
+| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners | 1 | 50 | 1.0 |
 
 The block testbenches (bitcell_read, tile_cap, precharge_restore, write_fall, sa_resolve and
 wl_rise) take 1 to 4 s of wall time for all the runs of their row, and DRC takes 5 to 7 s a
-block.
+block. The planted faults of the slice took 44 s together.
 
 The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
-took 13.0 minutes of wall time and 93.3 CPU minutes on 8 cores, within the 20 minutes and 110 CPU
-minutes that CI is held to. From its CPU time, a machine with 2 cores would take about 47
+took 13.3 minutes of wall time and 89.4 CPU minutes on 8 cores, within the 20 minutes and 110 CPU
+minutes that CI is held to. From its CPU time, a machine with 2 cores would take about 45
 minutes.
 
 ## 7. Open items
 
 Every row not met and every part not built yet is listed in `signoff/pending`, which CI prints.
-At this landing the real-number model, the sequencer testbench and reset test, the OpenROAD flow
-of the sequencer, the datasheet, and the model and logic faults are not built. The rows that depend
-on them are printed as failed and listed. Design failures met on the way are described in
-`doc/failures/`, and the review of the plan is in `doc/design_review.rst`.
+At this landing every row of the specification and of the project is met and every part is built,
+so the list holds no row. Design failures met on the way are described in `doc/failures/`, the
+review of the plan is in `doc/design_review.rst`, and the datasheet is `doc/datasheet.rst`.
