@@ -456,21 +456,21 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - met
      - no corner
      - routed layout
-     - CI
+     - sequencer_flow
    * - sequencer_slack_slow (sequencer_flow)
      - at least 0 ns
      - 0.229 ns (setup)
      - met
      - slow, 1.08 V, 125 C, 5 % derate
      - routed layout
-     - CI
+     - sequencer_flow
    * - sequencer_slack_fast (sequencer_flow)
      - at least 0 ns
-     - 0.107 ns (hold)
+     - 0.058 ns (hold)
      - met
      - fast, 1.32 V, -40 C, 5 % derate
      - routed layout
-     - CI
+     - sequencer_flow
 
 Where a run of section 9.1 repeats a point of the CI run, it gives the same figure: 59.16 mV read
 SNM, 4.94 mV offset sigma, 251.8 mV split, 0.412 uA hold leakage and 78.4 uA supply current.
@@ -515,10 +515,10 @@ ff, at -40 and 105 C.
    * - sequencer_constrained (slice)
      - timing endpoints of the routed sequencer left unconstrained, either corner
      - 0
-     - 0 of 27
+     - 0
      - slow and fast
      - routed layout
-     - CI
+     - sequencer_flow
    * - bitcell_read (bitcell)
      - read current into the low node, bitline near vdd, 1.08 V
      - at least 15 uA
@@ -874,6 +874,10 @@ the project's root.
        --samples 50 --out build/plots/sa_offset_ff105``
    * - supply_leakage
      - ``signoff sim signoff/gablecolumn.toml supply leakage --out build/datasheet/supply_leakage``
+   * - sequencer_flow
+     - ``signoff sim signoff/gablecolumn.toml sequencer_flow``, after the clock gates' enables
+       were given data checks. The CI run gave the same figures but 0.107 ns of hold slack at the
+       fast corner.
    * - model_ss105
      - ``signoff sim signoff/gablecolumn.toml model --corner ss --at temp=105
        --out build/model_ss105``

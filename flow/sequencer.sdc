@@ -60,6 +60,25 @@ set_multicycle_path -setup 2 -from [get_clocks command_clk] \
 set_multicycle_path -hold 1 -from [get_clocks command_clk] \
     -to [get_ports {wl_en we sae din_q sel_q}]
 
+# ---- Clock gate enables -----------------------------------------------------
+# OpenSTA infers no clock-gating check on these two gates, which pass clk
+# while it is low. Each enable must settle before clk falls at the gate and
+# must not change before clk rises there, so both are data checks against
+# the gate's clk pin, the setup one at the falling edge half a cycle after
+# the launch and the hold one at the launching rising edge itself.
+foreach {gate clock enables} {
+    command_clock_gate C {A B}
+    read_clock_gate    A {B_N}
+} {
+    foreach enable $enables {
+        set pin [get_pins $gate/$enable]
+        set_data_check -fall_from [get_pins $gate/$clock] -to $pin -setup 0.05
+        set_data_check -rise_from [get_pins $gate/$clock] -to $pin -hold 0.05
+        set_multicycle_path -setup 1 -to $pin
+        set_multicycle_path -hold -1 -to $pin
+    }
+}
+
 # ---- Derates ----------------------------------------------------------------
 set_timing_derate -early 0.95 -cell_delay
 set_timing_derate -late  1.05 -cell_delay

@@ -39,6 +39,17 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 puts "endpoints [llength [sta::endpoints]]"
 check_setup -verbose -unconstrained_endpoints
+set untimed 0
+foreach pin [sta::endpoints] {{
+    set name [get_full_name $pin]
+    if {{[string first / $name] >= 0 && [get_property $pin direction] == "output"}} continue
+    if {{[llength [get_property $pin clocks]] > 0}} continue
+    if {{[get_property $pin slack_max] == "INF" || [get_property $pin slack_min] == "INF"}} {{
+        incr untimed
+        puts "untimed endpoint $name"
+    }}
+}}
+puts "untimed endpoints $untimed"
 puts "sta done"
 """
 
@@ -116,10 +127,15 @@ def corner_timing(work, results, corner, liberty):
     if endpoints == 0:
         fail(f"no timing endpoints at {corner}")
 
-    # check_setup prints nothing when every endpoint is constrained.
+    # check_setup prints nothing when every endpoint is constrained, and
+    # leaves out the enables of the clock gates, so every endpoint is also
+    # asked for its slack. An unloaded cell output, such as a clock tree's
+    # dummy load, and a pin that carries a clock, such as a gate's clk input,
+    # end no data path and are not counted.
     match = re.search(r"There (?:is|are) (\d+) unconstrained endpoints?", text)
     unconstrained = int(match.group(1)) if match else 0
-    return setup, hold, unconstrained
+    untimed = int(last_number(text, r"^untimed endpoints (\d+)", f"untimed endpoint count at {corner}"))
+    return setup, hold, max(unconstrained, untimed)
 
 
 # ---- Main ----------------------------------------------------------------------

@@ -84,8 +84,8 @@ Icarus, and the flow times its own slow and fast corners.
 | sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 in 4,375 samples | no corner | mapped netlist |
 | sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed |
 | sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.229 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed |
-| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.107 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed |
-| sequencer_constrained (sequencer_flow) | 0 endpoints | 0 of 27 | slow and fast | routed |
+| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.058 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed |
+| sequencer_constrained (sequencer_flow) | 0 endpoints | 0 | slow and fast | routed |
 | precharge_restore (precharge) | at most 10 mV | 1.11 mV | ss, 105 C | extracted |
 | precharge_equal (precharge) | at most 10 mV | 0.05 mV | ss, 105 C | extracted |
 
@@ -95,6 +95,12 @@ assembly, by function_typical with 5 wrong values; `lumped_pulldown_width`, whic
 pull-down of lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 3.77 uA; and
 `sequencer_sense_read_term`, which builds the sense gate without its read term, by sequencer_bench
 with 2,328 failed checks.
+
+After that run, the enables of the sequencer's two clock gates were given data checks against
+the gates' clk pins, which OpenSTA does not infer (`doc/failures/sequencer_clock_gate_checks.md`).
+The sequencer_flow rows in the table come from `signoff sim signoff/gablecolumn.toml
+sequencer_flow` on that change. It moved sequencer_slack_fast from 0.107 ns in the CI run to
+0.058 ns, the hold of command_clock_gate's enable, and left the other flow figures as they were.
 
 Every figure of the transistor rows equals that of the previous landing, except the precharge
 rows, which now read the bitlines 2.5 ns after pre_b in place of 3.5 ns (0.12 mV and 0.001 mV
