@@ -156,7 +156,8 @@ module column #(
         settle();
         split_at_sae = bl - blb;
         energy = energy + E_SENSE;
-        sense_time = T_SENSE + TAU_SENSE * $ln(vdd / (split_at_sae < 0.0 ? -split_at_sae : split_at_sae));
+        if (split_at_sae == 0.0) sense_time = T_SENSE;
+        else sense_time = T_SENSE + TAU_SENSE * $ln(vdd / (split_at_sae < 0.0 ? -split_at_sae : split_at_sae));
         senses = senses + 1;
         sense_token <= #(sense_time) senses;
     end
