@@ -456,21 +456,21 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - met
      - no corner
      - routed layout
-     - sequencer_flow
+     - CI
    * - sequencer_slack_slow (sequencer_flow)
      - at least 0 ns
      - 0.229 ns (setup)
      - met
      - slow, 1.08 V, 125 C, 5 % derate
      - routed layout
-     - sequencer_flow
+     - CI
    * - sequencer_slack_fast (sequencer_flow)
      - at least 0 ns
      - 0.058 ns (hold)
      - met
      - fast, 1.32 V, -40 C, 5 % derate
      - routed layout
-     - sequencer_flow
+     - CI
 
 Where a run of section 9.1 repeats a point of the CI run, it gives the same figure: 59.16 mV read
 SNM, 4.94 mV offset sigma, 251.8 mV split, 0.412 uA hold leakage and 78.4 uA supply current.
@@ -518,7 +518,7 @@ ff, at -40 and 105 C.
      - 0
      - slow and fast
      - routed layout
-     - sequencer_flow
+     - CI
    * - bitcell_read (bitcell)
      - read current into the low node, bitline near vdd, 1.08 V
      - at least 15 uA
@@ -874,10 +874,6 @@ the project's root.
        --samples 50 --out build/plots/sa_offset_ff105``
    * - supply_leakage
      - ``signoff sim signoff/gablecolumn.toml supply leakage --out build/datasheet/supply_leakage``
-   * - sequencer_flow
-     - ``signoff sim signoff/gablecolumn.toml sequencer_flow``, after the clock gates' enables
-       were given data checks. The CI run gave the same figures but 0.107 ns of hold slack at the
-       fast corner.
    * - model_ss105
      - ``signoff sim signoff/gablecolumn.toml model --corner ss --at temp=105
        --out build/model_ss105``
@@ -904,36 +900,36 @@ with eight runs at once on eight cores.
      - transient of the whole slice with the sequencer, two passes of read, write, opposite write
        to another row and read
      - 15
-     - 43.4
+     - 50.5
    * - snm
      - DC butterfly, read or hold, then the static noise margin tool
      - 1,000
-     - 1.7
+     - 1.9
    * - write_margin
      - slow transient ramp of each bitline with the wordline at supply
      - 500
-     - 3.6
+     - 4.0
    * - sa_offset
      - transient bracket and bisection of the input to 0.5 mV
      - 500
-     - 1.6
+     - 2.1
    * - leakage
      - transient hold, average vdd current after settling
      - 1
-     - 1.6
+     - 1.9
    * - supply
      - transient, alternating write and read, vdd and vdd_seq
      - 1
-     - 34.1
+     - 37.2
    * - precharge
      - transient restore from a full write
      - 2
-     - 1.5
+     - 1.6
    * - model
      - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
        all at tt
      - 1
-     - 63
+     - 79
    * - sequencer_bench
      - 1,200 seeded accesses of the RTL with the model, each read checked against a reference
        memory, dout_q held through writes and idle accesses, and the phase rules on every access;
@@ -945,11 +941,11 @@ with eight runs at once on eight cores.
      - the PDK's stock OpenROAD flow, then OpenSTA on the routed design with its extracted
        parasitics, one corner's Liberty at a time, with a 5 % derate
      - 1
-     - 50
+     - 55
 
 The block testbenches (bitcell_read, tile_cap, precharge_restore, write_fall, sa_resolve and
-wl_rise) take 1 to 4 s of wall time for all the runs of their row. The whole CI run took 13.3
-minutes of wall time and 89.4 CPU minutes on 8 cores.
+wl_rise) take 1 to 4 s of wall time for all the runs of their row. The whole CI run took 14.8
+minutes of wall time and 102.1 CPU minutes on 8 cores.
 
 9.3 Corners and mismatch
 ------------------------

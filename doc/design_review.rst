@@ -83,8 +83,8 @@ The table lists each finding with its fix and the run or test that covers it.
      - About 2,000 runs took an estimated 270 CPU minutes, 34 minutes on 8 cores.
      - Serious
      - A smaller sequencer, passes of about 40 ns, and a CPU time for each testbench.
-     - CPU time of each testbench and the wall time of CI, in the README. CI took 13 minutes and
-       89 CPU minutes on 8 cores with the drawn blocks checked and extracted, the model, the
+     - CPU time of each testbench and the wall time of CI, in the README. CI took 15 minutes and
+       102 CPU minutes on 8 cores with the drawn blocks checked and extracted, the model, the
        sequencer testbench and the sequencer's flow.
    * - 8
      - Hold SNM at 0.8 V was taken with the wordline up.
@@ -173,7 +173,7 @@ The table lists each finding with its fix and the run or test that covers it.
        a shorter offset search, each checked to move its figures by less than their
        resolution.
      - CPU time of each testbench and CI's wall and CPU time, in the README. With the layout
-       checks and extracted runs in, CI took 13 minutes and 89 CPU minutes on 8 cores.
+       checks and extracted runs in, CI took 15 minutes and 102 CPU minutes on 8 cores.
 
 3. Figures behind findings 1 and 5
 ==================================
