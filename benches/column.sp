@@ -135,10 +135,14 @@ foreach value 1 0
       let t_split_100 = 1
       let split_now = (2*stored - 1)*(v(bl) - v(blb))
       meas tran t_split_100 when split_now=0.1 rise=1 from=$&t_wl
-      let split_time_ns = (t_split_100 - t_wl)*1e9
       echo "read_{$value}_{$read}_access_ns = $&access_ns"
       echo "read_{$value}_{$read}_split_mv = $&split_mv"
-      echo "read_{$value}_{$read}_split_100mv_ns = $&split_time_ns"
+      if t_split_100 lt 1
+        let split_time_ns = (t_split_100 - t_wl)*1e9
+        echo "read_{$value}_{$read}_split_100mv_ns = $&split_time_ns"
+      else
+        echo "read {$value} {$read}: the split never reached 100 mV, so no split time is printed"
+      end
       if access_ns gt $access_worst
         set access_worst = "$&access_ns"
       end
