@@ -2,6 +2,9 @@
 # Makefile  Build, simulate and sign off the GableColumn slice
 # ============================================================================
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 PYTHON   ?= /usr/bin/python3
 CONFIG   := signoff/gablecolumn.toml
 CONFIGS  := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
@@ -37,7 +40,8 @@ build/gds/%.gds: layout/%.py layout/kit.py
 build/gds/tile.gds: layout/bitcell.py
 
 # ---- Main job: the column at the typical corner ----------------------------
-column: netlist
+# The column is simulated on the drawn blocks' extraction, so it needs the layout.
+column: netlist layout
 	signoff sim $(CONFIG) column --corner tt
 
 # ---- Tests and sign-off -----------------------------------------------------

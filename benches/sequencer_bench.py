@@ -16,11 +16,11 @@ RTL = ROOT / "rtl/sequencer.sv"
 NETLIST = ROOT / "build/sequencer/sequencer.v"
 
 FIGURE = re.compile(r"^([a-z_]+) = (\d+)$")
-FAILURE = re.compile(r"^(failure at |unknown output at |further failures)")
+FAILURE = re.compile(r"^(failure at |unknown output at |precharge on in reset at |further failures)")
 
 BENCH_FIGURES = ["failures", "accesses", "reads", "writes", "idle_accesses",
                  "reads_checked", "reads_other_row"]
-RESET_FIGURES = ["unknown_outputs", "output_samples"]
+RESET_FIGURES = ["unknown_outputs", "output_samples", "reset_precharges", "resting_samples"]
 MIN_ACCESSES  = 1000
 
 
@@ -97,8 +97,8 @@ def main():
     if bench["accesses"] < MIN_ACCESSES or bench["reads_checked"] == 0:
         fail(f"the bench ran {bench['accesses']} accesses and checked {bench['reads_checked']} reads, "
              f"too few to judge")
-    if reset["output_samples"] == 0:
-        fail("the reset test took no output samples")
+    if reset["output_samples"] == 0 or reset["resting_samples"] == 0:
+        fail("the reset test took no output samples, or none while the sequencer rested")
 
     for name in BENCH_FIGURES:
         print(f"{name} = {bench[name]}")

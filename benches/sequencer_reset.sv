@@ -42,6 +42,20 @@ module sequencer_reset;
     int   unknown_outputs = 0;
     logic sampling        = 1'b0;
 
+    // Resting lasts from rst_n falling to the third clk edge after it rises,
+    // before which no command can be taken. Precharge must stay off there,
+    // so that a column held in reset leaks as little as an idle one.
+    logic resting          = 1'b0;
+    int   resting_samples  = 0;
+    int   reset_precharges = 0;
+
+    always @(negedge rst_n) resting = 1'b1;
+
+    always @(posedge rst_n) begin
+        repeat (3) @(posedge clk);
+        resting = 1'b0;
+    end
+
     task automatic sample;
         logic [6:0] levels;
         levels = {pre_b, wl_en, we, din_q, sel_q, sae, dout_q};
@@ -53,6 +67,14 @@ module sequencer_reset;
                     $display("unknown output at %0.3f ns: pre_b %b wl_en %b we %b din_q %b sel_q %b sae %b dout_q %b",
                              $realtime, pre_b, wl_en, we, din_q, sel_q, sae, dout_q);
             end
+        if (resting) begin
+            resting_samples = resting_samples + 1;
+            if (pre_b !== 1'b1) begin
+                reset_precharges = reset_precharges + 1;
+                if (reset_precharges <= PRINT_LIMIT)
+                    $display("precharge on in reset at %0.3f ns: pre_b %b", $realtime, pre_b);
+            end
+        end
     endtask
 
     initial begin
@@ -131,6 +153,8 @@ module sequencer_reset;
         #(STEP);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("output_samples = %0d", instants * 7);
+        $display("reset_precharges = %0d", reset_precharges);
+        $display("resting_samples = %0d", resting_samples);
         $display("sequencer_reset finished");
         $finish;
     end

@@ -4,20 +4,30 @@
 * The devices must equal those of bitcell, which a test compares. Copies made
 * with m share one mismatch draw, and the kit divides their threshold spread
 * by sqrt(m), so this block adds almost no offset to the column.
+*
+* One shrunk draw leaks the nominal current, while 255 mismatched cells leak
+* their mean, which is higher because subthreshold current grows exponentially
+* with the threshold shift. leak scales every device's m to that mean. It
+* raises the devices' junction and gate capacitance by the same factor, which
+* adds about 10% of the access drains' share to the bitlines and slows a read
+* slightly, the safe side. The wire capacitors below are not scaled.
 
-.subckt lumped_cells bl blb wl vdd vss rows=255 bitline_wire=0.53f
+.subckt lumped_cells bl blb wl vdd vss rows=255 bitline_wire=0.53f leak=1.10
+
+* leak is the mean hold current of 50 sampled real cells over the nominal
+* cell's, 1.098 at ff, 1.32 V, 105 C (cell_leakage testbench), rounded up.
 
 * access
-xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
-xaccess_right blb wl qb vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
+xaccess_right blb wl qb vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
 
 * pull-down
-xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
-xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
+xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
 
 * pull-up
-xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
-xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
+xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
+xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
 
 * wire load a cell pitch
 * bitline_wire is bl1 of the drawn tile, 2.13 fF over four cells, from
