@@ -43,7 +43,7 @@ def test_lumped_cells_repeat_the_bitcell_devices():
     for name, (nodes, model, values) in single.items():
         lumped_nodes, lumped_model, lumped_values = lumped[name]
         assert (lumped_nodes, lumped_model) == (nodes, model), name
-        assert lumped_values.pop("m") == "{rows}", name
+        assert lumped_values.pop("m") == "{rows*leak}", name
         assert lumped_values == values, name
 
 
