@@ -18,14 +18,14 @@ vbench  vdd_in 0 {vdd}
 * ---- Bitline feed and column load -----------------------------------------------
 rfeed_bl  vdd bl  1k
 rfeed_blb vdd blb 1k
-xrows     bl blb 0 vdd 0 lumped_cells rows=255
+xrows     bl blb 0 vdd 0 0 lumped_cells rows=255
 
 * ---- Wordline from a kit buffer ---------------------------------------------------
 vwl     wl_src 0 pwl(0 0 1n 0 1.1n {vdd})
 xwl     wl wl_src vdd_in 0 sg13g2_buf_1
 
 * ---- Cell ----------------------------------------------------------------------
-xdut    bl blb wl vdd 0 bitcell
+xdut    bl blb wl vdd 0 0 bitcell
 
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(bl)={vdd} v(blb)={vdd}
 .ic v(xrows.q)={vdd} v(xrows.qb)=0

@@ -34,7 +34,7 @@ rsae    sae_src   sae 500
 
 * ---- Column and loads -------------------------------------------------------
 xcol pre_b wl_en sel we din sae dout dout_b bl blb wl vdd 0 column
-xother rail rail wl vdd_rows 0 lumped_cells rows=31
+xother rail rail wl vdd_rows 0 0 lumped_cells rows=31
 rrail  rail vdd_rows 10
 xload_dout   dout_q   0 dout   0 vdd_in 0 sg13g2_dfrbpq_1
 xload_dout_b dout_b_q 0 dout_b 0 vdd_in 0 sg13g2_dfrbpq_1

@@ -20,7 +20,7 @@ xpre    pre_b pre_src vdd_in 0 sg13g2_buf_1
 
 * ---- Block and bitline load ------------------------------------------------
 xdut  bl blb pre_b vdd precharge
-xrows bl blb 0 vdd 0 lumped_cells rows=256
+xrows bl blb 0 vdd 0 0 lumped_cells rows=256
 
 .ic v(bl)=0 v(blb)={vdd}
 .ic v(xrows.q)={vdd} v(xrows.qb)=0

@@ -22,7 +22,7 @@ vbl       bl_drive  0 pwl(0 {vdd} 0.1n {vdd} 0.2n {vdd - (abs(dv) - dv)/2})
 vblb      blb_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.2n {vdd - (abs(dv) + dv)/2})
 rbl       bl_drive  bl  500
 rblb      blb_drive blb 500
-xrows     bl blb 0 vdd 0 lumped_cells rows=256
+xrows     bl blb 0 vdd 0 0 lumped_cells rows=256
 xwire_bl  bl  0 cparasitic c=10.3f
 xwire_blb blb 0 cparasitic c=10.3f
 

@@ -34,7 +34,7 @@ rsel   sel_src sel 500
 * ---- Slice ------------------------------------------------------------------
 xseq clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q vdd_seq 0 sequencer
 xcol pre_b wl_en sel_q we din_q sae dout dout_b bl blb wl vdd 0 column
-xother rail rail wl vdd_rows 0 lumped_cells rows=31
+xother rail rail wl vdd_rows 0 0 lumped_cells rows=31
 rrail  rail vdd_rows 10
 
 * ---- Loads ----------------------------------------------------------------

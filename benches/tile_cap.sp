@@ -39,7 +39,7 @@ xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl0 wl1 wl2 wl3 vdd 0 tile
 * ---- Lumped cells, four rows ---------------------------------------------------------
 rrest_blb_lumped vdd blb_lumped 20k
 rrest_wl_lumped  wl_lumped 0    1k
-xlumped bl_lumped blb_lumped wl_lumped vdd 0 lumped_cells rows=4
+xlumped bl_lumped blb_lumped wl_lumped vdd 0 0 lumped_cells rows=4
 
 * ---- Held data ----------------------------------------------------------------------
 .ic v(xdut.xcell_r0_c0.q)={vdd} v(xdut.xcell_r0_c1.q)={vdd} v(xdut.xcell_r0_c2.q)={vdd} v(xdut.xcell_r0_c3.q)={vdd}

@@ -23,7 +23,7 @@ rsel    sel_src sel 500
 
 * ---- Driver and wordline load -------------------------------------------------
 xdut    sel wl_en wl vdd 0 wl_driver
-xcols   rail rail wl vdd_rows 0 lumped_cells rows=32
+xcols   rail rail wl vdd_rows 0 0 lumped_cells rows=32
 rrail   rail vdd_rows 10
 
 .ic v(xcols.q)=0 v(xcols.qb)={vdd}

@@ -30,7 +30,7 @@ rdin    din_src din 500
 
 * ---- Block and bitline load ------------------------------------------------
 xdut      bl blb din we vdd 0 write_driver
-xrows     bl blb 0 vdd 0 lumped_cells rows=256
+xrows     bl blb 0 vdd 0 0 lumped_cells rows=256
 xpre      bl blb vdd_in vdd precharge
 xsense    bl blb 0 dout dout_b vdd 0 sense_amp
 xwire_bl  bl  0 cparasitic c=10.3f

@@ -16,8 +16,8 @@
 .subckt column pre_b wl_en sel we din sae dout dout_b bl blb wl vdd vss
 
 * array
-xcell     bl blb wl      vdd vss bitcell
-xrows     bl blb wl_rows vdd vss lumped_cells rows=255
+xcell     bl blb wl      vdd vss vss bitcell
+xrows     bl blb wl_rows vdd vss vss lumped_cells rows=255
 
 * periphery
 xprecharge bl blb pre_b vdd precharge

@@ -5,15 +5,15 @@
 * with m share one mismatch draw, and the kit divides their threshold spread
 * by sqrt(m), so this block adds almost no offset to the column.
 
-.subckt lumped_cells bl blb wl vdd vss rows=255 bitline_wire=0.53f
+.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.53f
 
 * access
 xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 xaccess_right blb wl qb vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 
 * pull-down
-xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
-xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xdown_left    q  qb vssa vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xdown_right   qb q  vssa vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 
 * pull-up
 xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies

@@ -49,7 +49,7 @@ def test_lumped_cells_repeat_the_bitcell_devices():
 
 def test_bitcell_takes_no_parameters():
     ports, _ = subcircuit(CELLS / "bitcell.spice", "bitcell")
-    assert ports == ["bl", "blb", "wl", "vdd", "vss"]
+    assert ports == ["bl", "blb", "wl", "vdd", "vssa", "vss"]
     assert all("m" not in values for _, _, values in devices(CELLS / "bitcell.spice", "bitcell").values())
 
 

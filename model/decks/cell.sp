@@ -21,16 +21,16 @@ vfeed_bl   vdd feed_bl  0
 rfeed_bl   feed_bl  bl  1k
 vfeed_blb  vdd feed_blb 0
 rfeed_blb  feed_blb blb 1k
-xrows      bl blb 0 vdd 0 lumped_cells rows=255
+xrows      bl blb 0 vdd 0 0 lumped_cells rows=255
 vwl        wl_src 0 pwl(0 0 1n 0 1.1n {vdd})
 xwl        wl wl_src vdd_in 0 sg13g2_buf_1
-xcell      bl blb wl vdd 0 bitcell
+xcell      bl blb wl vdd 0 0 bitcell
 
 * ---- Hold -----------------------------------------------------------------------
-xhold_one  vdd_hold vdd_hold 0 vdd_hold 0 bitcell
-xhold_zero vdd_hold vdd_hold 0 vdd_hold 0 bitcell
-xrows_one  vdd_rows vdd_rows 0 vdd_rows 0 lumped_cells rows=255
-xrows_zero vdd_rows vdd_rows 0 vdd_rows 0 lumped_cells rows=255
+xhold_one  vdd_hold vdd_hold 0 vdd_hold 0 0 bitcell
+xhold_zero vdd_hold vdd_hold 0 vdd_hold 0 0 bitcell
+xrows_one  vdd_rows vdd_rows 0 vdd_rows 0 0 lumped_cells rows=255
+xrows_zero vdd_rows vdd_rows 0 vdd_rows 0 0 lumped_cells rows=255
 
 .ic v(xcell.q)=0 v(xcell.qb)={vdd} v(bl)={vdd} v(blb)={vdd}
 .ic v(xrows.q)={vdd} v(xrows.qb)=0
