@@ -34,7 +34,8 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
 
-build/gds/tile.gds: layout/bitcell.py
+build/gds/tile.gds: layout/bitcell.py layout/tap_row.py
+build/gds/tap_row.gds: layout/bitcell.py
 
 # ---- Main job: the column at the typical corner ----------------------------
 column: netlist

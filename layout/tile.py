@@ -1,78 +1,67 @@
 # ============================================================================
-# tile.py  Four by four bitcells with substrate and well ties
+# tile.py  Four by four bitcells over their tap row
 # ============================================================================
 
 import sys
 
 from kit import Drawing, pya, um
-from bitcell import BITLINE_X, HEIGHT, VSS_X, WIDTH, WORDLINE_Y, contact, core_cell, flip, vss_drop
+from bitcell import BITLINE_X, HEIGHT, VDD_Y, WIDTH, WORDLINE_Y, core_cell
+import tap_row
 
 # ---- Array -------------------------------------------------------------------
 COLUMNS = 4
 ROWS    = 4
 
-# ---- Frame (um) -----------------------------------------------------------------
-TIE_Y       = -1.40                  # substrate tie strip under row 0
-TIE_VIA_Y   = -1.01
-WELL_TIE_X  = -1.45                  # well ties left of column 0
-STRAP_X     = (-1.45, -1.15)         # Metal1 joining the vdd rails
-CONTACT_X   = COLUMNS * WIDTH + 0.15 # wordline poly contacts right of the last column
-PORT_MARGIN = 0.15                   # bitline Metal2 endcap past the outer vias
-
 drawing = Drawing("tile")
 core = core_cell(drawing)
-top = ROWS * HEIGHT
+taps = tap_row.tap_cell(drawing)
+bottom = tap_row.HEIGHT
+top = bottom + ROWS * HEIGHT
 
 
-def wordline_centre(row):
-    """Rows alternate in y, so odd rows have their wordline under the top edge."""
-    middle = sum(WORDLINE_Y) / 2
+def placement(column, y, mirror_y):
+    """Odd columns mirror in x, and the caller says whether the row mirrors in y."""
+    x = um(column * WIDTH + (WIDTH if column % 2 else 0))
+    if column % 2 and mirror_y:
+        return pya.Trans(2, False, x, um(y))
+    if column % 2:
+        return pya.Trans(pya.Trans.M90, x, um(y))
+    if mirror_y:
+        return pya.Trans(pya.Trans.M0, x, um(y))
+    return pya.Trans(x, um(y))
+
+
+def row_y(row, y1, y2):
+    """A span of the cell's own y in row's place, row 0 upright."""
     if row % 2:
-        return (row + 1) * HEIGHT - middle
-    return row * HEIGHT + middle
+        base = bottom + (row + 1) * HEIGHT
+        return base - y2, base - y1
+    base = bottom + row * HEIGHT
+    return base + y1, base + y2
 
 
-# ---- Cells ----------------------------------------------------------------------
-for row in range(ROWS):
-    for column in range(COLUMNS):
-        x = um(column * WIDTH)
-        if row % 2:
-            placement = pya.Trans(pya.Trans.M0, x, um((row + 1) * HEIGHT))
-        else:
-            placement = pya.Trans(x, um(row * HEIGHT))
-        drawing.top.insert(pya.CellInstArray(core.cell_index(), placement))
-
-# ---- Substrate tie and vss --------------------------------------------------------
-drawing.device("ptap1", 0.30, TIE_Y, w=(COLUMNS * WIDTH - 0.60) * 1e-6, l=0.78e-6)
+# ---- Tap row and cells --------------------------------------------------------------
+# Row 0 sits upright on the tap row, so the tap row meets the cells' bottom edge.
 for column in range(COLUMNS):
-    offset = column * WIDTH
-    drawing.box("Metal3", VSS_X[0] + offset, TIE_VIA_Y - 0.19, VSS_X[1] + offset, 0)
-    vss_drop(drawing, offset + WIDTH / 2, TIE_VIA_Y)
-drawing.port("Metal1", "vss", 0.60, TIE_VIA_Y - 0.16, COLUMNS * WIDTH - 0.60, TIE_VIA_Y + 0.16)
+    drawing.top.insert(pya.CellInstArray(taps.cell_index(), placement(column, 0.0, False)))
+    for row in range(ROWS):
+        y = bottom + (row + 1) * HEIGHT if row % 2 else bottom + row * HEIGHT
+        drawing.top.insert(pya.CellInstArray(core.cell_index(), placement(column, y, row % 2 == 1)))
 
-# ---- Well ties and vdd --------------------------------------------------------------
-# Every pair of rows shares one n-well under its vdd rail.
-for rail in range(1, ROWS, 2):
-    rail_y = rail * HEIGHT
-    drawing.device("ntap1", WELL_TIE_X, rail_y - 0.39, w=1.0e-6, l=0.78e-6)
-    drawing.box("NWell", WELL_TIE_X - 0.25, rail_y - 1.50, 0, rail_y + 1.50)
-    drawing.box("Metal1", STRAP_X[0], rail_y - 0.10, 0, rail_y + 0.10)
-drawing.port("Metal1", "vdd", STRAP_X[0], HEIGHT - 0.10, STRAP_X[1], (ROWS - 1) * HEIGHT + 0.10)
-
-# ---- Wordline contacts -----------------------------------------------------------------
+# ---- Ports ----------------------------------------------------------------------------
+right = COLUMNS * WIDTH
 for row in range(ROWS):
-    centre = wordline_centre(row)
-    drawing.box("GatPoly", COLUMNS * WIDTH, centre - 0.065, CONTACT_X + 0.30, centre + 0.065)
-    drawing.box("GatPoly", CONTACT_X, centre - 0.15, CONTACT_X + 0.30, centre + 0.15)
-    contact(drawing, CONTACT_X + 0.07, centre - 0.08)
-    drawing.port("Metal1", f"wl{row}", CONTACT_X - 0.03, centre - 0.18, CONTACT_X + 0.33, centre + 0.18)
-
-# ---- Bitlines ------------------------------------------------------------------------------
+    y1, y2 = row_y(row, *WORDLINE_Y)
+    drawing.port("Metal3", f"wl{row}", 0.0, y1, right, y2)
+y1, y2 = row_y(0, *VDD_Y)
+drawing.port("Metal3", "vdd", 0.0, y1, right, y2)
+drawing.port("Metal1", "vss", 0.0, tap_row.VSS_Y[0], right, tap_row.VSS_Y[1])
 for column in range(COLUMNS):
-    offset = column * WIDTH
-    left, right = flip(*BITLINE_X)
-    drawing.port("Metal2", f"bl{column}", BITLINE_X[0] + offset, -PORT_MARGIN,
-                 BITLINE_X[1] + offset, top + PORT_MARGIN)
-    drawing.port("Metal2", f"blb{column}", left + offset, -PORT_MARGIN, right + offset, top + PORT_MARGIN)
+    left = column * WIDTH
+    near = (BITLINE_X[0], BITLINE_X[1])
+    far = (WIDTH - BITLINE_X[1], WIDTH - BITLINE_X[0])
+    bl, blb = (far, near) if column % 2 else (near, far)
+    drawing.port("Metal2", f"bl{column}", left + bl[0], 0.0, left + bl[1], top)
+    drawing.port("Metal2", f"blb{column}", left + blb[0], 0.0, left + blb[1], top)
 
 drawing.write(sys.argv[1])

@@ -1,0 +1,86 @@
+# ============================================================================
+# tap_row.py  Substrate and well ties of one column, between cell rows
+# ============================================================================
+
+import sys
+
+from kit import Drawing
+from bitcell import BITLINE_X, NWELL_X, VDD_DROP_BOTTOM_X, VSSA_HALF, VSSA_LINE_X, WIDTH
+
+# ---- Pitch (um) --------------------------------------------------------------
+# The row meets the bottom edge of a cell row on each side, the lower one
+# mirrored, so every cell overhang (diffusion 0.15, Metal1 0.16) lies within
+# the ties' spacing.
+HEIGHT = 1.52
+
+# ---- Repeat ----------------------------------------------------------------------
+# LU.a and LU.b allow 20 um from any part of a p+ diffusion in the n-well, or
+# of an n+ diffusion in the substrate, to a well or substrate tie. The ties sit
+# up to 0.86 um inside this row, so a cell row k rows away lies within
+# k x 1.38 + 0.86 um of one, and at most 27 cell rows fit between two tap rows
+# (13.5 rows each way, 19.5 um). A column repeats the tap row every 16 rows,
+# which divides the 256 rows evenly and keeps every cell within 8 rows
+# (11.9 um). The kit's deck judges a diffusion shape as a whole, and the cell
+# strips run unbroken between tap rows, so the deck alone would pass longer runs.
+ROWS_BETWEEN = 16
+
+# ---- Ties (um) ------------------------------------------------------------------------
+WELL_TIE_Y      = 0.36               # n+ tie in the n-well band, on vdd
+WELL_TIE_WIDTH  = 0.90
+WELL_TIE_LENGTH = 0.52               # its buried layer needs 1.00 um (NBL.a)
+SUBSTRATE_TIE_Y = 0.86               # p+ ties on both column edges, shared with the next column
+SUBSTRATE_TIE_LENGTH = 0.30
+VSS_Y           = (0.97, 1.18)       # Metal1 vss along the row
+
+
+def draw(drawing):
+    """One column pitch of tap row, origin at its lower left corner."""
+    middle = sum(NWELL_X) / 2
+
+    # n-well band and its tie to the vdd drop
+    drawing.box("NWell", NWELL_X[0], 0.0, NWELL_X[1], HEIGHT)
+    drawing.device("ntap1", middle - WELL_TIE_WIDTH / 2, WELL_TIE_Y,
+                   w=WELL_TIE_WIDTH * 1e-6, l=WELL_TIE_LENGTH * 1e-6)
+    drop = sum(VDD_DROP_BOTTOM_X) / 2
+    tie_middle = WELL_TIE_Y + WELL_TIE_LENGTH / 2
+    drawing.box("Metal1", middle - WELL_TIE_WIDTH / 2 + 0.04, tie_middle - 0.105, drop + 0.145, tie_middle + 0.105)
+    drawing.box("Via1", drop - 0.095, tie_middle - 0.095, drop + 0.095, tie_middle + 0.095)
+
+    # substrate ties on the column edges
+    for x in (0.0, WIDTH):
+        drawing.device("ptap1", x - 0.45, SUBSTRATE_TIE_Y, w=0.90e-6, l=SUBSTRATE_TIE_LENGTH * 1e-6)
+    drawing.box("Metal1", -0.45, VSS_Y[0], WIDTH + 0.45, VSS_Y[1])
+
+    # vssa tied to vss on the centre strap
+    strap = sum(VSSA_LINE_X) / 2
+    drawing.box("Via1", strap - 0.095, sum(VSS_Y) / 2 - 0.095, strap + 0.095, sum(VSS_Y) / 2 + 0.095)
+
+    # lines through the row
+    for x1, x2 in (BITLINE_X, (WIDTH - BITLINE_X[1], WIDTH - BITLINE_X[0]), VDD_DROP_BOTTOM_X, VSSA_LINE_X):
+        drawing.box("Metal2", x1, 0.0, x2, HEIGHT)
+    for y in (0.0, HEIGHT):
+        drawing.box("Metal3", -0.145, y - VSSA_HALF, WIDTH + 0.145, y + VSSA_HALF)
+
+
+def draw_ports(drawing):
+    drawing.port("Metal2", "bl", BITLINE_X[0], 0.0, BITLINE_X[1], HEIGHT)
+    drawing.port("Metal2", "blb", WIDTH - BITLINE_X[1], 0.0, WIDTH - BITLINE_X[0], HEIGHT)
+    drawing.port("Metal2", "vdd", VDD_DROP_BOTTOM_X[0], 0.0, VDD_DROP_BOTTOM_X[1], HEIGHT)
+    drawing.port("Metal3", "vssa", 0.0, -VSSA_HALF, WIDTH, VSSA_HALF)
+    drawing.port("Metal1", "vss", 0.0, VSS_Y[0], WIDTH, VSS_Y[1])
+
+
+def tap_cell(drawing, name="tap_row_core"):
+    """The row as a cell of its own, for arrays and tiles."""
+    cell = drawing.layout.create_cell(name)
+    top, drawing.top = drawing.top, cell
+    draw(drawing)
+    drawing.top = top
+    return cell
+
+
+if __name__ == "__main__":
+    drawing = Drawing("tap_row")
+    draw(drawing)
+    draw_ports(drawing)
+    drawing.write(sys.argv[1])
