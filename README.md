@@ -157,24 +157,39 @@ sg13_lv_pmos, ptap1, ntap1), with wires, contacts and vias placed by coordinates
 writes `build/gds/CELL.gds`, and no GDS is committed. Each block has its own configuration
 `signoff/CELL.toml` of kind analog, with DRC in the kit's KLayout deck, LVS by Magic and netgen,
 and one row simulated on its extraction at tt, ss and ff, at -40 and 105 C. The column pitch is the
-bitcell's width of 2.50 um. The table gives each block's size and its row, from the same CI run,
-where every block configuration ended in SIGNOFF PASS with no DRC error and an LVS match.
+bitcell's width, 3.22 um for the wide-short cell. The precharge, write driver and sense amplifier
+are still drawn on the first cell's 2.50 um pitch, and their widths are given in that pitch. The
+table gives each block's size and its row, from the same CI run, where every block configuration
+ended in SIGNOFF PASS with no DRC error and an LVS match. The rows of the bitcell, tap row and tile
+come instead from `signoff run signoff/bitcell.toml` and `signoff run signoff/tile.toml` on the
+wide-short drawing, which both ended in SIGNOFF PASS, and the kit's own SRAM cell is given beside
+them for comparison.
 
 | Block | Size (um) | Area (um2) | Width in column pitches | Row | Limit | Figure (extracted) |
 |---|---|---|---|---|---|---|
-| bitcell | 2.50 x 3.04 | 7.60 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C |
-| tile (4 x 4 bitcells and taps) | 12.18 x 13.74 | 167.35 | 4.87 | bitline capacitance against lumped_cells | within 10 % | 8.74 %, ss |
+| bitcell | 3.22 x 1.38 | 4.44 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C |
+| | | | | q against qb capacitance | within 3 % | 0.04 %, ss |
+| kit SRAM macro's cell pitch | 2.81 x 1.07 | 3.01 | | | | |
+| tap_row | 3.22 x 1.52 | 4.89 | 1 | checked in the tile | | |
+| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.04 | 90.68 | 4 | bitline capacitance against lumped_cells | within 10 % | 7.67 %, ss |
+| | | | | bitline load a cell (stretch) | at most 0.50 fF | 0.690 fF, ss, missed |
 | precharge | 2.50 x 6.60 | 16.50 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.26 mV, ss, 105 C |
 | write_driver | 2.50 x 21.90 | 54.75 | 1 | bitline fall | at most 1.25 ns | 1.04 ns, ss, 105 C |
 | sense_amp | 7.85 x 21.60 | 169.56 | 3.14 | resolve time, 100 mV split | at most 0.5 ns | 0.44 ns, ss, 105 C |
 | wl_driver | 10.83 x 1.91 | 20.63 | on the row side | wl rise with 32 columns | at most 300 ps | 229 ps, ss, 105 C |
 
-The bitcell's signed-off layout adds a test frame with its taps around the core, 2.98 x 6.03 um
-(17.97 um2), and its core is the one the tile abuts. The tile's area includes one row of substrate
-taps and its well taps on the left. The precharge and write driver are one column pitch wide. The
-sense amplifier is 3.14 pitches wide, so a bank with one sense amplifier per column needs it
-folded or shared through a column multiplexer. The wordline driver sits on the row's side, 1.91 um
-tall against the 3.04 um row pitch.
+The bitcell is point-symmetric, so q and qb see the same wiring, and it abuts mirrored in x and in
+y. Its bitlines run on Metal2, and the wordline, vdd and vssa run along the row on Metal3. Its
+signed-off layout adds a test frame with a substrate tie under the core and a well tie over it,
+4.47 x 4.33 um (19.36 um2) with the shapes that overhang the core's edges, and its core is the one
+the tile abuts. The tile's size is given on the pitch and includes its tap row; with the
+overhanging shapes it is 13.98 x 7.60 um (106.25 um2). A column repeats the tap row every 16
+rows, which the latch-up rules LU.a and LU.b allow up to 27. The tile's bitline load of 0.69 fF a
+cell misses the wide-short cell's 0.50 fF budget, as the design failures record. The precharge and
+write driver are one column pitch wide. The sense amplifier is 3.14 pitches wide, so a bank with
+one sense amplifier per column needs it folded or shared through a column multiplexer. The
+wordline driver sits on the row's side, 1.91 um tall against the first cell's 3.04 um row pitch
+and the wide-short cell's 1.38 um.
 
 In the sense amplifier the latch pairs and the isolation pair are each interdigitated (A B A B)
 with a dummy at each end of the row. The planted fault `sense_amp_open_tail` is a patch to
@@ -211,9 +226,10 @@ table lists them.
 
 | File | Block | Ports |
 |---|---|---|
-| `cells/bitcell.spice` | 6T cell, no parameters | bl blb wl vdd vss |
-| `cells/lumped_cells.spice` | unselected rows, parameters rows and bitline_wire | bl blb wl vdd vss |
-| `cells/tile.spice` | 4 x 4 bitcells, the drawn tile's schematic | bl0 to bl3, blb0 to blb3, wl0 to wl3, vdd, vss |
+| `cells/bitcell.spice` | 6T cell, no parameters, pull-down sources on vssa | bl blb wl vdd vssa vss |
+| `cells/lumped_cells.spice` | unselected rows, parameters rows and bitline_wire | bl blb wl vdd vssa vss |
+| `cells/tap_row.spice` | substrate and well ties of one column, vssa tied to vss, no devices | vdd vssa vss bl blb |
+| `cells/tile.spice` | 4 x 4 bitcells over a tap row, the drawn tile's schematic | bl0 to bl3, blb0 to blb3, wl0 to wl3, vdd, vss |
 | `cells/precharge.spice` | PMOS pull-ups and equalizer | bl blb pre_b vdd |
 | `cells/write_driver.spice` | we-gated stacked NMOS pull-downs | bl blb din we vdd vss |
 | `cells/sense_amp.spice` | latch over an NMOS tail, PMOS isolation, NOR outputs | bl blb sae dout dout_b vdd vss |
