@@ -5,7 +5,7 @@
 * with m share one mismatch draw, and the kit divides their threshold spread
 * by sqrt(m), so this block adds almost no offset to the column.
 
-.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.50f
+.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.33f
 
 * access
 xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
@@ -20,13 +20,13 @@ xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell
 xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
 
 * wire load a cell pitch
-* bitline_wire is set from bl1 of the drawn tile, whose wiring is 2.14 fF over
+* bitline_wire is set from bl1 of the drawn tile, whose wiring is 1.48 fF over
 * four cells and their tap row (signoff extract signoff/tile.toml tile). The
 * lumped devices, with no drawn junctions, hold 0.04 fF a cell more than the
-* drawn ones (tile_cap at tt), so the wire is 0.50 fF and not 0.53 fF, and the
+* drawn ones (tile_cap at tt), so the wire is 0.33 fF and not 0.37 fF, and the
 * block's whole bitline load a cell equals the tile's at tt.
 xwire_bl      bl  vss cparasitic c={rows*bitline_wire} $ bitline, extracted
 xwire_blb     blb vss cparasitic c={rows*bitline_wire} $ bitline, extracted
-xwire_wl      wl  vss cparasitic c={rows*0.4f}         $ wordline, 0.4 fF a cell estimated; the drawn tile carries 1.93 fF a cell
+xwire_wl      wl  vss cparasitic c={rows*0.4f}         $ wordline, 0.4 fF a cell estimated; the drawn tile carries 1.22 fF a cell
 
 .ends lumped_cells

@@ -5,69 +5,75 @@
 import sys
 
 from kit import Drawing
-from bitcell import BITLINE_X, NWELL_X, VDD_DROP_BOTTOM_X, VSSA_HALF, VSSA_LINE_X, WIDTH
+from bitcell import BITLINE_X, NWELL_X, VDD_LINE_X, VSSA_LINE_X, WIDTH
 
 # ---- Pitch (um) --------------------------------------------------------------
 # The row meets the bottom edge of a cell row on each side, the lower one
-# mirrored, so every cell overhang (diffusion 0.15, Metal1 0.16) lies within
-# the ties' spacing.
-HEIGHT = 1.52
+# mirrored, so every cell overhang (diffusion 0.15, Metal2 pads 0.19) lies
+# within the ties' spacing.
+HEIGHT = 1.60
 
 # ---- Repeat ----------------------------------------------------------------------
 # LU.a and LU.b allow 20 um from any part of a p+ diffusion in the n-well, or
 # of an n+ diffusion in the substrate, to a well or substrate tie. The ties sit
-# up to 0.86 um inside this row, so a cell row k rows away lies within
-# k x 1.38 + 0.86 um of one, and at most 27 cell rows fit between two tap rows
-# (13.5 rows each way, 19.5 um). A column repeats the tap row every 16 rows,
+# up to 0.92 um inside this row, so a cell row k rows away lies within
+# k x 1.38 + 0.92 um of one, and at most 27 cell rows fit between two tap rows
+# (13.5 rows each way, 19.6 um). A column repeats the tap row every 16 rows,
 # which divides the 256 rows evenly and keeps every cell within 8 rows
-# (11.9 um). The kit's deck judges a diffusion shape as a whole, and the cell
+# (12.0 um). The kit's deck judges a diffusion shape as a whole, and the cell
 # strips run unbroken between tap rows, so the deck alone would pass longer runs.
 ROWS_BETWEEN = 16
 
 # ---- Ties (um) ------------------------------------------------------------------------
-WELL_TIE_Y      = 0.36               # n+ tie in the n-well band, on vdd
-WELL_TIE_WIDTH  = 0.90
-WELL_TIE_LENGTH = 0.52               # its buried layer needs 1.00 um (NBL.a)
-SUBSTRATE_TIE_Y = 0.86               # p+ ties on both column edges, shared with the next column
+WELL_TIE_Y           = 0.36          # n+ tie in the n-well band, on vdd
+WELL_TIE_WIDTH       = 0.90
+WELL_TIE_LENGTH      = 0.52          # its buried layer needs 1.00 um (NBL.a)
+SUBSTRATE_TIE_Y      = 0.92          # p+ ties on both column edges, shared with the next column
 SUBSTRATE_TIE_LENGTH = 0.30
-VSS_Y           = (0.97, 1.18)       # Metal1 vss along the row
+VSS_Y                = (0.97, 1.18)  # Metal1 vss along the row
+
+
+def stack(drawing, x, y, top):
+    """Vias from Metal1 up to the top layer named, on 0.38 um pads."""
+    for via, pad in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4")):
+        drawing.box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if pad == top:
+            return
+        drawing.box(pad, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
 
 def draw(drawing):
     """One column pitch of tap row, origin at its lower left corner."""
     middle = sum(NWELL_X) / 2
 
-    # n-well band and its tie to the vdd drop
+    # n-well band and its tie, up to the vdd line
     drawing.box("NWell", NWELL_X[0], 0.0, NWELL_X[1], HEIGHT)
     drawing.device("ntap1", middle - WELL_TIE_WIDTH / 2, WELL_TIE_Y,
                    w=WELL_TIE_WIDTH * 1e-6, l=WELL_TIE_LENGTH * 1e-6)
-    drop = sum(VDD_DROP_BOTTOM_X) / 2
-    tie_middle = WELL_TIE_Y + WELL_TIE_LENGTH / 2
-    drawing.box("Metal1", middle - WELL_TIE_WIDTH / 2 + 0.04, tie_middle - 0.105, drop + 0.145, tie_middle + 0.105)
-    drawing.box("Via1", drop - 0.095, tie_middle - 0.095, drop + 0.095, tie_middle + 0.095)
+    stack(drawing, sum(VDD_LINE_X) / 2, WELL_TIE_Y + WELL_TIE_LENGTH / 2, "Metal4")
 
     # substrate ties on the column edges
     for x in (0.0, WIDTH):
         drawing.device("ptap1", x - 0.45, SUBSTRATE_TIE_Y, w=0.90e-6, l=SUBSTRATE_TIE_LENGTH * 1e-6)
     drawing.box("Metal1", -0.45, VSS_Y[0], WIDTH + 0.45, VSS_Y[1])
 
-    # vssa tied to vss on the centre strap
-    strap = sum(VSSA_LINE_X) / 2
-    drawing.box("Via1", strap - 0.095, sum(VSS_Y) / 2 - 0.095, strap + 0.095, sum(VSS_Y) / 2 + 0.095)
+    # vssa tied to vss: Metal1 up and down to the cells' vssa corners, vias to the other edge's line
+    drawing.box("Metal1", -0.105, 0.0, 0.105, HEIGHT)
+    stack(drawing, WIDTH, sum(VSS_Y) / 2, "Metal4")
 
     # lines through the row
-    for x1, x2 in (BITLINE_X, (WIDTH - BITLINE_X[1], WIDTH - BITLINE_X[0]), VDD_DROP_BOTTOM_X, VSSA_LINE_X):
+    for x1, x2 in (BITLINE_X, (WIDTH - BITLINE_X[1], WIDTH - BITLINE_X[0])):
         drawing.box("Metal2", x1, 0.0, x2, HEIGHT)
-    for y in (0.0, HEIGHT):
-        drawing.box("Metal3", -0.145, y - VSSA_HALF, WIDTH + 0.145, y + VSSA_HALF)
+    for x1, x2 in (VSSA_LINE_X, (WIDTH + VSSA_LINE_X[0], WIDTH + VSSA_LINE_X[1]), VDD_LINE_X):
+        drawing.box("Metal4", x1, 0.0, x2, HEIGHT)
 
 
 def draw_ports(drawing):
     drawing.port("Metal2", "bl", BITLINE_X[0], 0.0, BITLINE_X[1], HEIGHT)
     drawing.port("Metal2", "blb", WIDTH - BITLINE_X[1], 0.0, WIDTH - BITLINE_X[0], HEIGHT)
-    drawing.port("Metal2", "vdd", VDD_DROP_BOTTOM_X[0], 0.0, VDD_DROP_BOTTOM_X[1], HEIGHT)
-    drawing.port("Metal3", "vssa", 0.0, -VSSA_HALF, WIDTH, VSSA_HALF)
-    drawing.port("Metal1", "vss", 0.0, VSS_Y[0], WIDTH, VSS_Y[1])
+    drawing.port("Metal4", "vdd", VDD_LINE_X[0], 0.0, VDD_LINE_X[1], HEIGHT)
+    drawing.port("Metal4", "vssa", VSSA_LINE_X[0], 0.0, VSSA_LINE_X[1], HEIGHT)
+    drawing.port("Metal1", "vss", 0.20, VSS_Y[0], WIDTH - 0.20, VSS_Y[1])
 
 
 def tap_cell(drawing, name="tap_row_core"):

@@ -5,7 +5,7 @@
 import sys
 
 from kit import Drawing, pya, um
-from bitcell import BITLINE_X, HEIGHT, VDD_Y, WIDTH, WORDLINE_Y, core_cell
+from bitcell import BITLINE_X, HEIGHT, VDD_LINE_X, WIDTH, WORDLINE_Y, core_cell
 import tap_row
 
 # ---- Array -------------------------------------------------------------------
@@ -53,8 +53,7 @@ right = COLUMNS * WIDTH
 for row in range(ROWS):
     y1, y2 = row_y(row, *WORDLINE_Y)
     drawing.port("Metal3", f"wl{row}", 0.0, y1, right, y2)
-y1, y2 = row_y(0, *VDD_Y)
-drawing.port("Metal3", "vdd", 0.0, y1, right, y2)
+drawing.port("Metal4", "vdd", VDD_LINE_X[0], 0.0, VDD_LINE_X[1], top)
 drawing.port("Metal1", "vss", 0.0, tap_row.VSS_Y[0], right, tap_row.VSS_Y[1])
 for column in range(COLUMNS):
     left = column * WIDTH
