@@ -29,7 +29,8 @@ VDD_LINE_X  = (1.51, 1.71)           # Metal4 vdd on the centre line
 # ---- Row lines, Metal3 (um) ----------------------------------------------------------
 # The row edges carry vssa and vdd in segments that alternate between the
 # edges, so each rail runs the row as a zigzag and the Metal4 lines join the
-# two edges.
+# two edges. A cell draws its own part of each segment, and the mirrored
+# neighbour draws the rest.
 WORDLINE_Y     = (0.59, 0.79)        # full width, on the centre line
 RAIL_HALF      = 0.10                # edge segments, centred on y = 0 and y = HEIGHT
 VSSA_BOTTOM_X  = (-0.70, 0.70)       # y = 0; on y = HEIGHT at WIDTH - x
@@ -75,7 +76,7 @@ HALF = {
         (-0.08, 0.61, 0.08, 0.77),       # wordline
     ],
     "Metal1": [
-        (-0.55, -0.105, 0.55, 0.105),    # vssa corner, four cells
+        (-0.145, -0.105, 0.55, 0.105),   # vssa corner, four cells
         (1.12, -0.105, 1.56, 0.105),     # vdd
         (0.29, 1.275, 0.795, 1.485),     # bl
         (0.29, 0.625, 1.42, 0.785),      # q
@@ -102,8 +103,8 @@ HALF = {
         (-0.095, 0.595, 0.095, 0.785),
     ],
     "Metal3": [
-        (VSSA_BOTTOM_X[0], -RAIL_HALF, VSSA_BOTTOM_X[1], RAIL_HALF),
-        (VDD_BOTTOM_X[0], -RAIL_HALF, VDD_BOTTOM_X[1], RAIL_HALF),
+        (-0.145, -RAIL_HALF, VSSA_BOTTOM_X[1], RAIL_HALF),
+        (VDD_BOTTOM_X[0], -RAIL_HALF, WIDTH, RAIL_HALF),
     ],
     "Via3": [
         (-0.095, -0.095, 0.095, 0.095),  # vssa down the column edge
