@@ -153,7 +153,9 @@ cold, fast devices hot at low supply, and passives against the devices) are run 
 ## 3. Drawn blocks
 
 Each block is drawn by one KLayout script under `layout/` from the kit's PCells (sg13_lv_nmos,
-sg13_lv_pmos, ptap1, ntap1), with wires, contacts and vias placed by coordinates. `make layout`
+sg13_lv_pmos, ptap1, ntap1), with wires, contacts and vias placed by coordinates. The bitcell's
+transistors are drawn on the kit's diffusion and poly layers directly, so that rows share their
+bitline, vdd and vssa contacts. `make layout`
 writes `build/gds/CELL.gds`, and no GDS is committed. Each block has its own configuration
 `signoff/CELL.toml` of kind analog, with DRC in the kit's KLayout deck, LVS by Magic and netgen,
 and one row simulated on its extraction at tt, ss and ff, at -40 and 105 C. The column pitch is the
@@ -168,28 +170,31 @@ them for comparison.
 | Block | Size (um) | Area (um2) | Width in column pitches | Row | Limit | Figure (extracted) |
 |---|---|---|---|---|---|---|
 | bitcell | 3.22 x 1.38 | 4.44 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C |
-| | | | | q against qb capacitance | within 3 % | 0.04 %, ss |
+| | | | | q against qb capacitance | within 3 % | 0.08 %, ss |
 | kit SRAM macro's cell pitch | 2.81 x 1.07 | 3.01 | | | | |
-| tap_row | 3.22 x 1.52 | 4.89 | 1 | checked in the tile | | |
-| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.04 | 90.68 | 4 | bitline capacitance against lumped_cells | within 10 % | 7.67 %, ss |
-| | | | | bitline load a cell (stretch) | at most 0.50 fF | 0.690 fF, ss, missed |
+| tap_row | 3.22 x 1.60 | 5.15 | 1 | checked in the tile | | |
+| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.12 | 91.71 | 4 | bitline capacitance against lumped_cells | within 10 % | 7.14 %, ff |
+| | | | | bitline load a cell, a quarter of the tap row in each (stretch) | at most 0.50 fF | 0.525 fF, ss, missed |
 | precharge | 2.50 x 6.60 | 16.50 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.26 mV, ss, 105 C |
 | write_driver | 2.50 x 21.90 | 54.75 | 1 | bitline fall | at most 1.25 ns | 1.04 ns, ss, 105 C |
 | sense_amp | 7.85 x 21.60 | 169.56 | 3.14 | resolve time, 100 mV split | at most 0.5 ns | 0.44 ns, ss, 105 C |
 | wl_driver | 10.83 x 1.91 | 20.63 | on the row side | wl rise with 32 columns | at most 300 ps | 229 ps, ss, 105 C |
 
 The bitcell is point-symmetric, so q and qb see the same wiring, and it abuts mirrored in x and in
-y. Its bitlines run on Metal2, and the wordline, vdd and vssa run along the row on Metal3. Its
-signed-off layout adds a test frame with a substrate tie under the core and a well tie over it,
-4.47 x 4.33 um (19.36 um2) with the shapes that overhang the core's edges, and its core is the one
-the tile abuts. The tile's size is given on the pitch and includes its tap row; with the
-overhanging shapes it is 13.98 x 7.60 um (106.25 um2). A column repeats the tap row every 16
-rows, which the latch-up rules LU.a and LU.b allow up to 27. The tile's bitline load of 0.69 fF a
-cell misses the wide-short cell's 0.50 fF budget, as the design failures record. The precharge and
-write driver are one column pitch wide. The sense amplifier is 3.14 pitches wide, so a bank with
-one sense amplifier per column needs it folded or shared through a column multiplexer. The
-wordline driver sits on the row's side, 1.91 um tall against the first cell's 3.04 um row pitch
-and the wide-short cell's 1.38 um.
+y. Metal2 holds its bitlines and via pads alone. The wordline runs along the row on Metal3 through
+the cell's centre, vdd and vssa run along the row on Metal3 in segments on the row edges, and
+Metal4 carries vssa on the column's edges and vdd on its centre line. Its signed-off layout adds a
+test frame with a substrate tie under the core and a well tie over it, 3.74 x 4.07 um (15.22 um2)
+with the shapes that overhang the core's edges, and its core is the one the tile abuts. The
+tile's size is given on the pitch and includes its tap row; with the overhanging shapes it is
+13.84 x 7.58 um (104.91 um2). A column repeats the tap row every 16 rows, which the latch-up rules
+LU.a and LU.b allow up to 27. The tile counts a quarter of its tap row in each cell's bitline
+load, so its 0.525 fF misses the cell's 0.50 fF budget. In a column, with a tap row every 16
+rows, the load is 0.47 to 0.48 fF a cell (scratch extractions of 4-row and 8-row tiles). The
+precharge and write driver are one column pitch wide. The sense amplifier is 3.14 pitches wide,
+so a bank with one sense amplifier per column needs it folded or shared through a column
+multiplexer. The wordline driver sits on the row's side, 1.91 um tall against the first cell's
+3.04 um row pitch and the wide-short cell's 1.38 um.
 
 In the sense amplifier the latch pairs and the isolation pair are each interdigitated (A B A B)
 with a dummy at each end of the row. The planted fault `sense_amp_open_tail` is a patch to
