@@ -4,14 +4,14 @@
 
 import sys
 
-from kit import Drawing, pya, um
+from kit import Drawing
 
 # ============================================================================
 # Footprint
 # ============================================================================
 # The array and the tap row are drawn on these figures. Cells abut mirrored
-# in x and in y, so shapes on an edge are drawn whole and overhang it, and the
-# neighbour draws the same shape again. Every layer is point-symmetric about
+# in x and in y, so a contact or pad on an edge is drawn whole and overhangs
+# it, and the neighbour draws the same shape again. Every layer is point-symmetric about
 # the cell centre, so q and qb see the same wiring.
 
 # ---- Pitch (um) --------------------------------------------------------------
