@@ -37,7 +37,8 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
 
-build/gds/tile.gds: layout/bitcell.py
+build/gds/tile.gds: layout/bitcell.py layout/tap_row.py
+build/gds/tap_row.gds: layout/bitcell.py
 
 # ---- Main job: the column at the typical corner ----------------------------
 # The column is simulated on the drawn blocks' extraction, so it needs the layout.

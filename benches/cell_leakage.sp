@@ -34,10 +34,10 @@ rwl   wl_src wl 500
 
 * ---- Cells -------------------------------------------------------------------------
 * lumped_cells carries the mean leakage factor, which xnominal takes away.
-xone      one_bl  one_blb  wl one_vdd  0 bitcell
-xzero     zero_bl zero_blb wl zero_vdd 0 bitcell
-xrows     rows_bl rows_blb wl rows_vdd 0 lumped_cells rows={rows}
-xnominal  nom_bl  nom_blb  wl nom_vdd  0 lumped_cells rows={rows} leak=1
+xone      one_bl  one_blb  wl one_vdd  0 0 bitcell
+xzero     zero_bl zero_blb wl zero_vdd 0 0 bitcell
+xrows     rows_bl rows_blb wl rows_vdd 0 0 lumped_cells rows={rows}
+xnominal  nom_bl  nom_blb  wl nom_vdd  0 0 lumped_cells rows={rows} leak=1
 
 .ic v(xone.q)={vdd}  v(xone.qb)=0
 .ic v(xzero.q)=0     v(xzero.qb)={vdd}
