@@ -9,13 +9,13 @@
 * their mean, which is higher because subthreshold current grows exponentially
 * with the threshold shift. leak scales every device's m to that mean. It
 * raises the devices' junction and gate capacitance by the same factor, which
-* adds about 10% of the access drains' share to the bitlines and slows a read
+* adds about 6% of the access drains' share to the bitlines and slows a read
 * slightly, the safe side. The wire capacitors below are not scaled.
 
-.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.33f leak=1.10
+.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.33f leak=1.06
 
 * leak is the mean hold current of 50 sampled real cells over the nominal
-* cell's, 1.098 at ff, 1.32 V, 105 C (cell_leakage testbench), rounded up.
+* cell's, 1.053 at ff, 1.32 V, 105 C (cell_leakage testbench), rounded up.
 
 * access
 xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
