@@ -35,9 +35,13 @@ export PLACE_DENSITY      = 0.60
 export GPL_TIMING_DRIVEN  = 0
 
 # ---- Clock tree and repair --------------------------------------------------
-# Liberty caps fanout at 8, clock nets included.
-export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 100
+# Liberty caps fanout at 8, clock nets included. TritonCTS crashes (signal
+# 11) while it balances the latency of command_clk, which also drives the
+# inverter clear_invert, so the stock arguments are given with
+# -no_insertion_delay.
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets \
+                                -distance_between_buffers 100 -sink_clustering_size 8 \
+                                -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SEQUENCER_FLOW)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05

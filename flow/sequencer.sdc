@@ -14,9 +14,10 @@ create_clock -name clk -period 2.500 [get_ports clk]
 create_generated_clock -name command_clk -source [get_ports clk] -edges {2 3 10} \
     -combinational [get_pins command_clock_gate/Y]
 
-# dout_q is clocked by read_clock_gate at the falling clk edge inside P2 of a
-# read, again once an access. Without -combinational its late latency runs
-# through req_q and sae, about 1.4 ns too long.
+# read_clock_gate passes the second half of P2 of a read, and dout_q takes
+# its falling edge through read_clock_invert, which the rising clk edge at the
+# start of P3 makes. Without -combinational its late latency runs through
+# req_q and the sense term, about 1.4 ns too long.
 create_generated_clock -name read_clk -source [get_ports clk] -edges {2 3 10} \
     -combinational [get_pins read_clock_gate/Y]
 
@@ -44,6 +45,13 @@ set_input_delay  {*}$outside -min 0.10 $inputs
 set_output_delay {*}$outside -max 0.50 $outputs
 set_output_delay {*}$outside -min 0.00 $outputs
 
+# dout comes from the sense amplifier, launched by the P2 edge and taken at
+# the P3 edge. Its arrival is the latest dout or dout_b at half supply after
+# clk in the column testbench, 0.983 ns at ss, 1.08 V, -40 C, plus 0.2 ns:
+#   signoff sim signoff/gablecolumn.toml column --corner tt,ss,ff,sf,fs
+#       --at vdd=1.08 --at temp=-40,105 -j 2
+set_input_delay {*}$outside -max 1.18 [get_ports dout]
+
 # pre_b drives the precharge devices alone, so it has no setup to meet. It
 # must fall by the P0 edge, which leaves precharge all of P0 when the column
 # leaves idle, and the precharge rows read the restore 2.5 ns after pre_b.
@@ -60,6 +68,19 @@ set_multicycle_path -setup 2 -from [get_clocks command_clk] \
 set_multicycle_path -hold 1 -from [get_clocks command_clk] \
     -to [get_ports {wl_en we sae din_q sel_q}]
 
+# ---- Sense hold -------------------------------------------------------------
+# sae is held by the set-reset pair sense_enable and sense_hold. The loop is
+# cut at sae's return to sense_hold, so that sae is timed from the sense term
+# and from the command clock. The return must close the loop within the phase
+# of any edge that launches it.
+set_disable_timing -from B -to Y [get_cells sense_hold]
+set_max_delay 2.5 -to [get_pins sense_hold/B]
+set_min_delay 0.0 -to [get_pins sense_hold/B]
+
+# The command clock clears sae through clear_invert and sense_hold, as data.
+# The clock stops at the gate, so that sae is not taken for a clock net.
+set_sense -type clock -stop_propagation -clocks [get_clocks command_clk] [get_pins sense_hold/Y]
+
 # ---- Clock gate enables -----------------------------------------------------
 # OpenSTA infers no clock-gating check on these two gates, which pass clk
 # while it is low. Each enable must settle before clk falls at the gate and
@@ -68,7 +89,7 @@ set_multicycle_path -hold 1 -from [get_clocks command_clk] \
 # the launch and the hold one at the launching rising edge itself.
 foreach {gate clock enables} {
     command_clock_gate C {A B}
-    read_clock_gate    A {B_N}
+    read_clock_gate    A {B}
 } {
     foreach enable $enables {
         set pin [get_pins $gate/$enable]

@@ -19,25 +19,24 @@ module sequencer (
     output logic dout_q
 );
 
-    logic q0, q1;
+    logic q0, q1, q1_b;
     logic req_q, wr_q;
     logic read, active_b;
-    logic command_clk, read_clk;
+    logic command_clk, read_clk_b, read_clk;
+    logic sense_term_b, clear_b, hold_b;
 
     // ---- Phase counter ------------------------------------------------------
     // Johnson code {q1,q0}: P0 = 00, P1 = 01, P2 = 11, P3 = 10.
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {q1, q0} <= 2'b00;
-        else        {q1, q0} <= {q0, ~q1};
+        else        {q1, q0} <= {q0, q1_b};
 
     // ---- Command registers --------------------------------------------------
     // The command of the next access is taken at the falling clk edge inside
     // P3, so that precharge can start half a phase before P0 when the column
     // leaves idle. The gate is built from kit cells so that synthesis keeps the
     // order that holds its output free of glitches.
-
-    logic q1_b;
 
     sg13g2_inv_1 phase_invert (
         .Y (q1_b),
@@ -91,22 +90,54 @@ module sequencer (
         .B (read)
     );
 
-    sg13g2_and3_1 sense_gate (
-        .X (sae),
+    sg13g2_nand3_1 sense_gate (
+        .Y (sense_term_b),
         .A (q1),
         .B (q0),
         .C (read)
     );
 
-    // ---- Read data capture --------------------------------------------------
-    // The clock rises at the falling clk edge inside P2 of a read, once the
-    // latch has resolved, and falls at the P3 edge, before sae does. dout_q
-    // holds through writes and idle accesses.
+    // ---- Sense hold ---------------------------------------------------------
+    // sae follows the sense term from the P2 edge and is held past the P3
+    // edge, where dout_q is captured, until the command clock rises at the
+    // falling clk edge inside P3. A set-reset pair of gates holds it, because
+    // a flip-flop or latch clocked for it costs 2 to 4 uA of supply current.
+    // The sense term and the command clock are never high together.
 
-    sg13g2_nor2b_1 read_clock_gate (
-        .Y   (read_clk),
-        .A   (clk),
-        .B_N (sae)
+    sg13g2_nand2_1 sense_enable (
+        .Y (sae),
+        .A (sense_term_b),
+        .B (hold_b)
+    );
+
+    // The clear passes an inverter, at which the clock tree tool stops, so
+    // that it does not follow the command clock round the pair.
+    sg13g2_inv_1 clear_invert (
+        .Y (clear_b),
+        .A (command_clk)
+    );
+
+    sg13g2_nand3_1 sense_hold (
+        .Y (hold_b),
+        .A (clear_b),
+        .B (sae),
+        .C (rst_n)
+    );
+
+    // ---- Read data capture --------------------------------------------------
+    // The gate passes the second half of P2 of a read, and dout_q is clocked
+    // by its falling edge, which the rising clk edge at the start of P3
+    // makes. dout_q holds through writes and idle accesses.
+
+    sg13g2_nor2_1 read_clock_gate (
+        .Y (read_clk_b),
+        .A (clk),
+        .B (sense_term_b)
+    );
+
+    sg13g2_inv_1 read_clock_invert (
+        .Y (read_clk),
+        .A (read_clk_b)
     );
 
     always_ff @(posedge read_clk or negedge rst_n)
