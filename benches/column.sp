@@ -8,7 +8,8 @@ GableColumn column testbench: idle read, write, opposite write, read
 * that the bitlines hold the worst residue, and reads row 0 again. The real and
 * the lumped cells start opposite to value, so a write that never flips the
 * cell is counted. The command of each access is taken at the falling clk edge
-* in P3 before it, and the inputs change 0.5 ns after that edge.
+* in P3 before it, and the inputs change 0.5 ns after that edge. The run
+* ends one phase after the last read's P3 edge, so that its sae falls inside.
 
 .include ../cells/column.spice
 .include ../build/sequencer/sequencer.spice
@@ -62,13 +63,16 @@ set num_threads=1
 set errors = 0
 set access_worst = 0
 set split_worst = 1e9
+set margin_worst = 1e9
+set arrival_worst = 0
+set release_worst = 1e9
 set missing = 0
-save v(vdd) v(xcol.xcell.q) v(dout_q) v(wl) v(sae) v(dout) v(dout_b) v(bl) v(blb)
+save v(vdd) v(clk) v(xcol.xcell.q) v(dout_q) v(xseq.read_clk) v(wl) v(sae) v(dout) v(dout_b) v(bl) v(blb)
 
 foreach value 1 0
   alterparam value = $value
   reset
-  tran 20p 47.5n
+  tran 20p 50n
 
   * ---- Stored value and read data -------------------------------------------
   meas tran supply     find v(vdd)            at=2n
@@ -100,6 +104,7 @@ foreach value 1 0
     let t_sae_off = 1
     let t_dout = 1
     let t_dout_b = 1
+    let t_capture = 1
     meas tran t_wl      when v(wl)=$&half     rise=1 from=$&start
     meas tran t_sae     when v(sae)=$&half    rise=1 from=$&start
     meas tran t_sae_off when v(sae)=$&half    fall=1 from=$&start
@@ -115,7 +120,10 @@ foreach value 1 0
     let errors_sum = $errors + other_moved
     set errors = "$&errors_sum"
 
-    if (t_wl ge 1) or (t_sae ge 1) or (t_sae_off ge 1) or (t_out ge t_sae_off) or (t_out le t_wl)
+    * dout_q's clock, which must rise between sae's edges
+    meas tran t_capture when v(xseq.read_clk)=$&half rise=1 from=$&t_sae
+
+    if (t_wl ge 1) or (t_sae ge 1) or (t_sae_off ge 1) or (t_out ge t_sae_off) or (t_out le t_wl) or (t_capture ge t_sae_off)
       set missing = 1
     else
       meas tran bl_at_sae  find v(bl)  at=$&t_sae
@@ -135,6 +143,36 @@ foreach value 1 0
       let t_split_100 = 1
       let split_now = (2*stored - 1)*(v(bl) - v(blb))
       meas tran t_split_100 when split_now=0.1 rise=1 from=$&t_wl
+
+      * capture margin, from the later output that crossed inside the read
+      let t_late = t_out
+      if (t_dout lt t_sae_off) and (t_dout_b lt t_sae_off)
+        let t_late = t_dout
+        if t_dout_b gt t_dout
+          let t_late = t_dout_b
+        end
+      end
+      let margin_ns = (t_capture - t_late)*1e9
+
+      * dout's arrival after the P2 edge at the clk port, for the sequencer's
+      * timing constraints
+      let t_clk = 1
+      let clk_from = t_sae - 1e-9
+      meas tran t_clk when v(clk)=$&half rise=1 from=$&clk_from
+      let arrival_ns = (t_late - t_clk)*1e9
+
+      * and its release after the P3 edge, when sae falls
+      let t_dout_fall = 1
+      let t_dout_b_fall = 1
+      meas tran t_dout_fall   when v(dout)=$&half   fall=1 from=$&t_capture
+      meas tran t_dout_b_fall when v(dout_b)=$&half fall=1 from=$&t_capture
+      let t_release = t_dout_fall
+      if t_dout_b_fall lt t_dout_fall
+        let t_release = t_dout_b_fall
+      end
+      let release_ns = (t_release - t_clk - 2.5e-9)*1e9
+      let capture_edges = (t_clk lt t_sae) and (t_release lt 1) and (t_release gt t_sae_off)
+
       echo "read_{$value}_{$read}_access_ns = $&access_ns"
       echo "read_{$value}_{$read}_split_mv = $&split_mv"
       if t_split_100 lt 1
@@ -148,6 +186,23 @@ foreach value 1 0
       end
       if split_mv lt $split_worst
         set split_worst = "$&split_mv"
+      end
+      if capture_edges
+        echo "read_{$value}_{$read}_capture_margin_ns = $&margin_ns"
+        echo "read_{$value}_{$read}_dout_arrival_ns = $&arrival_ns"
+        echo "read_{$value}_{$read}_dout_release_ns = $&release_ns"
+        if margin_ns lt $margin_worst
+          set margin_worst = "$&margin_ns"
+        end
+        if arrival_ns gt $arrival_worst
+          set arrival_worst = "$&arrival_ns"
+        end
+        if release_ns lt $release_worst
+          set release_worst = "$&release_ns"
+        end
+      else
+        set missing = 1
+        echo "read {$value} {$read}: the P2 clk edge or the output's fall is missing"
       end
     end
   end
@@ -164,8 +219,8 @@ foreach value 1 0
     meas tran dout_b_idle_1 max v(dout_b) from=1n        to=$&edge_1
     meas tran dout_idle_2   max v(dout)   from=$&edge_2  to=$&edge_3
     meas tran dout_b_idle_2 max v(dout_b) from=$&edge_2  to=$&edge_3
-    meas tran dout_idle_3   max v(dout)   from=$&edge_4  to=47.5n
-    meas tran dout_b_idle_3 max v(dout_b) from=$&edge_4  to=47.5n
+    meas tran dout_idle_3   max v(dout)   from=$&edge_4  to=50n
+    meas tran dout_b_idle_3 max v(dout_b) from=$&edge_4  to=50n
     let outside = dout_idle_1
     foreach level dout_b_idle_1 dout_idle_2 dout_b_idle_2 dout_idle_3 dout_b_idle_3
       if $level gt outside
@@ -183,8 +238,11 @@ echo "errors = $errors"
 if $missing eq 0
   echo "read_access_ns = $access_worst"
   echo "split_mv = $split_worst"
+  echo "capture_margin_ns = $margin_worst"
+  echo "dout_arrival_ns = $arrival_worst"
+  echo "dout_release_ns = $release_worst"
 else
-  echo "A read edge is missing, so read access and split are not printed"
+  echo "A read edge is missing, so read access, split and capture margin are not printed"
 end
 .endc
 

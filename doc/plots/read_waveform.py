@@ -22,7 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from runs import RunError  # noqa: E402
 
 NODES   = ["clk", "pre_b", "wl", "sae", "bl", "blb", "dout", "dout_b", "xcol.xcell.q", "xseq.read_clk"]
-WINDOW  = (37.5, 47.5)      # ns, P3 of the opposite write to the end of the pass
+WINDOW  = (37.5, 50.0)      # ns, P3 of the opposite write to the end of the pass
 FIGURES = re.compile(r"^(?P<name>read_[01]_2_\w+|errors) = (?P<value>\S+)\s*$", re.MULTILINE)
 
 # panel, node, colour, style
