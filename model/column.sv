@@ -7,7 +7,8 @@
 module column #(
     // ---- Block figures at tt, 1.20 V, 25 C, from the model bench --------------
     parameter int  ROWS        = 256,
-    parameter real I_READ      = 53.4e-6,   // A, cell current into its low node, bitline at vdd
+    parameter real I_READ      = 54.0e-6,   // A, cell current into its low node, bitline at vdd
+    parameter real G_READ      = 10.5e-6,   // S, fall of that current per volt of bitline droop
     parameter real I_LEAK      = 0.84e-9,   // A, unselected rows into the bitline they hold high
     parameter real I_HOLD_CELL = 0.019e-9,  // A, the real cell from vdd in hold
     parameter real I_HOLD_ROW  = 0.019e-9,  // A, one lumped row from vdd in hold
@@ -69,8 +70,9 @@ module column #(
     // ---- Bitlines ---------------------------------------------------------------
     // Each bitline is advanced from the last event with the drive that held
     // since then. Precharge restores it at once, the write driver discharges
-    // it as an RC, the cell's low node draws I_READ and the unselected rows,
-    // which hold the opposite value, draw I_LEAK from the other line.
+    // it as an RC, the cell's low node draws I_READ - G_READ (vdd - v) from
+    // its line at v, and the unselected rows, which hold the opposite value,
+    // draw I_LEAK from the other line.
 
     real     last_time = 0.0;
     logic    held_precharge = 1'b0;
@@ -93,6 +95,18 @@ module column #(
         if (discharge < vss) discharge = vss;
     endfunction
 
+    // C_BL du/dt = I_READ - G_READ u for the droop u = vdd - v, so the droop
+    // approaches I_READ / G_READ with the time constant C_BL / G_READ. A line
+    // already below that level, as under the write driver, draws no current.
+    function automatic real cell_read(input real level, input real span);
+        real droop, limit;
+        droop = vdd - level;
+        limit = I_READ / G_READ;
+        if (droop < limit) droop = limit - (limit - droop) * $exp(-G_READ * span * 1.0e-9 / C_BL);
+        cell_read = vdd - droop;
+        if (cell_read < vss) cell_read = vss;
+    endfunction
+
     task automatic settle;
         real span;
         span = $realtime - last_time;
@@ -104,8 +118,8 @@ module column #(
             if (held_write && !held_din) bl  = bl  * $exp(-span / TAU_WRITE);
             if (held_write &&  held_din) blb = blb * $exp(-span / TAU_WRITE);
 
-            if (held_wl && held_q === 1'b0) bl  = discharge(bl,  I_READ, span);
-            if (held_wl && held_q === 1'b1) blb = discharge(blb, I_READ, span);
+            if (held_wl && held_q === 1'b0) bl  = cell_read(bl,  span);
+            if (held_wl && held_q === 1'b1) blb = cell_read(blb, span);
 
             if (held_q === 1'b0) blb = discharge(blb, I_LEAK, span);
             if (held_q === 1'b1) bl  = discharge(bl,  I_LEAK, span);

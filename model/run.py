@@ -5,7 +5,7 @@
 # Run by signoff as a command bench. The block decks and the column testbench
 # are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at one corner,
 # the model takes its parameters from the block decks, and the model's read
-# access is compared with the transistors'.
+# access and bitline split are compared with the transistors'.
 
 import math
 import os
@@ -116,14 +116,17 @@ def parameters(work, header, netlist, vdd):
         title, body = deck_body(decks / f"{name}.sp")
         found.update(simulate(name, title, body, work, header, netlist))
 
-    i_read, i_leak, i_hold_cell, i_hold_row = need(
-        found, ["i_read_ua", "i_leak_na", "i_hold_cell_na", "i_hold_row_na"], "cell.sp")
+    i_read, g_read, i_leak, i_hold_cell, i_hold_row = need(
+        found, ["i_read_ua", "g_read_us", "i_leak_na", "i_hold_cell_na", "i_hold_row_na"], "cell.sp")
     c_bl, t_write, tau_write, v_trip = need(found, ["c_bl_ff", "t_write_ns", "tau_write_ns", "v_trip_mv"],
                                             "bitline.sp")
     t_on, t_off, c_wl = need(found, ["t_wl_on_ns", "t_wl_off_ns", "c_wl_ff"], "wordline.sp")
     small, large = need(found, [f"resolve_{SPLIT_SMALL}_ns", f"resolve_{SPLIT_LARGE}_ns"], "sense.sp")
     energies = need(found, [f"sense_energy_{SPLIT_SMALL}_fj", f"sense_energy_{SPLIT_LARGE}_fj"], "sense.sp")
 
+    if g_read <= 0:
+        fail(f"the cell's read current did not fall with its bitline ({g_read:.3f} uS), "
+             "which the model's read cannot take")
     if t_write < 0:
         fail(f"the driven bitline fell faster than an RC from we ({t_write:.3f} ns of dead time), "
              "which the model's write driver cannot take")
@@ -132,6 +135,7 @@ def parameters(work, header, netlist, vdd):
 
     return {
         "I_READ":    i_read * 1e-6,
+        "G_READ":    g_read * 1e-6,
         "I_LEAK":    i_leak * 1e-9,
         "I_HOLD_CELL": i_hold_cell * 1e-9,
         "I_HOLD_ROW":  i_hold_row * 1e-9,
@@ -203,6 +207,7 @@ def main():
 
     # ---- Parameters -------------------------------------------------------------
     print(f"i_read_ua = {values['I_READ'] * 1e6:.3f}")
+    print(f"g_read_us = {values['G_READ'] * 1e6:.3f}")
     print(f"i_leak_na = {values['I_LEAK'] * 1e9:.3f}")
     print(f"i_hold_cell_na = {values['I_HOLD_CELL'] * 1e9:.4f}")
     print(f"i_hold_row_na = {values['I_HOLD_ROW'] * 1e9:.4f}")
@@ -229,6 +234,7 @@ def main():
         print(f"transistor_{name} = {theirs:.4f}")
 
     summary = compare(model, transistors)
+    summary["split_error_pct"] = split_error(model, transistors)
     for name, value in summary.items():
         print(f"{name} = {value:.4f}")
 
@@ -258,6 +264,20 @@ def compare(model, transistors):
         "model_array_hold_ua":        hold,
         "read_access_error_pct":      abs(model_access - access) / access * 100,
     }
+
+
+def split_error(model, transistors):
+    """Largest difference of the model's split at sae from the transistors', read by read, in %."""
+    worst = 0.0
+    for value in (1, 0):
+        for read in (1, 2):
+            name = f"read_{value}_{read}_split_mv"
+            ours = need(model, [f"model_{name}"], "the model bench")[0]
+            theirs = need(transistors, [name], "the column testbench")[0]
+            if theirs <= 0:
+                fail(f"the column testbench printed a split of {theirs} mV for {name}")
+            worst = max(worst, abs(ours - theirs) / theirs * 100)
+    return worst
 
 
 if __name__ == "__main__":

@@ -67,6 +67,33 @@ def test_compare_fails_on_a_missing_figure():
         run.compare(model_figures(2.4, 2.6, 500.0, 300.0), {"errors": 0, "split_mv": 420.0})
 
 
+def split_figures(model_splits, transistor_splits):
+    names = [f"read_{value}_{read}_split_mv" for value in (1, 0) for read in (1, 2)]
+    model = {f"model_{name}": split for name, split in zip(names, model_splits)}
+    transistors = dict(zip(names, transistor_splits))
+    return model, transistors
+
+
+@pytest.mark.parametrize("model_splits", [[600.0, 250.0, 505.0, 500.0], [500.0, 250.0, 505.0, 400.0]])
+def test_split_error_takes_the_worst_read_in_either_order(model_splits):
+    # one read 20 % off, high or low, first or last, and one 1 % off
+    model, transistors = split_figures(model_splits, [500.0, 250.0, 500.0, 500.0])
+    assert run.split_error(model, transistors) == pytest.approx(20.0)
+
+
+def test_split_error_fails_on_a_missing_read():
+    model, transistors = split_figures([500.0, 250.0, 450.0, 500.0], [500.0, 250.0, 500.0, 500.0])
+    del transistors["read_0_2_split_mv"]
+    with pytest.raises(SystemExit):
+        run.split_error(model, transistors)
+
+
+def test_split_error_fails_on_a_split_of_the_wrong_sign():
+    model, transistors = split_figures([500.0, 250.0, 450.0, 500.0], [500.0, -250.0, 500.0, 500.0])
+    with pytest.raises(SystemExit):
+        run.split_error(model, transistors)
+
+
 def test_figures_skip_garbled_lines():
     found = run.figures("i_read_ua = 53.4\nc_bl_ff = 2.1.9\nnote: t = 1e-9 ns\nsplit_mv = -4e2\n")
     assert found == {"i_read_ua": 53.4, "split_mv": -400.0}
@@ -83,6 +110,7 @@ def model_pass(tmp_path_factory):
     (work / "parameters.sv").write_text(
         "module parameters;\n"
         "    defparam bench.slice.column.I_READ = 40e-6;\n"
+        "    defparam bench.slice.column.G_READ = 20e-6;\n"
         "    defparam bench.slice.column.I_LEAK = 10e-6;\n"
         "    defparam bench.slice.column.C_BL = 300e-15;\n"
         "    defparam bench.slice.column.T_WL_ON = 0.2;\n"
@@ -99,9 +127,13 @@ def model_pass(tmp_path_factory):
 
 
 def test_model_split_follows_read_less_leakage(model_pass):
-    # the cell reads from T_WL_ON after the P1 edge to the P2 edge, and the
-    # rows leak from the P1 edge, when precharge turns off
-    expected_mv = (40e-6 * (2.5 - 0.2) - 10e-6 * 2.5) * 1e-9 / 300e-15 * 1e3
+    # the cell reads from T_WL_ON after the P1 edge to the P2 edge with a
+    # current that falls by 20 uS with its bitline, so its droop approaches
+    # 2 V with 15 ns, and the rows leak from the P1 edge, when precharge
+    # turns off
+    read_v = 40e-6 / 20e-6 * (1 - math.exp(-(2.5 - 0.2) / 15.0))
+    leak_v = 10e-6 * 2.5e-9 / 300e-15
+    expected_mv = (read_v - leak_v) * 1e3
     assert model_pass["model_read_1_2_split_mv"] == pytest.approx(expected_mv, rel=2e-3)
 
 
