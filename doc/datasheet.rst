@@ -16,7 +16,7 @@ cells in sg13_lv devices, a PMOS precharge and equalizer, a data-gated NMOS writ
 sense amplifier with PMOS isolation, a CMOS wordline driver, and a four-phase sequencer written
 in SystemVerilog and mapped to sg13g2_stdcell. A 400 MHz clock divides each 10 ns access into four
 2.5 ns phases. Read access is at most 5 ns at 1.08 V from wordline rise to sense output, and is
-2.65 ns at the slowest corner.
+2.67 ns at the slowest corner.
 
 One cell is simulated as drawn and extracted. It shares its bitlines with one lumped equivalent of
 the other 255 cells, which holds the opposite value, so bitline capacitance and unselected-cell
@@ -40,7 +40,8 @@ other 31 columns of the row.
                                          wl --> 31 other columns (lumped_cells, own rail)
 
 The sense amplifier's outputs are NOR gates of the latch nodes and the inverted sae, so dout and
-dout_b stay low outside the sense window of a read. Precharge is off while the column is idle, so
+dout_b stay low outside the sense window of a read, which runs from the P2 edge to the falling clk
+edge inside P3. Precharge is off while the column is idle, so
 the bitlines float and the hold current stays low.
 
 2. Pins
@@ -84,7 +85,7 @@ from its own rail vdd_seq.
    * - dout_q
      - output
      - vdd_seq
-     - Read data, registered in P2 of a read and held through writes and idle accesses.
+     - Read data, registered at the P3 edge of a read and held through writes and idle accesses.
    * - wl
      - output
      - vdd
@@ -119,7 +120,8 @@ The sequencer drives the column through the internal signals listed below.
    * - din_q, sel_q
      - Registered data and row select, stable through the access.
    * - sae
-     - Sense enable. Fires the latch and isolates it from the bitlines.
+     - Sense enable. Fires the latch and isolates it from the bitlines, from the P2 edge to the
+       falling clk edge inside P3.
    * - dout, dout_b
      - Sense outputs, each loaded by a kit flip-flop's D pin.
 
@@ -228,10 +230,11 @@ inputs must be stable around that edge. The testbenches change them 0.5 ns after
      - Precharge off, wl_en high
      - Precharge off, wl_en high, we high
    * - P2
-     - wl_en low, sae high, dout_q captured at the falling clk edge
+     - wl_en low, sae high
      - wl_en low, we high
    * - P3
-     - sae low, precharge, next command registered
+     - dout_q captured at the P3 edge, precharge, sae low at the falling clk edge, next command
+       registered
      - we low, precharge, next command registered
 
 The first access after an idle still gets all of P0 to precharge, because precharge turns on
@@ -245,8 +248,8 @@ access must not be reset if its row is to be kept.
 
 The edges of the second read of each value at ss, 1.08 V, 105 C are given in the following
 table, from the column testbench on the extracted blocks (run column_ss105, section 9.1, simulated
-again with waveforms written). Each time is taken at half supply from the clock edge that starts
-the phase, and both values give the same times within 10 ps.
+again with waveforms written). Each time is taken at half supply from the clock edge named, and
+both values give the same times within 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -257,38 +260,40 @@ the phase, and both values give the same times within 10 ps.
      - Delay (ns)
    * - pre_b rises, precharge off
      - P1 edge
-     - 0.43
+     - 0.44
    * - wl rises
      - P1 edge
      - 0.81
    * - sae rises
      - P2 edge
-     - 0.55
+     - 0.57
    * - wl falls
      - P2 edge
-     - 0.72
+     - 0.69
    * - dout or dout_b rises
      - sae rising
      - 0.40
    * - dout_q captured (sequencer read clock rises)
-     - dout rising
-     - 0.38
+     - P3 edge
+     - 0.10
    * - pre_b falls, precharge on
      - P3 edge
      - 0.44
    * - sae falls
-     - P3 edge
-     - 0.48
+     - falling clk edge inside P3
+     - 0.67
    * - dout or dout_b falls
-     - P3 edge
-     - 0.88
+     - falling clk edge inside P3
+     - 1.08
 
-Read access, from wl to the first output at half supply, is 2.64 ns in this run. Note that the
-wordline falls 0.17 ns after sae rises at this corner, because wl_en and sae leave the same clock
+Read access, from wl to the first output at half supply, is 2.66 ns in this run. Note that the
+wordline falls 0.12 ns after sae rises at this corner, because wl_en and sae leave the same clock
 edge and the wordline driver is the slower path. The overlap does no harm, because the cell keeps
-pulling down the bitline that is already lower, which falls a further 23 mV, while the isolation
-devices cut the latch off from the bitlines as sae completes its rise. The sense window closes
-and precharge returns within 40 ps of each other at the P3 edge.
+pulling down the bitline that is already lower, which falls a further 13 mV, while the isolation
+devices cut the latch off from the bitlines as sae completes its rise. dout_q is captured 1.62 ns
+after the output rises. Precharge returns at the P3 edge while sae is still high, which does no
+harm either, because the isolation devices keep the resolved latch off the bitlines until sae
+falls.
 
 .. figure:: plots/read_waveform.png
    :width: 100%
@@ -314,15 +319,15 @@ outside the read (CI run, extracted blocks).
    * - tt
      - 105
      - 0.68
-     - 7.3
+     - 7.2
    * - ss
      - 105
      - 0.93
-     - 64.6
+     - 22.3
    * - ss
      - -40
      - 0.90
-     - 68.4
+     - 61.3
    * - ff
      - 105
      - 0.51
@@ -330,11 +335,110 @@ outside the read (CI run, extracted blocks).
    * - sf
      - 105
      - 0.76
-     - 9.6
+     - 9.5
    * - fs
      - 105
      - 0.61
-     - 7.7
+     - 5.4
+
+4.4 Read capture
+----------------
+
+dout_q is captured at the P3 edge by a flip-flop whose clock is the inverted read clock gate,
+which passes the second half of P2 of a read. sae is held by a set-reset pair of gates until the
+command clock rises at the falling clk edge inside P3, so the sense outputs hold past the capture.
+The following table gives, for the worst of the four reads at each point, the capture margin
+(dout_q's clock at half supply after the later of dout and dout_b at half supply), the output's
+arrival after the P2 edge at the clk pin, and its release after the P3 edge, from the column
+testbench on the extracted blocks (run column_corners). The row capture_margin holds the margin at
+1.0 ns at every corner at 1.08 V and both temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Temperature (C)
+     - Capture margin (ns)
+     - dout arrival (ns)
+     - dout release (ns)
+   * - tt
+     - 1.08
+     - -40
+     - 1.81
+     - 0.77
+     - 2.13
+   * - tt
+     - 1.08
+     - 105
+     - 1.82
+     - 0.77
+     - 2.09
+   * - ss
+     - 1.08
+     - -40
+     - 1.62
+     - 0.98
+     - 2.38
+   * - ss
+     - 1.08
+     - 105
+     - 1.62
+     - 0.98
+     - 2.33
+   * - ff
+     - 1.08
+     - -40
+     - 1.97
+     - 0.60
+     - 1.93
+   * - ff
+     - 1.08
+     - 105
+     - 1.97
+     - 0.60
+     - 1.91
+   * - sf
+     - 1.08
+     - -40
+     - 1.82
+     - 0.77
+     - 2.10
+   * - sf
+     - 1.08
+     - 105
+     - 1.83
+     - 0.76
+     - 2.07
+   * - fs
+     - 1.08
+     - -40
+     - 1.80
+     - 0.78
+     - 2.16
+   * - fs
+     - 1.08
+     - 105
+     - 1.80
+     - 0.78
+     - 2.12
+   * - tt
+     - 1.20
+     - 25
+     - 1.97
+     - 0.60
+     - 1.93
+   * - ff
+     - 1.32
+     - 105
+     - 2.12
+     - 0.43
+     - 1.71
+
+The sequencer's timing constraints take dout's arrival as the worst one in this table, 0.98 ns at
+ss, 1.08 V, -40 C, plus 0.2 ns, in place of the 0.5 ns that they gave every input before. The
+routed sequencer meets setup on the path from dout to dout_q with 0.387 ns of slack at the slow
+corner (run sequencer).
 
 5. Electrical characteristics
 =============================
@@ -365,14 +469,14 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - met
      - tt
      - extracted
-     - CI
+     - column_corners
    * - function (column)
      - 0 errors
      - 0
      - met
      - every corner
      - extracted
-     - CI, column_ss105
+     - column_corners
    * - read_snm (snm), mean minus 3 sigma
      - at least 50 mV
      - 59.2 mV
@@ -389,11 +493,11 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - CI
    * - read_access (column)
      - at most 5 ns
-     - 2.65 ns
+     - 2.67 ns
      - met
      - ss, 1.08 V, -40 C
      - extracted
-     - CI
+     - column_corners
    * - sa_offset (sa_offset), sigma
      - at most 15 mV
      - 4.94 mV
@@ -403,11 +507,11 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - CI, sa_offset_ff105
    * - bitline_split (column)
      - at least 100 mV
-     - 251.8 mV
+     - 253.5 mV
      - met
      - ss, 1.08 V, 105 C
      - extracted
-     - CI, column_ss105
+     - column_corners
    * - hold_leakage (leakage)
      - at most 0.6 uA
      - 0.412 uA
@@ -417,18 +521,18 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - CI, supply_leakage
    * - supply_current (supply)
      - at most 80 uA
-     - 78.4 uA
+     - 79.9 uA
      - met
      - tt
      - extracted
-     - CI, supply_leakage
+     - supply_leakage
    * - model_read_access (model)
      - at most 15 %
-     - 3.28 %
+     - 3.61 %
      - met
      - tt
      - model against extracted
-     - CI
+     - model_tt
    * - hold_snm_retention (snm), stretch, mean minus 3 sigma
      - at least 50 mV
      - 253.9 mV
@@ -442,39 +546,43 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - met
      - no corner
      - RTL with the model
-     - CI
+     - sequencer
    * - sequencer_reset (sequencer_bench)
      - 0 unknown outputs
      - 0 in 4,375 samples
      - met
      - no corner
      - mapped netlist
-     - CI
+     - sequencer
    * - sequencer_routed (sequencer_flow)
      - 0 violations
      - 0
      - met
      - no corner
      - routed layout
-     - CI
+     - sequencer
    * - sequencer_slack_slow (sequencer_flow)
      - at least 0 ns
-     - 0.229 ns (setup)
+     - 0.105 ns (setup)
      - met
      - slow, 1.08 V, 125 C, 5 % derate
      - routed layout
-     - CI
+     - sequencer
    * - sequencer_slack_fast (sequencer_flow)
      - at least 0 ns
-     - 0.058 ns (hold)
+     - 0.040 ns (hold)
      - met
      - fast, 1.32 V, -40 C, 5 % derate
      - routed layout
-     - CI
+     - sequencer
 
-Where a run of section 9.1 repeats a point of the CI run, it gives the same figure: 59.16 mV read
-SNM, 4.94 mV offset sigma, 251.8 mV split, 0.412 uA hold leakage and 78.4 uA supply current.
-At ss, 1.08 V, 105 C the column run gives 2.647 ns read access, against 2.65 ns at -40 C.
+Every testbench that contains the sequencer or the model (column, supply, leakage, precharge,
+model, sequencer_bench and sequencer_flow) was run again by hand after the read capture moved to
+the P3 edge (runs of section 9.1). The snm, write_margin and sa_offset rows come from the CI run
+before that change, because their testbenches contain neither. Where a run of section 9.1 repeats
+a point of the CI run, it gives the same figure: 59.16 mV read SNM, 4.94 mV offset sigma, 0.412 uA
+hold leakage and the precharge rows' 1.11 and 0.05 mV. At ss, 1.08 V, 105 C the column run gives
+2.664 ns read access, against 2.671 ns at -40 C.
 
 5.2 Rows of the project
 -----------------------
@@ -483,7 +591,9 @@ The project adds the rows in the following table. The precharge rows of the slic
 run on the column's precharge testbench at ss, -40 and 105 C, and read the bitlines 2.5 ns after
 pre_b, the whole of P0 that the sequencer's timing guarantees when the column leaves idle.
 sequencer_constrained holds every endpoint of the routed sequencer timed, so that no slack is met
-by leaving a path out. Each drawn block also has a
+by leaving a path out. capture_margin holds dout_q's capture clear of the sense outputs
+(section 4.4), and model_split and model_split_slow hold the model's split at sae to the
+transistors' (section 8.3). Each drawn block also has a
 configuration of its own, with one row simulated on that block's extraction alone at tt, ss and
 ff, at -40 and 105 C.
 
@@ -504,21 +614,42 @@ ff, at -40 and 105 C.
      - 1.11 mV
      - ss, 105 C
      - extracted
-     - CI
+     - CI, precharge
    * - precharge_equal (slice)
      - bitline difference 2.5 ns after precharge, from a full write
      - at most 10 mV
      - 0.05 mV
      - ss, 105 C
      - extracted
-     - CI
+     - CI, precharge
    * - sequencer_constrained (slice)
      - timing endpoints of the routed sequencer left unconstrained, either corner
      - 0
      - 0
      - slow and fast
      - routed layout
-     - CI
+     - sequencer
+   * - capture_margin (slice)
+     - dout_q's clock at half supply after the later of dout and dout_b at half supply, 1.08 V
+     - at least 1.0 ns
+     - 1.62 ns
+     - ss, -40 C
+     - extracted
+     - column_corners
+   * - model_split (slice)
+     - model's split at sae against the transistors', largest difference of the four reads
+     - at most 10 %
+     - 2.20 %
+     - tt
+     - model against extracted
+     - model_tt
+   * - model_split_slow (slice)
+     - the same at ss, 1.08 V, 105 C
+     - at most 10 %
+     - 1.20 %
+     - ss, 1.08 V, 105 C
+     - model against extracted
+     - model_ss105
    * - bitcell_read (bitcell)
      - read current into the low node, bitline near vdd, 1.08 V
      - at least 15 uA
@@ -608,14 +739,15 @@ supply_leakage, extracted blocks).
    * - Rail
      - Average current (uA)
    * - vdd (column)
-     - 30.95
+     - 30.91
    * - vdd_seq (sequencer)
-     - 47.48
+     - 49.04
    * - Total, row supply_current (limit 80 uA)
-     - 78.43
+     - 79.94
 
-The total corresponds to 0.94 pJ an access at 1.20 V. The sequencer draws most of it, because its
-phase counter sees every 400 MHz edge.
+The total corresponds to 0.96 pJ an access at 1.20 V. The sequencer draws most of it, because its
+phase counter sees every 400 MHz edge. The sense hold and the read capture at the P3 edge cost
+1.56 uA on vdd_seq, so the row holds with 0.06 uA to spare.
 
 Hold leakage is the average vdd current of the idle column at ff, 1.32 V, 105 C, with the
 sequencer's rail excluded. It is 0.412 uA against a limit of 0.6 uA (CI run and run
@@ -684,9 +816,9 @@ The precharge and write driver fit the column pitch. The sense amplifier is 3.14
 so a bank with one sense amplifier per column needs it folded or shared through a column
 multiplexer. A column of 256 cells is 778 um tall, and the precharge, write driver and sense
 amplifier add 50.1 um to it. The tile's area includes one row of substrate taps and its well taps.
-The sequencer maps to 17 standard cells of 424.6 um2 (Yosys cell area). Through the stock
+The sequencer maps to 20 standard cells of 440.9 um2 (Yosys cell area). Through the stock
 OpenROAD flow it is placed and routed on a core of 4,226 um2 (65.8 x 66.2 um, the smallest that
-the platform's power grid takes), with 41 cells in all (CI run, sequencer_flow).
+the platform's power grid takes), with 45 cells in all (run sequencer).
 
 .. figure:: plots/layout.png
    :width: 60%
@@ -706,10 +838,12 @@ every time counted from the sequencer's clock edges.
 
 * The wordline rises T_WL_ON after wl_en and falls T_WL_OFF after it.
 * Precharge restores both bitlines to vdd.
-* With the row on, the cell's low node draws I_READ from its bitline. The 255 unselected rows
-  hold the opposite value and draw I_LEAK from the other bitline from the moment precharge turns
-  off. The split when sae rises is therefore
-  ΔV = (I_READ (t_sae − t_wl) − I_LEAK (t_sae − t_pre)) / C_BL.
+* With the row on, the cell's low node draws I_READ − G_READ (vdd − v) from its bitline at v, so
+  the read line's droop u = vdd − v follows C_BL du/dt = I_READ − G_READ u and approaches
+  I_READ / G_READ with the time constant C_BL / G_READ. The 255 unselected rows hold the opposite
+  value and draw I_LEAK from the other bitline from the moment precharge turns off. The split when
+  sae rises is therefore
+  ΔV = (I_READ / G_READ) (1 − exp(−G_READ (t_sae − t_wl) / C_BL)) − I_LEAK (t_sae − t_pre) / C_BL.
 * The latch resolves in t_sense = T_SENSE + TAU_SENSE ln(vdd / ΔV), and read access is
   t_sae − t_wl + t_sense.
 * The write driver turns on T_WRITE after we, and the driven bitline falls as
@@ -725,8 +859,8 @@ every time counted from the sequencer's clock edges.
 The model testbench ``model`` (``model/run.py``) simulates four block decks at the corner of the
 run through the sign-off command's corner header and extracted netlists, derives the parameters,
 runs the model, and runs the column testbench on the same netlists. It writes no cache and reads
-no other testbench's results. The parameters at tt come from the CI run and those at ss, 1.08 V,
-105 C from run model_ss105, as the following table shows.
+no other testbench's results. The parameters at tt come from run model_tt and those at ss,
+1.08 V, 105 C from run model_ss105, as the following table shows.
 
 .. list-table::
    :header-rows: 1
@@ -739,8 +873,13 @@ no other testbench's results. The parameters at tt come from the CI run and thos
      - Block deck
    * - I_READ
      - cell read current, bitline at vdd
-     - 53.4 uA
-     - 28.1 uA
+     - 54.0 uA
+     - 28.2 uA
+     - cell
+   * - G_READ
+     - fall of the read current per volt of bitline droop, from the bitline at vdd and at 0.6 vdd
+     - 10.5 uS
+     - 5.87 uS
      - cell
    * - I_LEAK
      - 255 unselected rows into the high bitline
@@ -791,8 +930,10 @@ no other testbench's results. The parameters at tt come from the CI run and thos
 8.3 Agreement
 -------------
 
-The model's worst read of the column testbench's pattern is compared with the transistors' in the
-following table. Only the row at tt is held by the specification (model_read_access).
+The model's reads of the column testbench's pattern are compared with the transistors' in the
+following table. The specification holds the read access at tt (model_read_access), and the
+project holds the split at tt and at ss, 1.08 V, 105 C (model_split and model_split_slow), read by
+read, so the difference given for the split is the largest of the four reads.
 
 .. list-table::
    :header-rows: 1
@@ -803,42 +944,46 @@ following table. Only the row at tt is held by the specification (model_read_acc
      - Difference
      - Limit
      - Run
-   * - Read access at tt
-     - 2.486 ns
-     - 2.570 ns
-     - 3.28 %
+   * - Read access at tt, worst read
+     - 2.488 ns
+     - 2.581 ns
+     - 3.61 %
      - at most 15 %
-     - CI
+     - model_tt
    * - Split at sae at tt
-     - 555.5 mV
-     - 518.6 mV
-     - +7.1 %
-     -
-     - CI
-   * - Read access at ss, 1.08 V, 105 C
-     - 2.538 ns
-     - 2.647 ns
-     - 4.10 %
+     - 531.9 mV
+     - 520.4 to 524.3 mV
+     - 2.20 %
+     - at most 10 %
+     - model_tt
+   * - Read access at ss, 1.08 V, 105 C, worst read
+     - 2.539 ns
+     - 2.664 ns
+     - 4.70 %
      -
      - model_ss105
    * - Split at sae at ss, 1.08 V, 105 C
-     - 257.1 mV
      - 251.8 mV
-     - +2.1 %
-     -
+     - 253.5 to 254.9 mV
+     - 1.20 %
+     - at most 10 %
      - model_ss105
 
 Read access is set mostly by the sequencer's phases (2.5 ns from the P1 edge to the P2 edge),
-so the split is where a wrong model would show. The model reads 5 to 37 mV high, because it holds
-the cell's current at its value with the bitline at vdd while the real current falls with the
-bitline. The model is 0.08 to 0.11 ns fast, because the RTL's gates have no delay. The model
-raises sae at the P2 edge and starts T_WL_ON at the P1 edge. In the transistors at ss, 105 C, sae
-follows the P2 edge by 0.55 ns through a flip-flop and an AND gate, and wl rises 0.81 ns after
-the P1 edge (section 4.2), of which T_WL_ON is 0.35 ns, so the flip-flop and NAND gate ahead of
-the wordline gate take 0.46 ns. The 0.09 ns between the two paths is most of the difference.
+so the split is where a wrong model shows. The model's read current falls with its bitline by
+G_READ, and its split is within 2.2 % of the transistors'. With the current held at its value for
+the bitline at vdd, the model read 555.5 mV against 518.6 mV at tt (7.1 % high, CI run). With the
+bitline capacitance doubled, the planted fault model_bitline_pair, the model's split at tt falls
+to 273.2 mV and model_split reads 47.9 %, while its read access still agrees within 2.72 %.
 
-At tt the model gives 392 fJ an access, averaged over the column testbench's reads and writes,
-against 371 fJ from the column's own rail in the supply testbench (30.95 uA for 10 ns at 1.20 V,
+The model is 0.09 to 0.13 ns fast, because the RTL's gates have no delay. The model raises sae at
+the P2 edge and starts T_WL_ON at the P1 edge. In the transistors at ss, 105 C, sae follows the P2
+edge by 0.57 ns through a flip-flop and two NAND gates, and wl rises 0.81 ns after the P1 edge
+(section 4.2), of which T_WL_ON is 0.35 ns, so the flip-flop and NAND gate ahead of the wordline
+gate take 0.47 ns. The 0.10 ns between the two paths is most of the difference.
+
+At tt the model gives 388 fJ an access, averaged over the column testbench's reads and writes,
+against 371 fJ from the column's own rail in the supply testbench (30.91 uA for 10 ns at 1.20 V,
 run supply_leakage). Its hold current of the 256 cells is 5.1 nA at tt with the bitlines at vdd,
 while the hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbench.
 
@@ -866,17 +1011,29 @@ the project's root.
      - ``signoff sim signoff/gablecolumn.toml snm --corner ff --at vdd=1.08 --at temp=105
        --samples 50 --out build/plots/snm_ff105``
    * - column_ss105
-     - ``signoff sim signoff/gablecolumn.toml column --corner ss --at temp=105
+     - ``signoff sim signoff/gablecolumn.toml column --corner ss --at temp=105 -j 2
        --out build/plots/column_ss105``, then its deck again with waveforms written, by
        ``doc/plots/read_waveform.py``
+   * - column_corners
+     - ``signoff sim signoff/gablecolumn.toml column --corner tt,ss,ff,sf,fs -j 2
+       --out build/runs/column_corners``, each corner's own point and the points of the rows held
+       at 1.08 V
    * - sa_offset_ff105
      - ``signoff sim signoff/gablecolumn.toml sa_offset --corner ff --at vdd=1.08 --at temp=105
        --samples 50 --out build/plots/sa_offset_ff105``
    * - supply_leakage
-     - ``signoff sim signoff/gablecolumn.toml supply leakage --out build/datasheet/supply_leakage``
+     - ``signoff sim signoff/gablecolumn.toml supply leakage -j 2 --out build/runs/supply_leakage``
+   * - precharge
+     - ``signoff sim signoff/gablecolumn.toml precharge --corner ss -j 2 --out build/runs/precharge``
+   * - model_tt
+     - ``signoff sim signoff/gablecolumn.toml model --corner tt --at vdd=1.2 --at temp=25 -j 1
+       --out build/runs/model_tt``
    * - model_ss105
-     - ``signoff sim signoff/gablecolumn.toml model --corner ss --at temp=105
-       --out build/model_ss105``
+     - ``signoff sim signoff/gablecolumn.toml model --corner ss --at vdd=1.08 --at temp=105 -j 1
+       --out build/runs/model_ss105``
+   * - sequencer
+     - ``signoff sim signoff/gablecolumn.toml sequencer_bench sequencer_flow -j 1
+       --out build/runs/sequencer``
    * - crossings
      - ``make crossings``
 
@@ -927,7 +1084,7 @@ with eight runs at once on eight cores.
      - 1.6
    * - model
      - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
-       all at tt
+       all at tt (a second run at ss, 1.08 V, 105 C for model_split_slow is not in this CI run)
      - 1
      - 79
    * - sequencer_bench
@@ -993,15 +1150,22 @@ Each planted fault is a patch applied to a copy of the project, as the following
    * - sequencer_sense_read_term
      - the sequencer's sense gate built without its read term, so sae and the dout_q clock also
        fire in writes and idle accesses
-     - sequencer_bench, 2,328 failed checks (CI)
+     - sequencer_bench, 2,328 failed checks (CI, and the sequencer testbench by hand on a patched
+       copy of the present sequencer)
+   * - model_bitline_pair
+     - the model's bitline capacitance doubled, as if taken for both lines of the pair
+     - model_split, 47.9 % at tt, while model_read_access reads 2.72 % (``signoff sim`` of the
+       model testbench at tt on a patched copy)
 
 The static noise margin tool is covered by pytest tests with butterflies of known answer, unequal
 lobes in both orders, monostable cells and broken or truncated sweeps, which must fail. A second
 test file checks that lumped_cells repeats the bitcell's devices, that the bitcell takes no
 parameters, and that no subcircuit of the project carries m. A third checks the model
 testbench's arithmetic (the sense constants from two known points, the worst read in either
-order, and missing or garbled figures, which must fail) and the model itself, whose split and
-read access must follow the equations of section 8.1 in an Icarus run with a strong row leakage.
+order, the split's largest difference from the transistors' with the worst read first or last,
+and missing, garbled or wrong-signed figures, which must fail) and the model itself, whose split
+and read access must follow the equations of section 8.1 in an Icarus run with a strong row
+leakage and a read current that falls with the bitline.
 
 10. Open items
 ==============

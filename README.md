@@ -45,11 +45,13 @@ after an idle still gets the second half of P3 and all of P0 to precharge.
 |---|---|---|
 | P0 | Precharge | Precharge |
 | P1 | Precharge off, wl_en high | Precharge off, wl_en high, we high |
-| P2 | wl_en low, sae high, dout_q captured at the falling clk edge | wl_en low, we high |
-| P3 | sae low, precharge, next command registered | we low, precharge, next command registered |
+| P2 | wl_en low, sae high | wl_en low, we high |
+| P3 | dout_q captured at the P3 edge, precharge, sae low at the falling clk edge, next command registered | we low, precharge, next command registered |
 
-The sense amplifier's outputs are NOR gates of the latch nodes and the inverted sae, so dout and
-dout_b stay low outside P2 of a read, whatever the bitlines do.
+dout_q is captured at the P3 edge, at least 1.0 ns after dout settles at every corner (row
+capture_margin), and sae is held until the falling clk edge inside P3, so dout holds past the
+capture. The sense amplifier's outputs are NOR gates of the latch nodes and the inverted sae, so
+dout and dout_b stay low outside P2 and the first half of P3 of a read, whatever the bitlines do.
 
 ## 2. Results
 
@@ -63,43 +65,55 @@ the schematic". Rows held at 1.08 V run every corner at -40 and 105 C, and misma
 fixed-seed samples at each point.
 
 The table lists every row of the specification and the project's own rows, with the worst figure
-over the corners, where it occurred, and the netlist it comes from. The sequencer's rows are
-judged by command testbenches that no process corner reaches: the testbench and reset test run in
-Icarus, and the flow times its own slow and fast corners.
+over the corners, where it occurred, the netlist it comes from and the run. The sequencer's rows
+are judged by command testbenches that no process corner reaches: the testbench and reset test run
+in Icarus, and the flow times its own slow and fast corners. After that CI run, the sequencer came
+to capture dout_q at the P3 edge and the model's read current to follow the bitline, so every
+testbench that contains the sequencer or the model was run again by hand, with the `signoff sim`
+commands that the datasheet lists (section 9.1) under the run names of the last column.
 
-| Row (testbench) | Limit | Figure | Where | Netlist |
-|---|---|---|---|---|
-| function_typical (column) | 0 errors | 0 | tt | extracted |
-| function (column) | 0 errors | 0 | every corner | extracted |
-| read_snm (snm) | at least 50 mV | 59.2 mV | ff, 105 C, 1.08 V | extracted |
-| write_margin (write_margin) | at least 150 mV | 282.0 mV | ss, -40 C, 1.08 V | extracted |
-| read_access (column) | at most 5 ns | 2.65 ns | ss, -40 C, 1.08 V | extracted |
-| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | extracted |
-| bitline_split (column) | at least 100 mV | 251.8 mV | ss, 105 C, 1.08 V | extracted |
-| hold_leakage (leakage) | at most 0.6 uA | 0.412 uA | ff, 105 C, 1.32 V | extracted |
-| supply_current (supply) | at most 80 uA | 78.4 uA | tt | extracted |
-| model_read_access (model) | at most 15 % | 3.28 % | tt | model against extracted |
-| hold_snm_retention, stretch (snm) | at least 50 mV | 253.9 mV | ff, 105 C, 0.8 V | extracted |
-| sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model |
-| sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 in 4,375 samples | no corner | mapped netlist |
-| sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed |
-| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.229 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed |
-| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.058 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed |
-| sequencer_constrained (sequencer_flow) | 0 endpoints | 0 | slow and fast | routed |
-| precharge_restore (precharge) | at most 10 mV | 1.11 mV | ss, 105 C | extracted |
-| precharge_equal (precharge) | at most 10 mV | 0.05 mV | ss, 105 C | extracted |
+| Row (testbench) | Limit | Figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| function_typical (column) | 0 errors | 0 | tt | extracted | column_corners |
+| function (column) | 0 errors | 0 | every corner | extracted | column_corners |
+| read_snm (snm) | at least 50 mV | 59.2 mV | ff, 105 C, 1.08 V | extracted | CI |
+| write_margin (write_margin) | at least 150 mV | 282.0 mV | ss, -40 C, 1.08 V | extracted | CI |
+| read_access (column) | at most 5 ns | 2.67 ns | ss, -40 C, 1.08 V | extracted | column_corners |
+| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | extracted | CI |
+| bitline_split (column) | at least 100 mV | 253.5 mV | ss, 105 C, 1.08 V | extracted | column_corners |
+| hold_leakage (leakage) | at most 0.6 uA | 0.412 uA | ff, 105 C, 1.32 V | extracted | supply_leakage |
+| supply_current (supply) | at most 80 uA | 79.9 uA | tt | extracted | supply_leakage |
+| model_read_access (model) | at most 15 % | 3.61 % | tt | model against extracted | model_tt |
+| hold_snm_retention, stretch (snm) | at least 50 mV | 253.9 mV | ff, 105 C, 0.8 V | extracted | CI |
+| sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model | sequencer |
+| sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 in 4,375 samples | no corner | mapped netlist | sequencer |
+| sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed | sequencer |
+| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.105 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed | sequencer |
+| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.040 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed | sequencer |
+| sequencer_constrained (sequencer_flow) | 0 endpoints | 0 | slow and fast | routed | sequencer |
+| precharge_restore (precharge) | at most 10 mV | 1.11 mV | ss, 105 C | extracted | precharge |
+| precharge_equal (precharge) | at most 10 mV | 0.05 mV | ss, 105 C | extracted | precharge |
+| capture_margin (column) | at least 1.0 ns | 1.62 ns | ss, -40 C, 1.08 V | extracted | column_corners |
+| model_split (model) | at most 10 % | 2.20 % | tt | model against extracted | model_tt |
+| model_split_slow (model) | at most 10 % | 1.20 % | ss, 105 C, 1.08 V | model against extracted | model_ss105 |
 
-The run ended in SIGNOFF PASS on the slice and on every drawn block. The three planted faults of
+The CI run ended in SIGNOFF PASS on the slice and on every drawn block. The three planted faults of
 the slice were caught: `write_driver_open_bl`, which opens the write driver's bl pin in the column
 assembly, by function_typical with 5 wrong values; `lumped_pulldown_width`, which types one
 pull-down of lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 3.77 uA; and
 `sequencer_sense_read_term`, which builds the sense gate without its read term, by sequencer_bench
-with 2,328 failed checks.
+with 2,328 failed checks, as it still is on the present sequencer (sequencer testbench by hand on a
+patched copy). A fourth, `model_bitline_pair`, doubles the model's bitline capacitance. It is
+caught by model_split with 47.9 % at tt, while model_read_access still reads 2.72 % (`signoff sim`
+of the model testbench at tt on a patched copy), and has not yet been through a CI run.
 
 The enables of the sequencer's two clock gates are timed by data checks against the gates' clk
-pins, which OpenSTA does not infer (`doc/failures/sequencer_clock_gate_checks.md`). The worst hold
-slack at the fast corner, 0.058 ns, is on command_clock_gate's enable, and was 0.107 ns on another
-path before those checks.
+pins, which OpenSTA does not infer (`doc/failures/sequencer_clock_gate_checks.md`). The worst
+slacks, 0.105 ns of setup at the slow corner and 0.040 ns of hold at the fast corner, are both on
+command_clock_gate's enables. sae is held to the falling clk edge inside P3 by a set-reset pair of
+gates, because a latch or flip-flop for it broke supply_current
+(`doc/failures/sequencer_sense_hold_current.md`), and the flow's clock tree step runs without
+latency balancing, which crashed on it (`doc/failures/sequencer_clock_tree_crash.md`).
 
 Every figure of the transistor rows equals that of the previous landing, except the precharge
 rows, which now read the bitlines 2.5 ns after pre_b in place of 3.5 ns (0.12 mV and 0.001 mV
@@ -114,35 +128,36 @@ cell in place of the 0.3 fF estimate, the column gave 2.46 ns and 260 mV at ss (
 column testbench). With the sense amplifier extracted too it gives 2.65 ns and 251.8 mV, and the
 extracted sense amplifier resolves in 0.44 ns at ss, 105 C against 0.27 ns on its schematic
 (`signoff sim signoff/sense_amp.toml sa_resolve --corner ss --schematic`). Precharge off in idle
-brought hold_leakage from 0.596 to 0.398 uA on the schematic. supply_current stands 1.6 uA under
-its limit, and read_snm is 2.8 mV under the 62 mV budget that the cell was sized for and meets its
-row.
+brought hold_leakage from 0.596 to 0.398 uA on the schematic. supply_current stands 0.06 uA under
+its limit, after the sense hold added 1.56 uA to the sequencer, and read_snm is 2.8 mV under the
+62 mV budget that the cell was sized for and meets its row.
 
 The column testbench also prints the time from wl at half supply to a 100 mV bitline split, a
 figure with no row, and the highest dout or dout_b outside the read, which it counts as an error
-above half supply. The table gives the worst of the four reads at each corner at 1.08 V, from the
-same run.
+above half supply. The table gives the worst of the four reads at each corner at 1.08 V, from run
+column_corners.
 
 | Corner | Temperature | wl to 100 mV split | Outputs outside the read |
 |---|---|---|---|
-| tt | 105 C | 0.68 ns | 7.3 mV |
-| ss | 105 C | 0.93 ns | 64.6 mV |
-| ss | -40 C | 0.90 ns | 68.4 mV |
+| tt | 105 C | 0.68 ns | 7.2 mV |
+| ss | 105 C | 0.93 ns | 22.3 mV |
+| ss | -40 C | 0.90 ns | 61.3 mV |
 | ff | 105 C | 0.51 ns | 8.5 mV |
-| sf | 105 C | 0.76 ns | 9.6 mV |
-| fs | 105 C | 0.61 ns | 7.7 mV |
+| sf | 105 C | 0.76 ns | 9.5 mV |
+| fs | 105 C | 0.61 ns | 5.4 mV |
 
 The real-number model (`model/column.sv`) takes its parameters from four block decks simulated at
 the run's corner on the extracted blocks, runs with the sequencer's RTL in Icarus, and is compared
-with the column testbench on the same netlists. The table gives its worst read beside the
-transistors', at tt from the CI run and at ss, 1.08 V, 105 C from `signoff sim
-signoff/gablecolumn.toml model --corner ss --at temp=105`. The datasheet (section 8) gives its
-equations and parameters.
+with the column testbench on the same netlists. Its read current falls with the bitline, so its
+split at sae follows the transistors' read by read. The table gives its worst read beside the
+transistors', and the largest difference of the four reads' splits, at tt from run model_tt and
+at ss, 1.08 V, 105 C from run model_ss105. The datasheet (section 8) gives its equations and
+parameters.
 
-| Corner | Model access | Transistor access | Difference | Model split | Transistor split |
-|---|---|---|---|---|---|
-| tt | 2.486 ns | 2.570 ns | 3.28 % | 555.5 mV | 518.6 mV |
-| ss, 105 C, 1.08 V | 2.538 ns | 2.647 ns | 4.10 % | 257.1 mV | 251.8 mV |
+| Corner | Model access | Transistor access | Difference | Model split | Transistor split | Split difference |
+|---|---|---|---|---|---|---|
+| tt | 2.488 ns | 2.581 ns | 3.61 % | 531.9 mV | 520.4 mV | 2.20 % |
+| ss, 105 C, 1.08 V | 2.539 ns | 2.664 ns | 4.70 % | 251.8 mV | 253.5 mV | 1.20 % |
 
 The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, 105 C,
 best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 105 C). The rows precharge_restore and
@@ -201,8 +216,9 @@ The picture is generated by `doc/plots/layout.py` from the GDS files (`make plot
 
 The sequencer is not drawn by hand. The kit's stock OpenROAD flow places and routes it
 (`flow/sequencer_flow.py`, with `flow/config.mk` and `flow/sequencer.sdc`) on a core of
-4,226 um2, the smallest that the platform's power grid takes, with 41 cells in all. The flow
-took 54 s of wall time and 63 s of CPU time in the CI run.
+4,226 um2, the smallest that the platform's power grid takes, with 45 cells in all (run sequencer).
+The flow took 54 s of wall time and 63 s of CPU time in the CI run, with 41 cells before the read
+capture moved to the P3 edge.
 
 ## 4. Blocks and ports
 
