@@ -14,6 +14,14 @@ clones clock gates, it follows a clock through every cell that is neither a buff
 inverter and keeps no record of the nets it has seen, so the loop of the set-reset pair recursed
 without end. `set_sense -stop_propagation` and `set_cts_config -skip_nets` did not stop either.
 
+## Attempt
+
+sae's return to sense_hold was first given data checks against the P3 clk edge, like the clock
+gate enables. OpenSTA then related the command clock's launch at the falling clk edge inside P3
+to the rising clk edge before it and showed -2.5 ns. The flow's repair put chains of more than 30
+buffers on the sense term and on sae for it and stopped in global routing (ODB-0445). The return is now held by a
+max and a min delay.
+
 ## Fix
 
 The command clock reaches the pair through the inverter clear_invert, where the cloning stops,
@@ -23,4 +31,4 @@ sense_hold, holds that return to one phase with a max and min delay, and stops c
 sense_hold, so sae is timed as data from the sense term and from the command clock. The routed
 sequencer then has no violation, 0.105 ns of setup slack at the slow corner, 0.040 ns of hold
 slack at the fast corner and no unconstrained endpoint (`signoff sim signoff/gablecolumn.toml
-sequencer_flow`).
+sequencer_bench sequencer_flow -j 1 --out build/runs/sequencer`).

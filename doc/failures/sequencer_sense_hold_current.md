@@ -30,5 +30,6 @@ clock clears the pair through an inverter. dout_q is clocked through an inverter
 edge of the NOR clock gate that passes the second half of P2, which the P3 edge makes. The
 duplicate inverter of q1 that synthesis added for the counter was removed, so the counter takes
 q1_b from the command clock gate's inverter. The slice draws 79.94 uA (column 30.91 uA,
-sequencer 49.04 uA, `signoff sim signoff/gablecolumn.toml supply --corner tt`), and read access
-at ss, 1.08 V, -40 C is 2.67 ns. Only 0.06 uA is left under the row.
+sequencer 49.04 uA, `signoff sim signoff/gablecolumn.toml supply leakage -j 2 --out
+build/runs/supply_leakage`), and read access at ss, 1.08 V, -40 C is 2.67 ns. Only 0.06 uA is
+left under the row.
