@@ -344,8 +344,8 @@ outside the read (CI run, extracted blocks).
 4.4 Read capture
 ----------------
 
-dout_q is captured at the P3 edge by a flip-flop whose clock is the inverted read clock gate,
-which passes the second half of P2 of a read. sae is held by a set-reset pair of gates until the
+dout_q is captured at the P3 edge by a flip-flop whose clock is an OR of clk and the inverted
+sense term, which falls at the falling clk edge inside P2 of a read and rises at the P3 edge. sae is held by a set-reset pair of gates until the
 command clock rises at the falling clk edge inside P3, so the sense outputs hold past the capture.
 The following table gives, for the worst of the four reads at each point, the capture margin
 (dout_q's clock at half supply after the later of dout and dout_b at half supply), the output's
@@ -437,7 +437,7 @@ testbench on the extracted blocks (run column_corners). The row capture_margin h
 
 The sequencer's timing constraints take dout's arrival as the worst one in this table, 0.98 ns at
 ss, 1.08 V, -40 C, plus 0.2 ns, in place of the 0.5 ns that they gave every input before. The
-routed sequencer meets setup on the path from dout to dout_q with 0.387 ns of slack at the slow
+routed sequencer meets setup on the path from dout to dout_q with 0.389 ns of slack at the slow
 corner (run sequencer).
 
 5. Electrical characteristics
@@ -521,7 +521,7 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - CI, supply_leakage
    * - supply_current (supply)
      - at most 80 uA
-     - 79.9 uA
+     - 79.8 uA
      - met
      - tt
      - extracted
@@ -563,14 +563,14 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - sequencer
    * - sequencer_slack_slow (sequencer_flow)
      - at least 0 ns
-     - 0.105 ns (setup)
+     - 0.084 ns (setup)
      - met
      - slow, 1.08 V, 125 C, 5 % derate
      - routed layout
      - sequencer
    * - sequencer_slack_fast (sequencer_flow)
      - at least 0 ns
-     - 0.040 ns (hold)
+     - 0.052 ns (hold)
      - met
      - fast, 1.32 V, -40 C, 5 % derate
      - routed layout
@@ -741,13 +741,13 @@ supply_leakage, extracted blocks).
    * - vdd (column)
      - 30.91
    * - vdd_seq (sequencer)
-     - 49.04
+     - 48.91
    * - Total, row supply_current (limit 80 uA)
-     - 79.94
+     - 79.83
 
 The total corresponds to 0.96 pJ an access at 1.20 V. The sequencer draws most of it, because its
 phase counter sees every 400 MHz edge. The sense hold and the read capture at the P3 edge cost
-1.56 uA on vdd_seq, so the row holds with 0.06 uA to spare.
+1.43 uA on vdd_seq, so the row holds with 0.17 uA to spare.
 
 Hold leakage is the average vdd current of the idle column at ff, 1.32 V, 105 C, with the
 sequencer's rail excluded. It is 0.412 uA against a limit of 0.6 uA (CI run and run
@@ -816,9 +816,9 @@ The precharge and write driver fit the column pitch. The sense amplifier is 3.14
 so a bank with one sense amplifier per column needs it folded or shared through a column
 multiplexer. A column of 256 cells is 778 um tall, and the precharge, write driver and sense
 amplifier add 50.1 um to it. The tile's area includes one row of substrate taps and its well taps.
-The sequencer maps to 20 standard cells of 440.9 um2 (Yosys cell area). Through the stock
+The sequencer maps to 19 standard cells of 437.3 um2 (Yosys cell area). Through the stock
 OpenROAD flow it is placed and routed on a core of 4,226 um2 (65.8 x 66.2 um, the smallest that
-the platform's power grid takes), with 45 cells in all (run sequencer).
+the platform's power grid takes), with 44 cells in all (run sequencer).
 
 .. figure:: plots/layout.png
    :width: 60%
@@ -1022,7 +1022,7 @@ the project's root.
      - ``signoff sim signoff/gablecolumn.toml sa_offset --corner ff --at vdd=1.08 --at temp=105
        --samples 50 --out build/plots/sa_offset_ff105``
    * - supply_leakage
-     - ``signoff sim signoff/gablecolumn.toml supply leakage -j 2 --out build/runs/supply_leakage``
+     - ``signoff sim signoff/gablecolumn.toml supply leakage -j 1 --out build/runs/supply_leakage``
    * - precharge
      - ``signoff sim signoff/gablecolumn.toml precharge --corner ss -j 2 --out build/runs/precharge``
    * - model_tt

@@ -14,12 +14,12 @@ create_clock -name clk -period 2.500 [get_ports clk]
 create_generated_clock -name command_clk -source [get_ports clk] -edges {2 3 10} \
     -combinational [get_pins command_clock_gate/Y]
 
-# read_clock_gate passes the second half of P2 of a read, and dout_q takes
-# its falling edge through read_clock_invert, which the rising clk edge at the
-# start of P3 makes. Without -combinational its late latency runs through
-# req_q and the sense term, about 1.4 ns too long.
-create_generated_clock -name read_clk -source [get_ports clk] -edges {2 3 10} \
-    -combinational [get_pins read_clock_gate/Y]
+# dout_q is clocked by read_clock_gate at the P3 edge of a read, again once
+# an access. The gate's output falls at the falling clk edge inside P2 before
+# it. Without -combinational its late latency runs through req_q and the
+# sense term, about 1.4 ns too long.
+create_generated_clock -name read_clk -source [get_ports clk] -edges {1 8 9} \
+    -combinational [get_pins read_clock_gate/X]
 
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]

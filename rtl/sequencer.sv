@@ -22,7 +22,7 @@ module sequencer (
     logic q0, q1, q1_b;
     logic req_q, wr_q;
     logic read, active_b;
-    logic command_clk, read_clk_b, read_clk;
+    logic command_clk, read_clk;
     logic sense_term_b, clear_b, hold_b;
 
     // ---- Phase counter ------------------------------------------------------
@@ -125,19 +125,14 @@ module sequencer (
     );
 
     // ---- Read data capture --------------------------------------------------
-    // The gate passes the second half of P2 of a read, and dout_q is clocked
-    // by its falling edge, which the rising clk edge at the start of P3
-    // makes. dout_q holds through writes and idle accesses.
+    // The clock falls at the falling clk edge inside P2 of a read and rises
+    // at the P3 edge, which clocks dout_q. It stays high through writes and
+    // idle accesses, where dout_q holds.
 
-    sg13g2_nor2_1 read_clock_gate (
-        .Y (read_clk_b),
+    sg13g2_or2_1 read_clock_gate (
+        .X (read_clk),
         .A (clk),
         .B (sense_term_b)
-    );
-
-    sg13g2_inv_1 read_clock_invert (
-        .Y (read_clk),
-        .A (read_clk_b)
     );
 
     always_ff @(posedge read_clk or negedge rst_n)

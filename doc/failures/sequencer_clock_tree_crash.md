@@ -29,6 +29,6 @@ and `flow/config.mk` gives clock_tree_synthesis its stock arguments with -no_ins
 (CTS_ARGS), so no latency balancing is run. The SDC cuts the pair's loop at sae's return to
 sense_hold, holds that return to one phase with a max and min delay, and stops command_clk at
 sense_hold, so sae is timed as data from the sense term and from the command clock. The routed
-sequencer then has no violation, 0.105 ns of setup slack at the slow corner, 0.040 ns of hold
+sequencer then has no violation, 0.084 ns of setup slack at the slow corner, 0.052 ns of hold
 slack at the fast corner and no unconstrained endpoint (`signoff sim signoff/gablecolumn.toml
 sequencer_bench sequencer_flow -j 1 --out build/runs/sequencer`).

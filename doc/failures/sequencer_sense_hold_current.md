@@ -26,10 +26,10 @@ transistors' by the same amount. A NOR pair with a NAND driving sae gave 80.31 u
 ## Fix
 
 sae is the output of a NAND of the sense term and a second NAND that holds it, and the command
-clock clears the pair through an inverter. dout_q is clocked through an inverter by the falling
-edge of the NOR clock gate that passes the second half of P2, which the P3 edge makes. The
-duplicate inverter of q1 that synthesis added for the counter was removed, so the counter takes
-q1_b from the command clock gate's inverter. The slice draws 79.94 uA (column 30.91 uA,
-sequencer 49.04 uA, `signoff sim signoff/gablecolumn.toml supply leakage -j 2 --out
-build/runs/supply_leakage`), and read access at ss, 1.08 V, -40 C is 2.67 ns. Only 0.06 uA is
+clock clears the pair through an inverter. The duplicate inverter of q1 that synthesis added for
+the counter was removed, so the counter takes q1_b from the command clock gate's inverter. With
+dout_q clocked through an inverter by a NOR clock gate the slice drew 79.94 uA. With an OR of clk
+and the inverted sense term as dout_q's clock it draws 79.83 uA (column 30.91 uA, sequencer
+48.91 uA, `signoff sim signoff/gablecolumn.toml supply leakage -j 1 --out
+build/runs/supply_leakage`), and read access at ss, 1.08 V, -40 C is 2.67 ns. Only 0.17 uA is
 left under the row.
