@@ -14,7 +14,10 @@ The plan of the slice was reviewed before design by readers who had no part in i
 only the requirements and the plan. Each fault below was shown with a failing case. Faults 1 to 7
 are serious, because a row of the specification or the check would fail. Faults 11 to 13 come from
 a second reading of the plan, and faults 14 to 18 from a review of the first whole slice, its
-clean-clone CI run and its column waveforms. The state column gives the state of this landing.
+clean-clone CI run and its column waveforms. Faults 19 to 24 come from a review of the signed-off
+slice set beside the kit's own SRAM macros, and faults 25 to 29 from a review of the plan for the
+bank-ready column and its sleep mode. The state column gives the state of this landing; a part
+that is not built yet names its row in signoff/pending.
 
 2. Findings
 ===========
@@ -174,6 +177,96 @@ The table lists each finding with its fix and the run or test that covers it.
        resolution.
      - CPU time of each testbench and CI's wall and CPU time, in the README. With the layout
        checks and extracted runs in, CI took 15 minutes and 102 CPU minutes on 8 cores.
+
+   * - 19
+     - The model's read access is the sae edge plus a sense time, so with its read current divided
+       by 8 it still agreed within 2.9% at tt, with a 69 mV split that fails bitline_split.
+     - Serious
+     - The model's read current falls with its bitline, with parameters from block runs, and a
+       project row holds the model's split at sae to the transistors'.
+     - Model testbench, rows model_split (tt) and model_split_slow (ss, 1.08 V, 105 C), at most
+       10%. The planted fault model_bitline_pair, which doubles the measured bitline capacitance
+       as if the model wanted both lines of the pair, must fail model_split.
+   * - 20
+     - dout_q was clocked at the falling clk edge inside P2, 0.29 ns after dout settled at ss,
+       1.08 V, while the SDC put dout at 0.5 ns after clk, so the flow's slack on the read path
+       was about 0.45 ns optimistic.
+     - Serious
+     - dout_q is captured at the P3 edge and sae is held to the falling clk edge inside P3. The
+       SDC takes dout's arrival from the column testbench's worst corner plus 0.2 ns, with the
+       run named beside it.
+     - Column testbench, row capture_margin (at least 1.0 ns at every corner at 1.08 V, -40 and
+       105 C, transistors), and the flow's rows sequencer_slack_slow and sequencer_slack_fast.
+   * - 21
+     - lumped_cells gave the 255 rows one mismatch draw shrunk by sqrt(255), which leaks the
+       nominal current, while 255 mismatched cells leak their mean, 10 to 16% more at 105 C
+       (estimate).
+     - Serious
+     - lumped_cells scales its devices by leak, the mean hold current of 50 fixed-seed samples
+       of the real cell over the nominal cell's at ff, 1.32 V, 105 C (1.053, rounded up to
+       1.06), and its comments say what that does to its capacitance.
+     - cell_leakage testbench, row lumped_leakage (the lumped rows carry at least that mean), and
+       the leakage testbench, row hold_leakage.
+   * - 22
+     - With the precharge on the column held 0.608 uA at ff, 1.32 V, 105 C, over the 0.6 uA row,
+       and reset rested with the precharge on.
+     - Serious
+     - Reset leaves the column idle with the precharge off. The datasheet gives the hold current
+       with the bitlines precharged beside the idle one, and how long the bitlines take to float.
+     - Reset test of the mapped netlist, row sequencer_reset_idle (no sample with pre_b low from
+       reset to the first command); idle_settle testbench, a transient from req falling at ff,
+       1.32 V, 105 C; leakage testbench, row hold_leakage.
+   * - 23
+     - make column, the README's main job, stopped on a clean clone with no layout drawn, and
+       make needed PDK_ROOT set.
+     - Serious
+     - The main job draws the layout and maps the sequencer first; the Makefile takes PDK_ROOT
+       with .ci/run's default.
+     - The README's two commands run on a clean clone with an empty HOME and a PATH of system
+       folders (README, section on CI).
+   * - 24
+     - The drawn core did not tile: the tile's taps drawn at 32 x 16 gave 384 LU.a and 320 LU.b
+       errors, the cell was 7.60 um2, the wordline was 0.13 um poly that no testbench saw, no
+       block's rails met the next block's, and the sense amplifier was 3.14 pitches wide.
+     - Serious
+     - A wide-short cell of 3.22 x 1.38 um with the wordline strapped on Metal3, a tap row every
+       16 rows, and a 32 x 16 array with its wordline drivers on alternate sides. The periphery
+       on the new pitch and the column drawn whole come next.
+     - Array configuration: DRC with LU.a and LU.b, LVS, and row wl_far_rise on the extraction
+       with wire resistance. The planted fault array_one_tap_row must fail DRC. Not built yet:
+       the periphery on the new pitch and the column drawn whole (signoff/pending, rows
+       periphery_pitch and column_drawn).
+   * - 25
+     - A cell whose pull-down sources share vss with the substrate forces a redraw of every block
+       and the LEF when sleep comes.
+     - Serious
+     - The pull-down sources go on vssa, joined to vss by metal in the tap rows.
+     - LVS of the bitcell, tap row, tile and array with vssa as a net of its own.
+   * - 26
+     - A read returns the cell current of a whole row through vssa and its footer, and vssa
+       rising 5 to 30 mV acts as a wordline boost that takes most of read SNM's headroom.
+     - Serious
+     - Footer fingers in every tap row, vssa strapped across the columns, at most 3 mV of rise.
+     - Not built yet (signoff/pending, row footer).
+   * - 27
+     - The first access after wake reads on a raised vssa, and a retention run that charges vssa
+       by leakage alone tests cells with no bias.
+     - Serious
+     - One precharge-only access after wake; retention starts with vssa at its settled level.
+     - Not built yet (signoff/pending, row sleep_mode).
+   * - 28
+     - A clock gate costs about 4.9 uA on its clock pin, against the supply row's headroom, and
+       a stopped counter has no P3 edge for the next command.
+     - Serious
+     - One gate only sees clk; supply_current keeps 2 uA to spare or the gate stays out.
+     - Not built yet (signoff/pending, row sequencer_clock_gate).
+   * - 29
+     - A sleep target of 0.12 uA left the cells 0.21 nA each with the periphery on vdd, while
+       source bias cuts the pull-ups only about 1.1 times.
+     - Serious
+     - The precharge, write driver and sense amplifier lose their supply in sleep; the target
+       is 0.15 uA with a table of its parts.
+     - Not built yet (signoff/pending, row sleep_bias).
 
 3. Figures behind findings 1 and 5
 ==================================
