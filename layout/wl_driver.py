@@ -24,18 +24,26 @@ INV_P_X  = 5.05
 TAP_N_X  = 8.30
 INV_N_X  = 10.00
 
-drawing = Drawing("wl_driver")
+EN_N_X  = NAND_N_X + 0.405
+SEL_N_X = NAND_N_X + 0.915
+SEL_P_X = NAND_P_X + 0.405
+EN_P_X  = NAND_P_X + 0.915
+
+# ---- Supply taps for the array (um) -------------------------------------------
+VSS_TAP   = (0.60, sum(VSS_Y) / 2)   # vss via, Via2 may land on it
+VDD_TAP   = (TAP_N_X + 0.50, 0.65)   # Metal2 island over the well tie's Metal1
+WL_EN_TAP = (2.70, INPUT_Y)
 
 
-def gate_contact(x, y):
+def gate_contact(drawing, x, y):
     drawing.device("via_stack", x, y, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
 
 
-def via(x, y):
+def via(drawing, x, y):
     drawing.device("via_stack", x, y, b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
 
 
-def landing(x, y):
+def landing(drawing, x, y):
     """Metal1 grown upward around a lone via, for the minimum area."""
     drawing.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.21)
 
@@ -45,71 +53,83 @@ def strip_x(left, region, pitch):
     return left + 0.15 + pitch * region
 
 
-def to_rail(x):
+def to_rail(drawing, x):
     drawing.box("Metal1", x - 0.08, RAIL_Y[0], x + 0.08, ACTIVE_Y + 0.05)
 
 
-# ---- Devices --------------------------------------------------------------------
-drawing.device("ptap1", 0.20, ACTIVE_Y, w=0.78e-6, l=0.78e-6)
-drawing.device("nmos", NAND_N_X, ACTIVE_Y, w=0.8e-6, l=0.13e-6, ng=1)
-drawing.device("nmos", NAND_N_X + 0.51, ACTIVE_Y, w=0.8e-6, l=0.13e-6, ng=1)
-drawing.device("pmos", NAND_P_X, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
-drawing.device("pmos", NAND_P_X + 0.51, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
-drawing.device("pmos", INV_P_X, ACTIVE_Y, w=3.0e-6, l=0.25e-6, ng=4)
-drawing.device("ntap1", TAP_N_X, ACTIVE_Y, w=1.0e-6, l=0.78e-6)
-drawing.device("nmos", INV_N_X, ACTIVE_Y, w=1.0e-6, l=0.13e-6, ng=1)
-drawing.box("NWell", 3.05, ACTIVE_Y - 0.31, 9.60, 1.70)
+def draw(drawing, port):
+    """The driver, origin at its lower left. port(layer, name, x1, y1, x2, y2) draws each pin."""
 
-# ---- Supplies ---------------------------------------------------------------------
-drawing.box("Metal1", 0.20, RAIL_Y[0], 1.70, RAIL_Y[1])
-drawing.box("Metal1", 0.34, RAIL_Y[1] - 0.05, 0.84, ACTIVE_Y + 0.20)
-to_rail(strip_x(NAND_N_X, 0, 0.51))
-via(0.60, sum(VSS_Y) / 2)
+    # devices
+    drawing.device("ptap1", 0.20, ACTIVE_Y, w=0.78e-6, l=0.78e-6)
+    drawing.device("nmos", NAND_N_X, ACTIVE_Y, w=0.8e-6, l=0.13e-6, ng=1)
+    drawing.device("nmos", NAND_N_X + 0.51, ACTIVE_Y, w=0.8e-6, l=0.13e-6, ng=1)
+    drawing.device("pmos", NAND_P_X, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
+    drawing.device("pmos", NAND_P_X + 0.51, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
+    drawing.device("pmos", INV_P_X, ACTIVE_Y, w=3.0e-6, l=0.25e-6, ng=4)
+    drawing.device("ntap1", TAP_N_X, ACTIVE_Y, w=1.0e-6, l=0.78e-6)
+    drawing.device("nmos", INV_N_X, ACTIVE_Y, w=1.0e-6, l=0.13e-6, ng=1)
+    drawing.box("NWell", 3.05, ACTIVE_Y - 0.31, 9.60, 1.70)
 
-for region in (0, 2):
-    to_rail(strip_x(NAND_P_X, region, 0.51))
-for region in (0, 2, 4):
-    to_rail(strip_x(INV_P_X, region, 0.63))
-drawing.box("Metal1", TAP_N_X + 0.08, RAIL_Y[1] - 0.05, TAP_N_X + 0.92, ACTIVE_Y + 0.20)
-drawing.port("Metal1", "vdd", 3.30, RAIL_Y[0], TAP_N_X + 1.00, RAIL_Y[1])
+    # supplies
+    drawing.box("Metal1", 0.20, RAIL_Y[0], 1.70, RAIL_Y[1])
+    drawing.box("Metal1", 0.34, RAIL_Y[1] - 0.05, 0.84, ACTIVE_Y + 0.20)
+    to_rail(drawing, strip_x(NAND_N_X, 0, 0.51))
+    via(drawing, *VSS_TAP)
 
-drawing.box("Metal1", 10.40, RAIL_Y[0], 10.90, RAIL_Y[1])
-to_rail(strip_x(INV_N_X, 1, 0.51))
-via(10.66, sum(VSS_Y) / 2)
-drawing.port("Metal2", "vss", 0.20, VSS_Y[0], WIDTH, VSS_Y[1])
+    for region in (0, 2):
+        to_rail(drawing, strip_x(NAND_P_X, region, 0.51))
+    for region in (0, 2, 4):
+        to_rail(drawing, strip_x(INV_P_X, region, 0.63))
+    drawing.box("Metal1", TAP_N_X + 0.08, RAIL_Y[1] - 0.05, TAP_N_X + 0.92, ACTIVE_Y + 0.20)
+    port("Metal1", "vdd", 3.30, RAIL_Y[0], TAP_N_X + 1.00, RAIL_Y[1])
 
-# ---- Inputs ------------------------------------------------------------------------
-EN_N_X  = NAND_N_X + 0.405
-SEL_N_X = NAND_N_X + 0.915
-SEL_P_X = NAND_P_X + 0.405
-EN_P_X  = NAND_P_X + 0.915
-for x, top in ((EN_N_X, 1.40), (SEL_N_X, 1.40), (SEL_P_X, 1.20), (EN_P_X, 1.20)):
-    drawing.box("GatPoly", x - 0.065, top, x + 0.065, INPUT_Y)
-    gate_contact(x, INPUT_Y)
-for x in (EN_N_X, EN_P_X):
-    via(x, INPUT_Y)
-    landing(x, INPUT_Y)
-drawing.port("Metal1", "sel", SEL_N_X - 0.13, INPUT_Y - 0.08, SEL_P_X + 0.13, INPUT_Y + 0.08)
-drawing.port("Metal2", "wl_en", EN_N_X - 0.145, INPUT_Y - 0.10, EN_P_X + 0.145, INPUT_Y + 0.10)
+    drawing.box("Metal1", 10.40, RAIL_Y[0], 10.90, RAIL_Y[1])
+    to_rail(drawing, strip_x(INV_N_X, 1, 0.51))
+    via(drawing, 10.66, sum(VSS_Y) / 2)
+    port("Metal2", "vss", 0.20, VSS_Y[0], WIDTH, VSS_Y[1])
 
-# ---- NAND output to the inverter gates ------------------------------------------------
-via(strip_x(NAND_N_X + 0.51, 1, 0.51), WL_B_Y)
-via(strip_x(NAND_P_X, 1, 0.51), WL_B_Y)
-drawing.box("Metal2", strip_x(NAND_N_X + 0.51, 1, 0.51) - 0.145, WL_B_Y - 0.10, STRAP_X + 0.10, WL_B_Y + 0.10)
-STRAP_MID = sum(STRAP_Y) / 2
-drawing.box("Metal2", STRAP_X - 0.10, WL_B_Y - 0.10, STRAP_X + 0.10, STRAP_MID)
-via(STRAP_X, STRAP_MID)
-landing(STRAP_X, STRAP_MID)
-gate_contact(STRAP_X, STRAP_MID)
-drawing.box("GatPoly", STRAP_X - 0.15, STRAP_Y[0], INV_N_X + 0.47, STRAP_Y[1])
-for finger in range(4):
-    x = INV_P_X + 0.34 + 0.63 * finger
-    drawing.box("GatPoly", x, ACTIVE_Y + 0.75, x + 0.25, STRAP_Y[0] + 0.05)
+    # inputs
+    for x, top in ((EN_N_X, 1.40), (SEL_N_X, 1.40), (SEL_P_X, 1.20), (EN_P_X, 1.20)):
+        drawing.box("GatPoly", x - 0.065, top, x + 0.065, INPUT_Y)
+        gate_contact(drawing, x, INPUT_Y)
+    for x in (EN_N_X, EN_P_X):
+        via(drawing, x, INPUT_Y)
+        landing(drawing, x, INPUT_Y)
+    port("Metal1", "sel", SEL_N_X - 0.13, INPUT_Y - 0.08, SEL_P_X + 0.13, INPUT_Y + 0.08)
+    port("Metal2", "wl_en", EN_N_X - 0.145, INPUT_Y - 0.10, EN_P_X + 0.145, INPUT_Y + 0.10)
 
-# ---- Wordline ----------------------------------------------------------------------------
-for region in (1, 3):
-    via(strip_x(INV_P_X, region, 0.63), WL_Y)
-via(strip_x(INV_N_X, 0, 0.51), WL_Y)
-drawing.port("Metal2", "wl", strip_x(INV_P_X, 1, 0.63) - 0.145, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
+    # NAND output to the inverter gates
+    via(drawing, strip_x(NAND_N_X + 0.51, 1, 0.51), WL_B_Y)
+    via(drawing, strip_x(NAND_P_X, 1, 0.51), WL_B_Y)
+    drawing.box("Metal2", strip_x(NAND_N_X + 0.51, 1, 0.51) - 0.145, WL_B_Y - 0.10, STRAP_X + 0.10, WL_B_Y + 0.10)
+    strap_middle = sum(STRAP_Y) / 2
+    drawing.box("Metal2", STRAP_X - 0.10, WL_B_Y - 0.10, STRAP_X + 0.10, strap_middle)
+    via(drawing, STRAP_X, strap_middle)
+    landing(drawing, STRAP_X, strap_middle)
+    gate_contact(drawing, STRAP_X, strap_middle)
+    drawing.box("GatPoly", STRAP_X - 0.15, STRAP_Y[0], INV_N_X + 0.47, STRAP_Y[1])
+    for finger in range(4):
+        x = INV_P_X + 0.34 + 0.63 * finger
+        drawing.box("GatPoly", x, ACTIVE_Y + 0.75, x + 0.25, STRAP_Y[0] + 0.05)
 
-drawing.write(sys.argv[1])
+    # wordline
+    for region in (1, 3):
+        via(drawing, strip_x(INV_P_X, region, 0.63), WL_Y)
+    via(drawing, strip_x(INV_N_X, 0, 0.51), WL_Y)
+    port("Metal2", "wl", strip_x(INV_P_X, 1, 0.63) - 0.145, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
+
+
+def driver_cell(drawing, name="wl_driver_core"):
+    """The driver as a cell of its own, without pin shapes or labels, for arrays."""
+    cell = drawing.layout.create_cell(name)
+    top, drawing.top = drawing.top, cell
+    draw(drawing, lambda layer, name, *box: drawing.box(layer, *box))
+    drawing.top = top
+    return cell
+
+
+if __name__ == "__main__":
+    drawing = Drawing("wl_driver")
+    draw(drawing, drawing.port)
+    drawing.write(sys.argv[1])
