@@ -5,25 +5,28 @@
 * with m share one mismatch draw, and the kit divides their threshold spread
 * by sqrt(m), so this block adds almost no offset to the column.
 
-.subckt lumped_cells bl blb wl vdd vss rows=255 bitline_wire=0.53f
+.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.33f
 
 * access
 xaccess_left  bl  wl q  vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 xaccess_right blb wl qb vss sg13_lv_nmos w=0.20u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 
 * pull-down
-xdown_left    q  qb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
-xdown_right   qb q  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xdown_left    q  qb vssa vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
+xdown_right   qb q  vssa vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={rows} $ bitcell size, rows copies
 
 * pull-up
 xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
 xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows} $ bitcell size, rows copies
 
 * wire load a cell pitch
-* bitline_wire is bl1 of the drawn tile, 2.13 fF over four cells, from
-* signoff extract signoff/tile.toml tile. The tile's own row compares it.
+* bitline_wire is set from bl1 of the drawn tile, whose wiring is 1.48 fF over
+* four cells and their tap row (signoff extract signoff/tile.toml tile). The
+* lumped devices, with no drawn junctions, hold 0.04 fF a cell more than the
+* drawn ones (tile_cap at tt), so the wire is 0.33 fF and not 0.37 fF, and the
+* block's whole bitline load a cell equals the tile's at tt.
 xwire_bl      bl  vss cparasitic c={rows*bitline_wire} $ bitline, extracted
 xwire_blb     blb vss cparasitic c={rows*bitline_wire} $ bitline, extracted
-xwire_wl      wl  vss cparasitic c={rows*0.4f}         $ wordline, 0.4 fF a cell estimated, above 0.30 to 0.32 fF in the drawn tile
+xwire_wl      wl  vss cparasitic c={rows*0.4f}         $ wordline, 0.4 fF a cell estimated; the drawn tile carries 1.22 fF a cell
 
 .ends lumped_cells
