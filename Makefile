@@ -36,6 +36,7 @@ build/gds/%.gds: layout/%.py layout/kit.py
 
 build/gds/tile.gds: layout/bitcell.py layout/tap_row.py
 build/gds/tap_row.gds: layout/bitcell.py
+build/gds/array.gds: layout/bitcell.py layout/tap_row.py layout/wl_driver.py
 
 # ---- Main job: the column at the typical corner ----------------------------
 column: netlist

@@ -4,6 +4,7 @@
 
 import sys
 
+import bitcell
 from kit import Drawing
 
 # ---- Row frame (um) ----------------------------------------------------------
@@ -16,6 +17,7 @@ INPUT_Y  = 1.70                      # gate contacts of sel and wl_en
 STRAP_Y  = (1.70, 1.88)              # GatPoly joining the inverter gates
 WIDTH    = 11.00
 HEIGHT   = 2.00
+PITCH    = 2 * bitcell.HEIGHT        # drivers alternate sides, one every second row
 
 NAND_N_X = 1.38                      # series pull-down, wl_en then sel
 NAND_P_X = 3.40                      # parallel pull-up, shared wl_b drain
@@ -29,10 +31,11 @@ SEL_N_X = NAND_N_X + 0.915
 SEL_P_X = NAND_P_X + 0.405
 EN_P_X  = NAND_P_X + 0.915
 
-# ---- Supply taps for the array (um) -------------------------------------------
-VSS_TAP   = (0.60, sum(VSS_Y) / 2)   # vss via, Via2 may land on it
+# ---- Vertical supply and wl_en lines of an array, Via2 spots (um) ---------------
+VSS_TAP   = (9.75, sum(VSS_Y) / 2)
 VDD_TAP   = (TAP_N_X + 0.50, 0.65)   # Metal2 island over the well tie's Metal1
 WL_EN_TAP = (2.70, INPUT_Y)
+WL_OUT_X  = 10.85                    # Via2 up to the wordline's Metal3
 
 
 def gate_contact(drawing, x, y):
@@ -75,13 +78,15 @@ def draw(drawing, port):
     drawing.box("Metal1", 0.20, RAIL_Y[0], 1.70, RAIL_Y[1])
     drawing.box("Metal1", 0.34, RAIL_Y[1] - 0.05, 0.84, ACTIVE_Y + 0.20)
     to_rail(drawing, strip_x(NAND_N_X, 0, 0.51))
-    via(drawing, *VSS_TAP)
+    via(drawing, 0.60, sum(VSS_Y) / 2)
 
     for region in (0, 2):
         to_rail(drawing, strip_x(NAND_P_X, region, 0.51))
     for region in (0, 2, 4):
         to_rail(drawing, strip_x(INV_P_X, region, 0.63))
     drawing.box("Metal1", TAP_N_X + 0.08, RAIL_Y[1] - 0.05, TAP_N_X + 0.92, ACTIVE_Y + 0.20)
+    drawing.box("Via1", VDD_TAP[0] - 0.095, VDD_TAP[1] - 0.095, VDD_TAP[0] + 0.095, VDD_TAP[1] + 0.095)
+    drawing.box("Metal2", VDD_TAP[0] - 0.30, VDD_TAP[1] - 0.13, VDD_TAP[0] + 0.30, VDD_TAP[1] + 0.13)
     port("Metal1", "vdd", 3.30, RAIL_Y[0], TAP_N_X + 1.00, RAIL_Y[1])
 
     drawing.box("Metal1", 10.40, RAIL_Y[0], 10.90, RAIL_Y[1])
@@ -117,7 +122,11 @@ def draw(drawing, port):
     for region in (1, 3):
         via(drawing, strip_x(INV_P_X, region, 0.63), WL_Y)
     via(drawing, strip_x(INV_N_X, 0, 0.51), WL_Y)
-    port("Metal2", "wl", strip_x(INV_P_X, 1, 0.63) - 0.145, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
+    drawing.box("Metal2", strip_x(INV_P_X, 1, 0.63) - 0.145, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
+
+    # up to the row's Metal3 wordline, which runs on into the array
+    drawing.box("Via2", WL_OUT_X - 0.095, WL_Y - 0.095, WL_OUT_X + 0.095, WL_Y + 0.095)
+    port("Metal3", "wl", WIDTH - 0.75, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
 
 
 def driver_cell(drawing, name="wl_driver_core"):

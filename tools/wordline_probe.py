@@ -3,7 +3,7 @@
 # wordline_probe.py  Near and far pieces of an extracted wordline
 # ============================================================================
 #
-# Usage: wordline_probe.py NETLIST CELL INSTANCE FAR_BITLINES SCRIPT NET [NET ...]
+# Usage: wordline_probe.py NETLIST CELL INSTANCE SCRIPT NET ... --far BITLINE ...
 #
 # With wire resistance extracted, a wordline is split into pieces named
 # NET__*, and which piece bears the plain name is the extractor's choice.
@@ -125,18 +125,20 @@ def probes(transistors, resistors, net, far_bitlines):
 
 
 def main(arguments):
-    if len(arguments) < 6:
-        raise ProbeError("usage: wordline_probe.py NETLIST CELL INSTANCE FAR_BITLINES SCRIPT NET [NET ...]")
-    netlist, cell, instance, far_bitlines, script, *nets = arguments
+    if "--far" not in arguments or arguments.index("--far") < 5 or arguments[-1] == "--far":
+        raise ProbeError("usage: wordline_probe.py NETLIST CELL INSTANCE SCRIPT NET ... --far BITLINE ...")
+    split = arguments.index("--far")
+    netlist, cell, instance, script, *nets = arguments[:split]
+    far_bitlines = [line.lower() for line in arguments[split + 1:]]
     transistors, resistors, capacitors = elements(subcircuit(netlist, cell))
     lines = ["*ng_script", ".control"]
     for net in nets:
-        near, far, ohms = probes(transistors, resistors, net.lower(), far_bitlines.lower().split(","))
+        near, far, ohms = probes(transistors, resistors, net.lower(), far_bitlines)
         lines += [f"set {net}_near = {instance}.{near}", f"set {net}_far = {instance}.{far}"]
         cells = sum(on_net(gate, net.lower()) for drain, gate, source, model in transistors) // 2
         print(f"{net}_ohms = {ohms:.6g}")
         print(f"{net}_wire_ff = {wire_farads(capacitors, net.lower()) * 1e15 / max(cells, 1):.4g}")
-    for line in far_bitlines.lower().split(","):
+    for line in far_bitlines:
         cells = sum(on_net(drain, line) or on_net(source, line) for drain, gate, source, model in transistors)
         print(f"{line}_wire_ff = {wire_farads(capacitors, line) * 1e15 / max(cells, 1):.4g}")
     lines.append(".endc")
