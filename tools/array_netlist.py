@@ -4,6 +4,7 @@
 # ============================================================================
 #
 # Usage: array_netlist.py > cells/array.spice
+#        array_netlist.py --state > benches/array_state.ic
 
 import sys
 
@@ -70,5 +71,25 @@ def main(out):
     out.write("\n".join(text))
 
 
+def state(out):
+    """Every cell of the array instance xdut holding 0, by initial conditions."""
+    text = ["* " + "=" * 76,
+            "* array_state.ic  Every cell of the array holding 0",
+            "* " + "=" * 76,
+            "* Written by tools/array_netlist.py --state, on the node names of",
+            "* cells/array.spice. The extracted netlist keeps them on one piece of each",
+            "* storage node. The testbench names the array xdut.",
+            ""]
+    for row in range(ROWS):
+        nodes = [f"v(xdut.xrow{row}_xcell{column}_{node})={value}"
+                 for column in range(COLUMNS) for node, value in (("q", "0"), ("qb", "{vdd}"))]
+        text.append(".ic " + nodes[0])
+        text.extend("+ " + " ".join(nodes[start:start + 4]) for start in range(1, len(nodes), 4))
+    out.write("\n".join(text) + "\n")
+
+
 if __name__ == "__main__":
-    main(sys.stdout)
+    if sys.argv[1:] == ["--state"]:
+        state(sys.stdout)
+    else:
+        main(sys.stdout)
