@@ -2,6 +2,9 @@
 # Makefile  Build, simulate and sign off the GableColumn slice
 # ============================================================================
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 PYTHON   ?= /usr/bin/python3
 CONFIG   := signoff/gablecolumn.toml
 CONFIGS  := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
@@ -39,7 +42,8 @@ build/gds/tap_row.gds: layout/bitcell.py
 build/gds/array.gds: layout/bitcell.py layout/tap_row.py layout/wl_driver.py
 
 # ---- Main job: the column at the typical corner ----------------------------
-column: netlist
+# The column is simulated on the drawn blocks' extraction, so it needs the layout.
+column: netlist layout
 	signoff sim $(CONFIG) column --corner tt
 
 # ---- Tests and sign-off -----------------------------------------------------
