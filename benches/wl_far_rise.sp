@@ -35,7 +35,7 @@ vbench  vdd_in 0 {vdd}
 
 * ---- Controls ---------------------------------------------------------------
 vwl_en  wl_en_src 0 pwl(0 0 0.10n 0 0.20n {vdd})
-xwl_en  wl_en wl_en_src vdd_in 0 sg13g2_buf_2
+xwl_en  wl_en wl_en_src vdd_in 0 sg13g2_buf_4 $ wl_en of 16 drivers and its Metal3 line over both sides
 vpre    pre_src   0 pwl(0 0 0.05n 0 0.15n {vdd})
 xpre    pre_b pre_src vdd_in 0 sg13g2_buf_4
 vsel    sel_src   0 {vdd}
@@ -147,7 +147,7 @@ source probe.ng
 
 save v(vdd) v(wl_en) v(pre_b) v(bl0) v(blb0) v(bl31) v(blb31)
 save v($wl7_near) v($wl7_far) v($wl6_near) v($wl6_far)
-tran 5p 0.8n
+tran 5p 1.5n
 meas tran supply find v(vdd) at=0.05n
 let low  = 0.1*supply
 let half = 0.5*supply
@@ -176,8 +176,8 @@ else
 end
 
 * the other rows and the bitlines while row 7 rises
-meas tran neighbour_peak max v($wl6_far) from=0.1n to=0.8n
-meas tran bitline_low min v(bl0) from=0.1n to=0.8n
+meas tran neighbour_peak max v($wl6_far) from=0.1n to=1.5n
+meas tran bitline_low min v(bl0) from=0.1n to=1.5n
 let neighbour_peak_mv = neighbour_peak*1e3
 print neighbour_peak_mv
 wrdata wl_far_rise.txt v(wl_en) v(pre_b) v($wl7_near) v($wl7_far) v($wl6_far) v(bl0) v(blb0)

@@ -3,8 +3,9 @@ GableColumn wordline rise with 32 columns on the wordline, driver alone
 * wl_rise.sp  Wordline 10-90% rise
 * ============================================================================
 * The wordline carries the access gates of 32 cells, whose bitlines and
-* supply sit on a rail of their own. The 0.4 fF a cell wordline wire estimate
-* comes with lumped_cells. sel is set before wl_en rises, as in P0.
+* supply sit on a rail of their own. lumped_cells brings the wordline wire of
+* the drawn array, 1.19 fF a cell, without its resistance, which the array's
+* own row wl_far_rise holds. sel is set before wl_en rises, as in P0.
 
 .include ../cells/lumped_cells.spice
 

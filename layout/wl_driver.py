@@ -15,7 +15,10 @@ WL_B_Y   = 0.72                      # Metal2 tracks over the actives
 WL_Y     = 1.14
 INPUT_Y  = 1.70                      # gate contacts of sel and wl_en
 STRAP_Y  = (1.70, 1.88)              # GatPoly joining the inverter gates
-WIDTH    = 11.00
+FINGERS  = 8                         # inverter pull-up, 0.75 um each
+FINGER_PITCH = 0.63
+SHIFT    = (FINGERS - 4) * FINGER_PITCH   # what the fingers past four add to the width
+WIDTH    = 11.00 + SHIFT
 HEIGHT   = 2.00
 PITCH    = 2 * bitcell.HEIGHT        # drivers alternate sides, one every second row
 
@@ -23,8 +26,8 @@ NAND_N_X = 1.38                      # series pull-down, wl_en then sel
 NAND_P_X = 3.40                      # parallel pull-up, shared wl_b drain
 STRAP_X  = 4.85                      # strap contact, over the NAND's vdd end
 INV_P_X  = 5.05
-TAP_N_X  = 8.30
-INV_N_X  = 10.00
+TAP_N_X  = 8.30 + SHIFT
+INV_N_X  = 10.00 + SHIFT
 
 EN_N_X  = NAND_N_X + 0.405
 SEL_N_X = NAND_N_X + 0.915
@@ -32,10 +35,10 @@ SEL_P_X = NAND_P_X + 0.405
 EN_P_X  = NAND_P_X + 0.915
 
 # ---- Vertical supply and wl_en lines of an array, Via2 spots (um) ---------------
-VSS_TAP   = (9.75, sum(VSS_Y) / 2)
+VSS_TAP   = (9.75 + SHIFT, sum(VSS_Y) / 2)
 VDD_TAP   = (TAP_N_X + 0.50, 0.65)   # Metal2 island over the well tie's Metal1
 WL_EN_TAP = (2.70, INPUT_Y)
-WL_OUT_X  = 10.85                    # Via2 up to the wordline's Metal3
+WL_OUT_X  = 10.85 + SHIFT            # Via2 up to the wordline's Metal3
 
 
 def gate_contact(drawing, x, y):
@@ -69,10 +72,10 @@ def draw(drawing, port):
     drawing.device("nmos", NAND_N_X + 0.51, ACTIVE_Y, w=0.8e-6, l=0.13e-6, ng=1)
     drawing.device("pmos", NAND_P_X, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
     drawing.device("pmos", NAND_P_X + 0.51, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
-    drawing.device("pmos", INV_P_X, ACTIVE_Y, w=3.0e-6, l=0.25e-6, ng=4)
+    drawing.device("pmos", INV_P_X, ACTIVE_Y, w=FINGERS * 0.75e-6, l=0.25e-6, ng=FINGERS)
     drawing.device("ntap1", TAP_N_X, ACTIVE_Y, w=1.0e-6, l=0.78e-6)
     drawing.device("nmos", INV_N_X, ACTIVE_Y, w=1.0e-6, l=0.13e-6, ng=1)
-    drawing.box("NWell", 3.05, ACTIVE_Y - 0.31, 9.60, 1.70)
+    drawing.box("NWell", 3.05, ACTIVE_Y - 0.31, 9.60 + SHIFT, 1.70)
 
     # supplies
     drawing.box("Metal1", 0.20, RAIL_Y[0], 1.70, RAIL_Y[1])
@@ -82,16 +85,16 @@ def draw(drawing, port):
 
     for region in (0, 2):
         to_rail(drawing, strip_x(NAND_P_X, region, 0.51))
-    for region in (0, 2, 4):
-        to_rail(drawing, strip_x(INV_P_X, region, 0.63))
+    for region in range(0, FINGERS + 1, 2):
+        to_rail(drawing, strip_x(INV_P_X, region, FINGER_PITCH))
     drawing.box("Metal1", TAP_N_X + 0.08, RAIL_Y[1] - 0.05, TAP_N_X + 0.92, ACTIVE_Y + 0.20)
     drawing.box("Via1", VDD_TAP[0] - 0.095, VDD_TAP[1] - 0.095, VDD_TAP[0] + 0.095, VDD_TAP[1] + 0.095)
     drawing.box("Metal2", VDD_TAP[0] - 0.30, VDD_TAP[1] - 0.13, VDD_TAP[0] + 0.30, VDD_TAP[1] + 0.13)
     port("Metal1", "vdd", 3.30, RAIL_Y[0], TAP_N_X + 1.00, RAIL_Y[1])
 
-    drawing.box("Metal1", 10.40, RAIL_Y[0], 10.90, RAIL_Y[1])
+    drawing.box("Metal1", 10.40 + SHIFT, RAIL_Y[0], 10.90 + SHIFT, RAIL_Y[1])
     to_rail(drawing, strip_x(INV_N_X, 1, 0.51))
-    via(drawing, 10.66, sum(VSS_Y) / 2)
+    via(drawing, 10.66 + SHIFT, sum(VSS_Y) / 2)
     port("Metal2", "vss", 0.20, VSS_Y[0], WIDTH, VSS_Y[1])
 
     # inputs
@@ -114,15 +117,15 @@ def draw(drawing, port):
     landing(drawing, STRAP_X, strap_middle)
     gate_contact(drawing, STRAP_X, strap_middle)
     drawing.box("GatPoly", STRAP_X - 0.15, STRAP_Y[0], INV_N_X + 0.47, STRAP_Y[1])
-    for finger in range(4):
-        x = INV_P_X + 0.34 + 0.63 * finger
+    for finger in range(FINGERS):
+        x = INV_P_X + 0.34 + FINGER_PITCH * finger
         drawing.box("GatPoly", x, ACTIVE_Y + 0.75, x + 0.25, STRAP_Y[0] + 0.05)
 
     # wordline
-    for region in (1, 3):
-        via(drawing, strip_x(INV_P_X, region, 0.63), WL_Y)
+    for region in range(1, FINGERS, 2):
+        via(drawing, strip_x(INV_P_X, region, FINGER_PITCH), WL_Y)
     via(drawing, strip_x(INV_N_X, 0, 0.51), WL_Y)
-    drawing.box("Metal2", strip_x(INV_P_X, 1, 0.63) - 0.145, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
+    drawing.box("Metal2", strip_x(INV_P_X, 1, FINGER_PITCH) - 0.145, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
 
     # up to the row's Metal3 wordline, which runs on into the array
     drawing.box("Via2", WL_OUT_X - 0.095, WL_Y - 0.095, WL_OUT_X + 0.095, WL_Y + 0.095)
