@@ -1,10 +1,12 @@
 * ============================================================================
 * array.spice  32 x 16 bitcells, tap rows and wordline drivers
 * ============================================================================
-* Written by tools/array_netlist.py, which is committed beside it; edit
-* that script and run it again rather than this file.
-* The tap row's metal joins vssa, the cells' source rail, to vss, so the
-* array gives both one net.
+* Three levels, as the layout is drawn: a row is 32 cells on one wordline,
+* with bl and blb of each column; a tap row is 32 tap cells; the array is 16
+* rows between two tap rows, with one wordline driver a row. The tap row's
+* metal joins vssa, the cells' source rail, to vss, so the array gives both
+* one net. Node names q and qb of each cell are those that
+* benches/array_state.ic sets.
 
 .subckt row
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
