@@ -50,13 +50,22 @@ column: netlist layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, so that one failure still leaves the others reported.
+# Every configuration runs, so that one failure still leaves the others
+# reported. The array's testbench is one long transient at each temperature,
+# so its configuration runs beside the others, and its report follows theirs.
+BESIDE  := signoff/array.toml
+IN_TURN := $(filter-out $(BESIDE),$(CONFIGS))
+
 signoff: netlist layout
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; \
+	signoff run $(BESIDE) > build/signoff_beside.log 2>&1 & beside=$$!; \
+	for config in $(IN_TURN); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	wait $$beside || status=1; \
+	echo "==== signoff run $(BESIDE)"; \
+	cat build/signoff_beside.log; \
 	exit $$status
 
 check: netlist test signoff

@@ -4,7 +4,8 @@
 * The leaf blocks are listed cells, so sign-off supplies their netlists and
 * drops these includes. They are kept for runs by hand. The blocks abut in the
 * column, so their extractions carry all of the bitline and wordline wiring,
-* and the unselected rows carry the tile's per-cell wiring in lumped_cells.
+* and the unselected rows carry the per-cell wiring of the drawn array in
+* lumped_cells.
 
 .include bitcell.spice
 .include lumped_cells.spice

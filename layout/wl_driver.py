@@ -15,9 +15,10 @@ WL_B_Y   = 0.72                      # Metal2 tracks over the actives
 WL_Y     = 1.14
 INPUT_Y  = 1.70                      # gate contacts of sel and wl_en
 STRAP_Y  = (1.70, 1.88)              # GatPoly joining the inverter gates
-FINGERS  = 8                         # inverter pull-up, 0.75 um each
-FINGER_PITCH = 0.63
-SHIFT    = (FINGERS - 4) * FINGER_PITCH   # what the fingers past four add to the width
+FINGERS  = 5                         # inverter pull-up, 0.75 um each
+GATE_L   = 0.18
+FINGER_PITCH = GATE_L + 0.38         # the PCell's gate and contact pitch
+SHIFT    = FINGERS * FINGER_PITCH - 4 * 0.63   # against the first drawing's four 0.25 um fingers
 WIDTH    = 11.00 + SHIFT
 HEIGHT   = 2.00
 PITCH    = 2 * bitcell.HEIGHT        # drivers alternate sides, one every second row
@@ -72,7 +73,7 @@ def draw(drawing, port):
     drawing.device("nmos", NAND_N_X + 0.51, ACTIVE_Y, w=0.8e-6, l=0.13e-6, ng=1)
     drawing.device("pmos", NAND_P_X, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
     drawing.device("pmos", NAND_P_X + 0.51, ACTIVE_Y, w=0.6e-6, l=0.13e-6, ng=1)
-    drawing.device("pmos", INV_P_X, ACTIVE_Y, w=FINGERS * 0.75e-6, l=0.25e-6, ng=FINGERS)
+    drawing.device("pmos", INV_P_X, ACTIVE_Y, w=FINGERS * 0.75e-6, l=GATE_L * 1e-6, ng=FINGERS)
     drawing.device("ntap1", TAP_N_X, ACTIVE_Y, w=1.0e-6, l=0.78e-6)
     drawing.device("nmos", INV_N_X, ACTIVE_Y, w=1.0e-6, l=0.13e-6, ng=1)
     drawing.box("NWell", 3.05, ACTIVE_Y - 0.31, 9.60 + SHIFT, 1.70)
@@ -119,10 +120,10 @@ def draw(drawing, port):
     drawing.box("GatPoly", STRAP_X - 0.15, STRAP_Y[0], INV_N_X + 0.47, STRAP_Y[1])
     for finger in range(FINGERS):
         x = INV_P_X + 0.34 + FINGER_PITCH * finger
-        drawing.box("GatPoly", x, ACTIVE_Y + 0.75, x + 0.25, STRAP_Y[0] + 0.05)
+        drawing.box("GatPoly", x, ACTIVE_Y + 0.75, x + GATE_L, STRAP_Y[0] + 0.05)
 
     # wordline
-    for region in range(1, FINGERS, 2):
+    for region in range(1, FINGERS + 1, 2):
         via(drawing, strip_x(INV_P_X, region, FINGER_PITCH), WL_Y)
     via(drawing, strip_x(INV_N_X, 0, 0.51), WL_Y)
     drawing.box("Metal2", strip_x(INV_P_X, 1, FINGER_PITCH) - 0.145, WL_Y - 0.10, WIDTH, WL_Y + 0.10)
