@@ -35,8 +35,8 @@ vbench  vdd_in 0 {vdd}
 * ---- Controls ---------------------------------------------------------------
 vwl_en  wl_en_src 0 pwl(0 0 0.05n 0 0.15n {vdd})
 xwl_en  wl_en wl_en_src vdd_in 0 sg13g2_buf_4 $ wl_en of 16 drivers and its Metal3 line over both sides
-vpre    pre_src   0 pwl(0 0 0.02n 0 0.12n {vdd})
-xpre    pre_b pre_src vdd_in 0 sg13g2_buf_4
+vpre    pre_src   0 pwl(0 0 0.01n 0 0.06n {vdd})
+xpre    pre_b pre_src vdd_in 0 sg13g2_buf_16 $ pre_b of 32 precharges, off before the wordline rises
 vsel    sel_src   0 {vdd}
 vdesel  desel_src 0 0
 
