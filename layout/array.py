@@ -6,7 +6,7 @@ import sys
 
 import tap_row
 import wl_driver
-from bitcell import BITLINE_X, HEIGHT, VDD_LINE_X, VSSA_LINE_X, WIDTH, WORDLINE_Y, core_cell
+from bitcell import BITLINE_X, HEIGHT, VDD_LINE_X, VSSA_LINE_X, WIDTH, WORDLINE_Y, core_cell, placement
 from kit import Drawing, pya, um
 
 # ---- Array -------------------------------------------------------------------
@@ -44,18 +44,6 @@ def row_base(row):
 def wordline_y(row):
     """The wordline lies on the cell's centre line, so mirrored rows keep it in place."""
     return row_base(row) + sum(WORDLINE_Y) / 2
-
-
-def placement(column, y, mirror_y):
-    """Odd columns mirror in x, odd rows in y, as the tile abuts them."""
-    x = um(column * WIDTH + (WIDTH if column % 2 else 0))
-    if column % 2 and mirror_y:
-        return pya.Trans(2, False, x, um(y))
-    if column % 2:
-        return pya.Trans(pya.Trans.M90, x, um(y))
-    if mirror_y:
-        return pya.Trans(pya.Trans.M0, x, um(y))
-    return pya.Trans(x, um(y))
 
 
 def on_driver(row, x, y):

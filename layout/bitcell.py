@@ -4,7 +4,7 @@
 
 import sys
 
-from kit import Drawing
+from kit import Drawing, pya, um
 
 # ============================================================================
 # Footprint
@@ -144,11 +144,19 @@ def draw_core(drawing):
 
 def core_cell(drawing, name="bitcell_core"):
     """The core as a cell of its own, for arrays."""
-    cell = drawing.layout.create_cell(name)
-    top, drawing.top = drawing.top, cell
-    draw_core(drawing)
-    drawing.top = top
-    return cell
+    return drawing.subcell(name, draw_core)
+
+
+def placement(column, y, mirror_y):
+    """Odd columns mirror in x, and the caller says whether the row mirrors in y."""
+    x = um(column * WIDTH + (WIDTH if column % 2 else 0))
+    if column % 2 and mirror_y:
+        return pya.Trans(2, False, x, um(y))
+    if column % 2:
+        return pya.Trans(pya.Trans.M90, x, um(y))
+    if mirror_y:
+        return pya.Trans(pya.Trans.M0, x, um(y))
+    return pya.Trans(x, um(y))
 
 
 # ============================================================================

@@ -56,6 +56,14 @@ class Drawing:
         placement = pya.Trans(rotation, mirror, um(x), um(y))
         return self.top.insert(pya.CellInstArray(cell.cell_index(), placement))
 
+    def subcell(self, name, draw, *arguments):
+        """A new cell of this layout, drawn by draw(self, *arguments), for arrays and tiles."""
+        cell = self.layout.create_cell(name)
+        top, self.top = self.top, cell
+        draw(self, *arguments)
+        self.top = top
+        return cell
+
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layer(layer)).insert(pya.Box(um(x1), um(y1), um(x2), um(y2)))
 

@@ -78,11 +78,7 @@ def draw_ports(drawing):
 
 def tap_cell(drawing, name="tap_row_core"):
     """The row as a cell of its own, for arrays and tiles."""
-    cell = drawing.layout.create_cell(name)
-    top, drawing.top = drawing.top, cell
-    draw(drawing)
-    drawing.top = top
-    return cell
+    return drawing.subcell(name, draw)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@
 
 import sys
 
-from kit import Drawing, pya, um
-from bitcell import BITLINE_X, HEIGHT, VDD_LINE_X, WIDTH, WORDLINE_Y, core_cell
+from kit import Drawing, pya
+from bitcell import BITLINE_X, HEIGHT, VDD_LINE_X, WIDTH, WORDLINE_Y, core_cell, placement
 import tap_row
 
 # ---- Array -------------------------------------------------------------------
@@ -17,18 +17,6 @@ core = core_cell(drawing)
 taps = tap_row.tap_cell(drawing)
 bottom = tap_row.HEIGHT
 top = bottom + ROWS * HEIGHT
-
-
-def placement(column, y, mirror_y):
-    """Odd columns mirror in x, and the caller says whether the row mirrors in y."""
-    x = um(column * WIDTH + (WIDTH if column % 2 else 0))
-    if column % 2 and mirror_y:
-        return pya.Trans(2, False, x, um(y))
-    if column % 2:
-        return pya.Trans(pya.Trans.M90, x, um(y))
-    if mirror_y:
-        return pya.Trans(pya.Trans.M0, x, um(y))
-    return pya.Trans(x, um(y))
 
 
 def row_y(row, y1, y2):

@@ -135,11 +135,7 @@ def draw(drawing, port):
 
 def driver_cell(drawing, name="wl_driver_core"):
     """The driver as a cell of its own, without pin shapes or labels, for arrays."""
-    cell = drawing.layout.create_cell(name)
-    top, drawing.top = drawing.top, cell
-    draw(drawing, lambda layer, name, *box: drawing.box(layer, *box))
-    drawing.top = top
-    return cell
+    return drawing.subcell(name, draw, lambda layer, label, *box: drawing.box(layer, *box))
 
 
 if __name__ == "__main__":
