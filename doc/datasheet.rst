@@ -16,10 +16,16 @@ cells in sg13_lv devices, a PMOS precharge and equalizer, a data-gated NMOS writ
 sense amplifier with PMOS isolation, a CMOS wordline driver, and a four-phase sequencer written
 in SystemVerilog and mapped to sg13g2_stdcell. A 400 MHz clock divides each 10 ns access into four
 2.5 ns phases. Read access is at most 5 ns at 1.08 V from wordline rise to sense output, and is
-2.67 ns at the slowest corner.
+2.65 ns at the slowest corner (CI run, extracted blocks).
+
+The cell is drawn wide and short, 3.22 x 1.38 um, with its pull-down sources on a net of their
+own (vssa) and its wordline strapped on Metal3. A column repeats a tap row every 16 rows, and a
+drawn array of 32 x 16 cells with its wordline drivers is signed off beside the slice (section 7).
 
 One cell is simulated as drawn and extracted. It shares its bitlines with one lumped equivalent of
-the other 255 cells, which holds the opposite value, so bitline capacitance and unselected-cell
+the other 255 cells, which holds the opposite value. The lumped cells carry the bitline and
+wordline wire a cell taken from the drawn array's extraction, and leak the mean current of
+mismatched cells rather than the nominal cell's, so bitline capacitance and unselected-cell
 leakage take their worst size and sign in every figure below.
 
 The block diagram shows the sequencer, the column and the wordline that leaves the slice for the
@@ -41,8 +47,8 @@ other 31 columns of the row.
 
 The sense amplifier's outputs are NOR gates of the latch nodes and the inverted sae, so dout and
 dout_b stay low outside the sense window of a read, which runs from the P2 edge to the falling clk
-edge inside P3. Precharge is off while the column is idle, so
-the bitlines float and the hold current stays low.
+edge inside P3. Precharge is off while the column is idle and after reset, so the bitlines float
+and the hold current stays low.
 
 2. Pins
 =======
@@ -65,7 +71,8 @@ from its own rail vdd_seq.
    * - rst_n
      - input
      - vdd_seq
-     - Asynchronous reset, active low. Clears every flip-flop and puts the counter in P0.
+     - Asynchronous reset, active low. Clears every flip-flop, puts the counter in P0 and leaves
+       the column idle with precharge off.
    * - req
      - input
      - vdd_seq
@@ -101,7 +108,7 @@ from its own rail vdd_seq.
    * - vss
      - ground
      -
-     - Ground and substrate.
+     - Ground and substrate. The cells' vssa is tied to it by metal in the tap rows.
 
 The sequencer drives the column through the internal signals listed below.
 
@@ -239,118 +246,150 @@ inputs must be stable around that edge. The testbenches change them 0.5 ns after
 
 The first access after an idle still gets all of P0 to precharge, because precharge turns on
 as soon as req is registered and the sequencer's timing constraints hold pre_b to the P0 edge. In
-the transistor runs it also gets most of the second half of P3. rst_n clears the data and select
-registers, so a reset asserted during a write can leave row 0 with the cleared value, and an
-access must not be reset if its row is to be kept.
+the transistor runs it also gets most of the second half of P3. When req falls, the sequencer
+raises pre_b at the command edge, at most one 10 ns access later, and the column rests with
+precharge off. Reset leaves the column in the same idle state (row sequencer_reset_idle). rst_n
+clears the data and select registers, so a reset asserted during a write can leave row 0 with the
+cleared value, and an access must not be reset if its row is to be kept.
 
-4.2 Measured edges
-------------------
+4.2 Signal edges
+----------------
 
-The edges of the second read of each value at ss, 1.08 V, 105 C are given in the following
-table, from the column testbench on the extracted blocks (run column_ss105, section 9.1, simulated
-again with waveforms written). Each time is taken at half supply from the clock edge named, and
-both values give the same times within 10 ps.
+The edges of the single control signals (pre_b, wl, sae, dout and the read clock) were last
+measured at ss, 1.08 V, 105 C in run column_ss105, on the earlier design with the 2.50 x 3.04 um
+cell, the first wordline driver and the earlier lumped_cells. That run has not been repeated on
+the present design, so no table of edge delays is given. The column testbench of the CI run gives
+read access, split, capture margin and the output's arrival and release at every point
+(sections 4.3 and 4.4).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Event
-     - From
-     - Delay (ns)
-   * - pre_b rises, precharge off
-     - P1 edge
-     - 0.44
-   * - wl rises
-     - P1 edge
-     - 0.81
-   * - sae rises
-     - P2 edge
-     - 0.57
-   * - wl falls
-     - P2 edge
-     - 0.69
-   * - dout or dout_b rises
-     - sae rising
-     - 0.40
-   * - dout_q captured (sequencer read clock rises)
-     - P3 edge
-     - 0.10
-   * - pre_b falls, precharge on
-     - P3 edge
-     - 0.44
-   * - sae falls
-     - falling clk edge inside P3
-     - 0.67
-   * - dout or dout_b falls
-     - falling clk edge inside P3
-     - 1.08
-
-Read access, from wl to the first output at half supply, is 2.66 ns in this run. Note that the
-wordline falls 0.12 ns after sae rises at this corner, because wl_en and sae leave the same clock
-edge and the wordline driver is the slower path. The overlap does no harm, because the cell keeps
-pulling down the bitline that is already lower, which falls a further 13 mV, while the isolation
-devices cut the latch off from the bitlines as sae completes its rise. dout_q is captured 1.62 ns
-after the output rises. Precharge returns at the P3 edge while sae is still high, which does no
-harm either, because the isolation devices keep the resolved latch off the bitlines until sae
-falls.
+wl_en falls and sae rises at the same clock edge, and in run column_ss105 the wordline fell after
+sae had risen, because the wordline driver is the slower path. The overlap does no harm, because
+the cell keeps pulling down the bitline that is already lower, while the isolation devices cut
+the latch off from the bitlines as sae completes its rise. Precharge returns at the P3 edge while
+sae is still high, which does no harm either, because the isolation devices keep the resolved
+latch off the bitlines until sae falls.
 
 .. figure:: plots/read_waveform.png
    :width: 100%
 
    Second read of 1 and of 0 at ss, 1.08 V, 105 C, with the phases shaded (generated by
-   ``doc/plots/read_waveform.py`` from run column_ss105).
+   ``doc/plots/read_waveform.py`` from run column_ss105). The run was made on the earlier design
+   and has not been repeated, so the picture shows the phases but not the present edges.
 
-4.3 Split time
---------------
+4.3 Read access and split
+-------------------------
 
 Read access is set mostly by the sequencer's phases, so the column testbench also prints the time
 from wl at half supply to a 100 mV bitline split, a figure with no row. The following table gives
-the worst of the four reads at each corner at 1.08 V, with the highest level of dout or dout_b
-outside the read (CI run, extracted blocks).
+the worst of the four reads at each point, with the highest level of dout or dout_b outside the
+read (CI run, extracted blocks). The testbench counts an output above half supply outside the read
+as an error.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Supply (V)
      - Temperature (C)
+     - Read access (ns)
+     - Split at sae (mV)
      - wl to 100 mV split (ns)
      - Outputs outside the read (mV)
    * - tt
-     - 105
-     - 0.68
-     - 7.2
-   * - ss
-     - 105
-     - 0.93
-     - 22.3
-   * - ss
+     - 1.08
      - -40
-     - 0.90
-     - 61.3
+     - 2.602
+     - 474.3
+     - 0.52
+     - 8.0
+   * - tt
+     - 1.08
+     - 105
+     - 2.596
+     - 439.9
+     - 0.54
+     - 8.3
+   * - ss
+     - 1.08
+     - -40
+     - 2.648
+     - 337.9
+     - 0.72
+     - 73.6
+   * - ss
+     - 1.08
+     - 105
+     - 2.641
+     - 325.2
+     - 0.73
+     - 25.5
    * - ff
-     - 105
-     - 0.51
-     - 8.5
-   * - sf
-     - 105
-     - 0.76
+     - 1.08
+     - -40
+     - 2.573
+     - 627.1
+     - 0.37
      - 9.5
-   * - fs
+   * - ff
+     - 1.08
      - 105
-     - 0.61
-     - 5.4
+     - 2.568
+     - 545.8
+     - 0.40
+     - 9.8
+   * - sf
+     - 1.08
+     - -40
+     - 2.610
+     - 416.9
+     - 0.58
+     - 10.1
+   * - sf
+     - 1.08
+     - 105
+     - 2.603
+     - 394.0
+     - 0.60
+     - 10.9
+   * - fs
+     - 1.08
+     - -40
+     - 2.597
+     - 538.3
+     - 0.46
+     - 6.2
+   * - fs
+     - 1.08
+     - 105
+     - 2.593
+     - 483.2
+     - 0.49
+     - 6.3
+   * - tt
+     - 1.20
+     - 25
+     - 2.573
+     - 648.0
+     - 0.37
+     - 9.0
+   * - ff
+     - 1.32
+     - 105
+     - 2.546
+     - 860.6
+     - 0.24
+     - 11.9
 
 4.4 Read capture
 ----------------
 
 dout_q is captured at the P3 edge by a flip-flop whose clock is an OR of clk and the inverted
-sense term, which falls at the falling clk edge inside P2 of a read and rises at the P3 edge. sae is held by a set-reset pair of gates until the
-command clock rises at the falling clk edge inside P3, so the sense outputs hold past the capture.
-The following table gives, for the worst of the four reads at each point, the capture margin
-(dout_q's clock at half supply after the later of dout and dout_b at half supply), the output's
-arrival after the P2 edge at the clk pin, and its release after the P3 edge, from the column
-testbench on the extracted blocks (run column_corners). The row capture_margin holds the margin at
+sense term, which falls at the falling clk edge inside P2 of a read and rises at the P3 edge. sae
+is held by a set-reset pair of gates until the command clock rises at the falling clk edge inside
+P3, so the sense outputs hold past the capture. The following table gives, for the worst of the
+four reads at each point, the capture margin (dout_q's clock at half supply after the later of
+dout and dout_b at half supply), the output's arrival after the P2 edge at the clk pin, and its
+release after the P3 edge (CI run, extracted blocks). The row capture_margin holds the margin at
 1.0 ns at every corner at 1.08 V and both temperatures.
 
 .. list-table::
@@ -365,80 +404,80 @@ testbench on the extracted blocks (run column_corners). The row capture_margin h
    * - tt
      - 1.08
      - -40
-     - 1.81
-     - 0.77
+     - 1.83
+     - 0.76
      - 2.13
    * - tt
      - 1.08
      - 105
-     - 1.82
-     - 0.77
+     - 1.84
+     - 0.76
      - 2.09
    * - ss
      - 1.08
      - -40
-     - 1.62
-     - 0.98
+     - 1.64
+     - 0.97
      - 2.38
    * - ss
      - 1.08
      - 105
-     - 1.62
-     - 0.98
+     - 1.64
+     - 0.96
      - 2.33
    * - ff
      - 1.08
      - -40
-     - 1.97
+     - 1.98
      - 0.60
      - 1.93
    * - ff
      - 1.08
      - 105
-     - 1.97
+     - 1.98
      - 0.60
      - 1.91
    * - sf
      - 1.08
      - -40
-     - 1.82
-     - 0.77
+     - 1.84
+     - 0.76
      - 2.10
    * - sf
      - 1.08
      - 105
-     - 1.83
-     - 0.76
+     - 1.85
+     - 0.75
      - 2.07
    * - fs
      - 1.08
      - -40
-     - 1.80
-     - 0.78
+     - 1.82
+     - 0.77
      - 2.16
    * - fs
      - 1.08
      - 105
-     - 1.80
-     - 0.78
+     - 1.82
+     - 0.77
      - 2.12
    * - tt
      - 1.20
      - 25
-     - 1.97
+     - 1.98
      - 0.60
      - 1.93
    * - ff
      - 1.32
      - 105
-     - 2.12
+     - 2.13
      - 0.43
      - 1.71
 
-The sequencer's timing constraints take dout's arrival as the worst one in this table, 0.98 ns at
-ss, 1.08 V, -40 C, plus 0.2 ns, in place of the 0.5 ns that they gave every input before. The
-routed sequencer meets setup on the path from dout to dout_q with 0.389 ns of slack at the slow
-corner (run sequencer).
+The sequencer's timing constraints take dout to arrive 1.18 ns after clk, which is the worst
+arrival in this table (0.97 ns at ss, 1.08 V, -40 C) with more than 0.2 ns added. The routed
+sequencer meets setup on the path from dout to dout_q with 0.389 ns of slack at the slow corner
+(CI run).
 
 5. Electrical characteristics
 =============================
@@ -447,10 +486,10 @@ corner (run sequencer).
 -----------------------------
 
 The following table lists every row of the specification with its limit, the worst figure over
-its corners and where it occurred. The run names are defined in section 9.1. "Extracted" means
-that the bitcell, precharge, write driver, sense amplifier and wordline driver are simulated on
-their extracted netlists, while lumped_cells and the sequencer's kit cells, which have no layout,
-stay netlists. The sign-off command therefore prints these rows as met on the schematic.
+its corners and where it occurred, all from the CI run. "Extracted" means that the bitcell,
+precharge, write driver, sense amplifier and wordline driver are simulated on their extracted
+netlists, while lumped_cells and the sequencer's kit cells, which have no layout, stay netlists.
+The sign-off command therefore prints these rows as met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -469,73 +508,73 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - met
      - tt
      - extracted
-     - column_corners
+     - CI
    * - function (column)
      - 0 errors
      - 0
      - met
      - every corner
      - extracted
-     - column_corners
+     - CI
    * - read_snm (snm), mean minus 3 sigma
      - at least 50 mV
-     - 59.2 mV
+     - 60.4 mV
      - met
      - ff, 1.08 V, 105 C
      - extracted
-     - CI, snm_ff105
+     - CI
    * - write_margin (write_margin), mean minus 3 sigma
      - at least 150 mV
-     - 282.0 mV
+     - 279.0 mV
      - met
      - ss, 1.08 V, -40 C
      - extracted
      - CI
    * - read_access (column)
      - at most 5 ns
-     - 2.67 ns
+     - 2.65 ns
      - met
      - ss, 1.08 V, -40 C
      - extracted
-     - column_corners
+     - CI
    * - sa_offset (sa_offset), sigma
      - at most 15 mV
      - 4.94 mV
      - met
      - ff, 1.08 V, 105 C
      - extracted
-     - CI, sa_offset_ff105
+     - CI
    * - bitline_split (column)
      - at least 100 mV
-     - 253.5 mV
+     - 325.2 mV
      - met
      - ss, 1.08 V, 105 C
      - extracted
-     - column_corners
+     - CI
    * - hold_leakage (leakage)
      - at most 0.6 uA
-     - 0.412 uA
+     - 0.445 uA
      - met
      - ff, 1.32 V, 105 C
      - extracted
-     - CI, supply_leakage
+     - CI
    * - supply_current (supply)
      - at most 80 uA
-     - 79.8 uA
+     - 79.57 uA
      - met
      - tt
      - extracted
-     - supply_leakage
+     - CI
    * - model_read_access (model)
      - at most 15 %
-     - 3.61 %
+     - 3.73 %
      - met
      - tt
      - model against extracted
-     - model_tt
+     - CI
    * - hold_snm_retention (snm), stretch, mean minus 3 sigma
      - at least 50 mV
-     - 253.9 mV
+     - 256.5 mV
      - met
      - ff, 0.8 V, 105 C
      - extracted
@@ -546,43 +585,37 @@ stay netlists. The sign-off command therefore prints these rows as met on the sc
      - met
      - no corner
      - RTL with the model
-     - sequencer
+     - CI
    * - sequencer_reset (sequencer_bench)
      - 0 unknown outputs
      - 0 in 4,375 samples
      - met
      - no corner
      - mapped netlist
-     - sequencer
+     - CI
    * - sequencer_routed (sequencer_flow)
      - 0 violations
      - 0
      - met
      - no corner
      - routed layout
-     - sequencer
+     - CI
    * - sequencer_slack_slow (sequencer_flow)
      - at least 0 ns
      - 0.084 ns (setup)
      - met
      - slow, 1.08 V, 125 C, 5 % derate
      - routed layout
-     - sequencer
+     - CI
    * - sequencer_slack_fast (sequencer_flow)
      - at least 0 ns
      - 0.052 ns (hold)
      - met
      - fast, 1.32 V, -40 C, 5 % derate
      - routed layout
-     - sequencer
+     - CI
 
-Every testbench that contains the sequencer or the model (column, supply, leakage, precharge,
-model, sequencer_bench and sequencer_flow) was run again by hand after the read capture moved to
-the P3 edge (runs of section 9.1). The snm, write_margin and sa_offset rows come from the CI run
-before that change, because their testbenches contain neither. Where a run of section 9.1 repeats
-a point of the CI run, it gives the same figure: 59.16 mV read SNM, 4.94 mV offset sigma, 0.412 uA
-hold leakage and the precharge rows' 1.11 and 0.05 mV. At ss, 1.08 V, 105 C the column run gives
-2.664 ns read access, against 2.671 ns at -40 C.
+The slow corner's worst hold slack is 0.259 ns and the fast corner's worst setup slack 0.584 ns.
 
 5.2 Rows of the project
 -----------------------
@@ -590,12 +623,17 @@ hold leakage and the precharge rows' 1.11 and 0.05 mV. At ss, 1.08 V, 105 C the 
 The project adds the rows in the following table. The precharge rows of the slice's configuration
 run on the column's precharge testbench at ss, -40 and 105 C, and read the bitlines 2.5 ns after
 pre_b, the whole of P0 that the sequencer's timing guarantees when the column leaves idle.
-sequencer_constrained holds every endpoint of the routed sequencer timed, so that no slack is met
-by leaving a path out. capture_margin holds dout_q's capture clear of the sense outputs
-(section 4.4), and model_split and model_split_slow hold the model's split at sae to the
-transistors' (section 8.3). Each drawn block also has a
-configuration of its own, with one row simulated on that block's extraction alone at tt, ss and
-ff, at -40 and 105 C.
+lumped_leakage holds the leakage that lumped_cells carries for each row to at least the mean of
+sampled real cells, and sequencer_reset_idle holds the column idle with precharge off from reset
+until the first command is taken. sequencer_constrained holds every endpoint of the routed
+sequencer timed, so that no slack is met by leaving a path out. capture_margin holds dout_q's
+capture clear of the sense outputs (section 4.4), and model_split and model_split_slow hold the
+model's split at sae to the transistors' (section 8.3).
+
+Each drawn block also has a configuration of its own, simulated on that block's extraction at tt,
+ss and ff. node_cap_match, tile_cap and bitline_cell run at each corner's own point, and the other
+block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 1.08 V, -40 and
+105 C, on the extraction with wire resistance. bitline_cell is a stretch row and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -611,45 +649,59 @@ ff, at -40 and 105 C.
    * - precharge_restore (slice)
      - lower bitline below vdd 2.5 ns after precharge, from a full write
      - at most 10 mV
-     - 1.11 mV
+     - 0.365 mV
      - ss, 105 C
      - extracted
-     - CI, precharge
+     - CI
    * - precharge_equal (slice)
      - bitline difference 2.5 ns after precharge, from a full write
      - at most 10 mV
-     - 0.05 mV
+     - 0.003 mV
      - ss, 105 C
      - extracted
-     - CI, precharge
+     - CI
+   * - lumped_leakage (slice)
+     - mean hold current of 50 sampled real cells over what lumped_cells carries for each row
+     - at most 1.0
+     - 0.983
+     - ff, 1.32 V, 105 C
+     - extracted cell
+     - CI
+   * - sequencer_reset_idle (slice)
+     - samples with pre_b not high from reset until the first command is taken
+     - 0
+     - 0 in 112 samples
+     - no corner
+     - mapped netlist
+     - CI
    * - sequencer_constrained (slice)
      - timing endpoints of the routed sequencer left unconstrained, either corner
      - 0
      - 0
      - slow and fast
      - routed layout
-     - sequencer
+     - CI
    * - capture_margin (slice)
      - dout_q's clock at half supply after the later of dout and dout_b at half supply, 1.08 V
      - at least 1.0 ns
-     - 1.62 ns
+     - 1.64 ns
      - ss, -40 C
      - extracted
-     - column_corners
+     - CI
    * - model_split (slice)
      - model's split at sae against the transistors', largest difference of the four reads
      - at most 10 %
-     - 2.20 %
+     - 5.09 %
      - tt
      - model against extracted
-     - model_tt
+     - CI
    * - model_split_slow (slice)
      - the same at ss, 1.08 V, 105 C
      - at most 10 %
-     - 1.20 %
+     - 0.60 %
      - ss, 1.08 V, 105 C
      - model against extracted
-     - model_ss105
+     - CI
    * - bitcell_read (bitcell)
      - read current into the low node, bitline near vdd, 1.08 V
      - at least 15 uA
@@ -657,66 +709,124 @@ ff, at -40 and 105 C.
      - ss, 105 C
      - extracted
      - CI
+   * - node_cap_match (bitcell)
+     - storage-node capacitance of q against qb, each held low and high, magnitude
+     - at most 3 %
+     - 0.08 %
+     - ss
+     - extracted
+     - CI
    * - tile_cap (tile)
      - per-cell bitline capacitance of lumped_cells against the tile, magnitude
      - at most 10 %
-     - 8.74 %
+     - 6.77 %
+     - ff
+     - extracted
+     - CI
+   * - bitline_cell (tile), stretch
+     - bitline capacitance a cell of the tile, junction and wire, with a quarter of its tap row
+     - at most 0.50 fF
+     - 0.525 fF, missed
      - ss
      - extracted
      - CI
    * - precharge_restore (precharge)
      - lower bitline below vdd 2.5 ns after pre_b falls, from a full write
      - at most 10 mV
-     - 0.26 mV
-     - ss, 105 C
+     - 0.13 mV
+     - ff, 105 C
      - extracted
      - CI
    * - write_fall (write_driver)
-     - we to bitline at 10 % of vdd on the column's bitline load
+     - we to bitline at 10 % of vdd on the column's bitline load, worse data value
      - at most 1.25 ns
-     - 1.04 ns
+     - 0.887 ns
      - ss, 105 C
      - extracted
      - CI
    * - sa_resolve (sense_amp)
-     - sae to output at half supply, 100 mV split
+     - sae to the rising output at half supply, 100 mV split, worse polarity
      - at most 0.5 ns
-     - 0.44 ns
+     - 0.440 ns
      - ss, 105 C
      - extracted
      - CI
    * - wl_rise (wl_driver)
-     - wordline 10-90 % rise with 32 columns
+     - wordline 10-90 % rise with 32 columns of access gates and wire
      - at most 300 ps
-     - 229 ps
+     - 254.6 ps
      - ss, 105 C
      - extracted
      - CI
+   * - wl_far_rise (array)
+     - far-end wordline 10-90 % rise of row 7, 1.08 V
+     - at most 300 ps
+     - 238.2 ps
+     - ss, 105 C
+     - extracted with wire resistance
+     - CI
+
+tile_cap reads 0.35 % at tt, 5.98 % at ss and 6.77 % at ff. The tile counts a quarter of its tap
+row in each cell's bitline load, where a column with a tap row every 16 rows counts a sixteenth,
+so bitline_cell gives more than a cell of the column carries. The storage nodes' capacitances match
+within 0.08 % at every corner.
+
+wl_rise drives the driver's own row with lumped_cells as its load and no wire resistance.
+wl_far_rise drives row 7 of the extracted array instead, with each bitline loaded by the rest of
+its 256-row column and the precharge. Its figures at ss, 1.08 V are given in the following
+table (CI run, extraction with wire resistance).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - -40 C
+     - 105 C
+   * - Far-end 10-90 % rise of row 7 (row wl_far_rise)
+     - 212.1 ps
+     - 238.2 ps
+   * - Near-end 10-90 % rise, at the driver's output
+     - 212.0 ps
+     - 238.3 ps
+   * - Far end after the near end, at half supply
+     - 2.1 ps
+     - 2.1 ps
+   * - Peak at the far end of the unselected neighbour row 6
+     - 5.5 mV
+     - 5.8 mV
+
+The wordline's resistance between the driver and the far access gate is 106.8 Ohm, and its wire
+carries 1.20 fF a cell. lumped_cells carries 1.19 fF a cell, taken from the array's extraction.
 
 5.3 Read stability and sense offset
 -----------------------------------
 
-The read butterflies of the 50 mismatch samples at the read SNM row's worst point are shown below
-(run snm_ff105). Their read SNM has a mean of 95.3 mV and a sigma of 12.04 mV, so mean minus
-3 sigma is 59.2 mV. The lowest sample gives 65.5 mV and the highest 122.0 mV. The butterfly is
-taken on the column with the wordline up through its driver, and the bitlines are held by the
-precharge devices against the lumped cells' leakage rather than by ideal sources.
+The read SNM of the 50 mismatch samples at the row's worst point (ff, 1.08 V, 105 C) has a mean of
+97.0 mV and a sigma of 12.20 mV, so mean minus 3 sigma is 60.4 mV. The lowest sample gives
+68.6 mV and the highest 117.5 mV (CI run, extracted bitcell). The butterfly is taken on the column
+with the wordline up through its driver, and the bitlines are held by the precharge devices
+against the lumped cells' leakage rather than by ideal sources.
 
 .. figure:: plots/read_butterfly.png
    :width: 100%
 
    Read butterflies at ff, 1.08 V, 105 C, 50 samples, with the inscribed square of the first
-   sample's smaller lobe (generated by ``doc/plots/read_butterfly.py`` from run snm_ff105).
+   sample's smaller lobe (generated by ``doc/plots/read_butterfly.py`` from run snm_ff105). The
+   run was made on the earlier 2.50 x 3.04 um cell and has not been repeated, so the picture does
+   not show the present cell.
 
-The sense amplifier's raw offset at its worst point (run sa_offset_ff105) has a mean of +0.66 mV
-and a sigma of 4.94 mV over 50 samples, from -10.75 to +11.25 mV. The search resolves the offset
-to 0.5 mV. No trim is provided. The same samples resolve a 100 mV split in 0.25 to 0.27 ns.
+The sense amplifier's raw offset at its worst point (ff, 1.08 V, 105 C) has a mean of +0.66 mV and
+a sigma of 4.94 mV over 50 samples, from -10.75 to +11.25 mV (CI run). The search resolves the
+offset to 0.5 mV. No trim is provided. The same samples resolve a 100 mV split in 0.25 to
+0.27 ns.
 
 .. figure:: plots/sa_offset.png
    :width: 100%
 
    Sense amplifier offset at ff, 1.08 V, 105 C, 50 samples (generated by
-   ``doc/plots/sa_offset.py`` from run sa_offset_ff105).
+   ``doc/plots/sa_offset.py`` from run sa_offset_ff105). The sense amplifier has not changed
+   since that run, and the CI run gives the same mean, sigma and range.
 
 5.4 Rows that do not apply
 --------------------------
@@ -730,8 +840,8 @@ no noise figure.
 =====================
 
 Supply current is taken at tt, 1.20 V, 25 C with alternating write and read at 100 MHz, and
-counts both rails. The split between the rails is given in the following table (run
-supply_leakage, extracted blocks).
+counts both rails. The split between the rails is given in the following table (CI run,
+extracted blocks).
 
 .. list-table::
    :header-rows: 1
@@ -739,19 +849,46 @@ supply_leakage, extracted blocks).
    * - Rail
      - Average current (uA)
    * - vdd (column)
-     - 30.91
+     - 30.66
    * - vdd_seq (sequencer)
      - 48.91
    * - Total, row supply_current (limit 80 uA)
-     - 79.83
+     - 79.57
 
-The total corresponds to 0.96 pJ an access at 1.20 V. The sequencer draws most of it, because its
-phase counter sees every 400 MHz edge. The sense hold and the read capture at the P3 edge cost
-1.43 uA on vdd_seq, so the row holds with 0.17 uA to spare.
+The total corresponds to 0.95 pJ an access at 1.20 V, and the row holds with 0.43 uA to spare. The
+sequencer draws most of it, because its phase counter sees every 400 MHz edge.
 
 Hold leakage is the average vdd current of the idle column at ff, 1.32 V, 105 C, with the
-sequencer's rail excluded. It is 0.412 uA against a limit of 0.6 uA (CI run and run
-supply_leakage, extracted blocks). The budget behind it is given in the following table.
+sequencer's rail excluded. The following table gives it beside the current of the same column
+with its bitlines held precharged, and the current it settles to after precharge is released.
+The first row is the row hold_leakage (CI run), the others come from run idle_settle, all on the
+extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - State at ff, 1.32 V, 105 C
+     - Current (uA)
+     - Run
+   * - Idle, precharge off (row hold_leakage, limit 0.6 uA)
+     - 0.445
+     - CI
+   * - Bitlines held precharged
+     - 0.654
+     - idle_settle
+   * - Idle, settled after precharge is released
+     - 0.440
+     - idle_settle
+
+With its bitlines precharged the column exceeds the hold_leakage limit, so precharge is off while
+the column is idle and after reset. When req falls, the sequencer raises pre_b at the command
+edge, at most one 10 ns access later. The vdd current is within 10 % of its idle value 0.55 ns
+after pre_b rises, and the bitline that the lumped rows discharge floats down to 10 % of vdd in
+1.47 us (run idle_settle).
+
+The leakage budget of the column is given in the following table. The column draws 0.445 uA
+against its total.
 
 .. list-table::
    :header-rows: 1
@@ -769,62 +906,136 @@ supply_leakage, extracted blocks). The budget behind it is given in the followin
    * - Total
      - 487
 
-With precharge off in idle, the column draws 0.398 uA on the schematic and 0.412 uA with the
-drawn blocks extracted.
-
 7. Layout
 =========
 
 Each block is drawn from the PDK's PCells under ordinary logic rules, checked by DRC and LVS, and
-simulated on its extraction. The column pitch is the bitcell's width of 2.50 um and the row pitch
-its height of 3.04 um. The following table gives each block's size against the pitch (CI run,
-every block configuration ended in SIGNOFF PASS).
+simulated on its extraction. The bitcell is drawn wide and short, so the column pitch is its width
+of 3.22 um and the row pitch its height of 1.38 um. The following table gives each block's size
+against that pitch, with the kit SRAM macro's cell pitch for comparison. In the CI run every block
+configuration, the array's among them, ended in SIGNOFF PASS with no DRC error and an LVS match.
+The tap row has no configuration of its own and is checked within the tile and the array.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 18 14 28
 
    * - Block
      - Size (um)
      - Area (um2)
      - Width in column pitches
    * - bitcell
-     - 2.50 x 3.04
-     - 7.60
+     - 3.22 x 1.38
+     - 4.44
      - 1
-   * - tile, 4 x 4 bitcells with taps
-     - 12.18 x 13.74
-     - 167.35
-     - 4.87
+   * - bitcell with its test frame, as signed off
+     - 3.74 x 4.07
+     - 15.22
+     -
+   * - kit SRAM macro's cell pitch
+     - 2.81 x 1.07
+     - 3.01
+     -
+   * - tap_row
+     - 3.22 x 1.60
+     - 5.15
+     - 1
+   * - tile, 4 x 4 bitcells over a tap row, on the pitch
+     - 12.88 x 7.12
+     - 91.71
+     - 4
+   * - tile with its overhanging shapes
+     - 13.84 x 7.58
+     - 104.91
+     -
+   * - array, 32 x 16 bitcells, two tap rows and 16 wordline drivers
+     - 127.26 x 28.33
+     - 3,605
+     - 32, with drivers on both sides
+   * - wl_driver
+     - 11.11 x 1.905
+     - 21.16
+     - on the row side, two row pitches
    * - precharge
      - 2.50 x 6.60
      - 16.50
-     - 1
+     - 1 of the first 2.50 um pitch
    * - write_driver
      - 2.50 x 21.90
      - 54.75
-     - 1
+     - 1 of the first 2.50 um pitch
    * - sense_amp
      - 7.85 x 21.60
      - 169.56
-     - 3.14
-   * - wl_driver
-     - 10.83 x 1.91
-     - 20.63
-     - on the row side, 1.91 um of the 3.04 um row pitch
+     - 3.14 of the first 2.50 um pitch
 
-The precharge and write driver fit the column pitch. The sense amplifier is 3.14 pitches wide,
-so a bank with one sense amplifier per column needs it folded or shared through a column
-multiplexer. A column of 256 cells is 778 um tall, and the precharge, write driver and sense
-amplifier add 50.1 um to it. The tile's area includes one row of substrate taps and its well taps.
+7.1 Bitcell, tap row and tile
+-----------------------------
+
+The bitcell's pull-down sources are on a net of their own, vssa, which is kept apart from the
+substrate vss, so the cell's ports are bl, blb, wl, vdd, vssa and vss. The bitlines run on Metal2.
+The wordline is strapped on Metal3 along the row through the cell's centre, and vdd and vssa run
+on Metal3 segments at the row edges and on Metal4 lines along the column. The signed-off layout
+adds a test frame around the core that the tile and the array abut.
+
+The tap row holds the substrate and n-well ties of one column and a metal tie of vssa to vss, and
+carries bl and blb through. A column repeats it every 16 rows, where the latch-up rules LU.a and
+LU.b allow up to 27. A column of 256 cells with its tap rows is therefore about 380 um tall. The
+tile is 4 x 4 cells over one tap row, and its size on the pitch includes the tap row.
+
+7.2 Array
+---------
+
+The array is 32 columns by 16 rows of the bitcell between two tap rows, one under row 0 and one
+over row 15. Each wordline is the cell's Metal3 strap across the row. The wordline drivers are
+placed at two row pitches on alternate sides, so the even rows are driven from the left and the
+odd rows from the right. The array's configuration runs DRC with LU.a and LU.b, LVS, and the row
+wl_far_rise on the extraction with wire resistance (section 5.2). The area a bit is compared with
+the kit's 256 x 32 macro in the following table, from the drawn sizes. The bank figures come
+before the precharge, write driver, sense amplifier and sequencer, which the kit's figure
+includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Arrangement
+     - Area a bit (um2)
+   * - Array, with its wordline drivers, straps and two tap rows
+     - 7.04
+   * - Array, cells and tap rows alone
+     - 5.09
+   * - 256 x 32 bank with a tap row every 16 rows, cells and tap rows
+     - 4.77
+   * - 256 x 32 bank with a tap row every 16 rows, with the wordline drivers
+     - about 5.9
+   * - Kit 256 x 32 macro, with all its periphery
+     - 6.04
+
+7.3 Wordline driver and periphery
+---------------------------------
+
+The wordline driver is drawn as a cell that the array places at two row pitches, so each driver
+has 2.76 um of height on its side of the array for its own 1.905 um. Its inverter pull-up is
+3.75/0.18 um in five fingers, in place of the first drawing's 3.0/0.25 um in four, because the
+strapped wordline carries 1.19 fF of wire a cell, three times the 0.4 fF estimate that the first
+drawing was sized for.
+
+The precharge, write driver and sense amplifier keep their first drawings, made on the first
+cell's 2.50 um pitch, and are not yet drawn on the present pitch (section 10). The precharge and
+write driver are narrower than the present pitch. The sense amplifier is 7.85 um wide, 2.44 of the
+present pitches, so a bank with one sense amplifier per column needs it folded or shared through a
+column multiplexer. Together the three add 50.1 um to the column's height.
+
 The sequencer maps to 19 standard cells of 437.3 um2 (Yosys cell area). Through the stock
 OpenROAD flow it is placed and routed on a core of 4,226 um2 (65.8 x 66.2 um, the smallest that
-the platform's power grid takes), with 44 cells in all (run sequencer).
+the platform's power grid takes), with 44 cells in all and no DRC or routing violation (CI run).
 
 .. figure:: plots/layout.png
    :width: 60%
 
-   Drawn tile and periphery (generated by ``doc/plots/layout.py`` from the GDS files that
-   ``make layout`` draws).
+   Drawn tile, periphery and 32 x 16 array (generated by ``doc/plots/layout.py`` from the GDS
+   files that ``make layout`` draws).
 
 8. Model and agreement
 ======================
@@ -859,8 +1070,8 @@ every time counted from the sequencer's clock edges.
 The model testbench ``model`` (``model/run.py``) simulates four block decks at the corner of the
 run through the sign-off command's corner header and extracted netlists, derives the parameters,
 runs the model, and runs the column testbench on the same netlists. It writes no cache and reads
-no other testbench's results. The parameters at tt come from run model_tt and those at ss,
-1.08 V, 105 C from run model_ss105, as the following table shows.
+no other testbench's results. The CI run takes it at tt and at ss, 1.08 V, 105 C, and gives the
+parameters in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -873,48 +1084,48 @@ no other testbench's results. The parameters at tt come from run model_tt and th
      - Block deck
    * - I_READ
      - cell read current, bitline at vdd
-     - 54.0 uA
-     - 28.2 uA
+     - 53.97 uA
+     - 28.22 uA
      - cell
    * - G_READ
      - fall of the read current per volt of bitline droop, from the bitline at vdd and at 0.6 vdd
-     - 10.5 uS
+     - 10.45 uS
      - 5.87 uS
      - cell
    * - I_LEAK
      - 255 unselected rows into the high bitline
-     - 0.84 nA
-     - 2.27 nA
+     - 0.89 nA
+     - 2.41 nA
      - cell
    * - I_HOLD_CELL, I_HOLD_ROW
      - hold current of the cell and of one lumped row
-     - 19.0, 19.9 pA
-     - 32.5, 32.8 pA
+     - 19.0, 21.1 pA
+     - 32.5, 34.7 pA
      - cell
    * - C_BL
      - one bitline with every block on it
-     - 219.4 fF
-     - 235.0 fF
+     - 168.5 fF
+     - 178.8 fF
      - bitline
    * - T_WRITE, TAU_WRITE
      - write driver dead time and fall constant
-     - 0.333, 0.127 ns
-     - 0.553, 0.207 ns
+     - 0.311, 0.098 ns
+     - 0.515, 0.159 ns
      - bitline
    * - V_TRIP
      - bitline level that flips the cell
      - 518 mV
-     - 428 mV
+     - 427 mV
      - bitline
    * - T_WL_ON, T_WL_OFF
      - wordline gate input to wl at half supply
-     - 0.218, 0.227 ns
-     - 0.346, 0.360 ns
+     - 0.220, 0.264 ns
+     - 0.353, 0.428 ns
      - wordline
    * - C_WL
      - wordline charge over vdd, 32 columns
-     - 39.1 fF
-     - 39.5 fF
+     - 64.9 fF
+     - 67.9 fF
      - wordline
    * - T_SENSE, TAU_SENSE
      - sense delay and regeneration constant, from 50 and 300 mV splits
@@ -931,9 +1142,9 @@ no other testbench's results. The parameters at tt come from run model_tt and th
 -------------
 
 The model's reads of the column testbench's pattern are compared with the transistors' in the
-following table. The specification holds the read access at tt (model_read_access), and the
-project holds the split at tt and at ss, 1.08 V, 105 C (model_split and model_split_slow), read by
-read, so the difference given for the split is the largest of the four reads.
+following table (CI run). The specification holds the read access at tt (model_read_access), and
+the project holds the split at tt and at ss, 1.08 V, 105 C (model_split and model_split_slow),
+read by read, so the difference given for the split is the largest of the four reads.
 
 .. list-table::
    :header-rows: 1
@@ -945,47 +1156,48 @@ read, so the difference given for the split is the largest of the four reads.
      - Limit
      - Run
    * - Read access at tt, worst read
-     - 2.488 ns
-     - 2.581 ns
-     - 3.61 %
+     - 2.477 ns
+     - 2.573 ns
+     - 3.73 %
      - at most 15 %
-     - model_tt
+     - CI
    * - Split at sae at tt
-     - 531.9 mV
-     - 520.4 to 524.3 mV
-     - 2.20 %
+     - 681.1 mV
+     - 648.0 to 654.1 mV
+     - 5.09 %
      - at most 10 %
-     - model_tt
+     - CI
    * - Read access at ss, 1.08 V, 105 C, worst read
-     - 2.539 ns
-     - 2.664 ns
-     - 4.70 %
+     - 2.516 ns
+     - 2.641 ns
+     - 4.75 %
      -
-     - model_ss105
+     - CI
    * - Split at sae at ss, 1.08 V, 105 C
-     - 251.8 mV
-     - 253.5 to 254.9 mV
-     - 1.20 %
+     - 327.2 mV
+     - 325.2 to 327.4 mV
+     - 0.60 %
      - at most 10 %
-     - model_ss105
+     - CI
 
 Read access is set mostly by the sequencer's phases (2.5 ns from the P1 edge to the P2 edge),
 so the split is where a wrong model shows. The model's read current falls with its bitline by
-G_READ, and its split is within 2.2 % of the transistors'. With the current held at its value for
-the bitline at vdd, the model read 555.5 mV against 518.6 mV at tt (7.1 % high, CI run). With the
-bitline capacitance doubled, the planted fault model_bitline_pair, the model's split at tt falls
-to 273.2 mV and model_split reads 47.9 %, while its read access still agrees within 2.72 %.
+G_READ, and its split is within 5.1 % of the transistors'. With the bitline capacitance doubled,
+the planted fault model_bitline_pair, the model's split at tt falls to 352.6 mV and model_split
+reads 46.1 %, while its read access still agrees within 2.84 % (CI run). A model whose read
+current stays at its value for the bitline at vdd was compared only on the earlier design, in its
+CI run, and that comparison has not been repeated.
 
-The model is 0.09 to 0.13 ns fast, because the RTL's gates have no delay. The model raises sae at
-the P2 edge and starts T_WL_ON at the P1 edge. In the transistors at ss, 105 C, sae follows the P2
-edge by 0.57 ns through a flip-flop and two NAND gates, and wl rises 0.81 ns after the P1 edge
-(section 4.2), of which T_WL_ON is 0.35 ns, so the flip-flop and NAND gate ahead of the wordline
-gate take 0.47 ns. The 0.10 ns between the two paths is most of the difference.
+The model is 0.10 to 0.13 ns fast, because the RTL's gates have no delay. The model raises sae at
+the P2 edge and starts T_WL_ON at the P1 edge. In the transistors, sae follows the P2 edge through
+a flip-flop and two NAND gates, and wl_en reaches the wordline gate through a flip-flop and a NAND
+gate. In run column_ss105, on the earlier design, the longer sense path made most of the
+difference. The edge delays have not been measured again on the present design.
 
-At tt the model gives 388 fJ an access, averaged over the column testbench's reads and writes,
-against 371 fJ from the column's own rail in the supply testbench (30.91 uA for 10 ns at 1.20 V,
-run supply_leakage). Its hold current of the 256 cells is 5.1 nA at tt with the bitlines at vdd,
-while the hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbench.
+At tt the model gives 360 fJ an access, averaged over the column testbench's reads and writes,
+against 368 fJ from the column's own rail in the supply testbench (30.66 uA for 10 ns at 1.20 V,
+CI run). Its hold current of the 256 cells is 5.4 nA at tt with the bitlines at vdd, while the
+hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbench.
 
 9. Verification
 ===============
@@ -994,10 +1206,12 @@ while the hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbe
 --------
 
 Every figure in this datasheet comes from one of the runs in the following table. The CI run is
-``.ci/run`` on a clean clone, which runs ``signoff run`` on every configuration of the slice and of
-the drawn blocks. Its figures are recorded in the project overview (GableColumn, section 2,
-Results, and section 3, Drawn blocks). The other runs are made by ``make plots`` or by hand, from
-the project's root.
+``.ci/run`` on a clean clone, which runs ``signoff run`` on every configuration of the slice, of
+the drawn blocks and of the array. The other runs are made by ``make plots``, ``make crossings``
+or by hand, from the project's root. Runs snm_ff105, column_ss105, sa_offset_ff105 and crossings
+were made on the earlier design, with the 2.50 x 3.04 um cell, the first wordline driver and the
+earlier lumped_cells, and have not been repeated on the present design. Only the pictures of
+sections 4.2 and 5.3 and the crossings of section 9.4 come from them, as those sections say.
 
 .. list-table::
    :header-rows: 1
@@ -1007,43 +1221,29 @@ the project's root.
      - Command
    * - CI
      - ``.ci/run`` (``make check``)
+   * - idle_settle
+     - ``signoff sim signoff/gablecolumn.toml idle_settle --corner ff --at vdd=1.32 --at temp=105
+       --out build/runs/idle_settle``
    * - snm_ff105
      - ``signoff sim signoff/gablecolumn.toml snm --corner ff --at vdd=1.08 --at temp=105
-       --samples 50 --out build/plots/snm_ff105``
+       --samples 50 --out build/plots/snm_ff105``, earlier design
    * - column_ss105
      - ``signoff sim signoff/gablecolumn.toml column --corner ss --at temp=105 -j 2
        --out build/plots/column_ss105``, then its deck again with waveforms written, by
-       ``doc/plots/read_waveform.py``
-   * - column_corners
-     - ``signoff sim signoff/gablecolumn.toml column --corner tt,ss,ff,sf,fs -j 2
-       --out build/runs/column_corners``, each corner's own point and the points of the rows held
-       at 1.08 V
+       ``doc/plots/read_waveform.py``, earlier design
    * - sa_offset_ff105
      - ``signoff sim signoff/gablecolumn.toml sa_offset --corner ff --at vdd=1.08 --at temp=105
-       --samples 50 --out build/plots/sa_offset_ff105``
-   * - supply_leakage
-     - ``signoff sim signoff/gablecolumn.toml supply leakage -j 1 --out build/runs/supply_leakage``
-   * - precharge
-     - ``signoff sim signoff/gablecolumn.toml precharge --corner ss -j 2 --out build/runs/precharge``
-   * - model_tt
-     - ``signoff sim signoff/gablecolumn.toml model --corner tt --at vdd=1.2 --at temp=25 -j 1
-       --out build/runs/model_tt``
-   * - model_ss105
-     - ``signoff sim signoff/gablecolumn.toml model --corner ss --at vdd=1.08 --at temp=105 -j 1
-       --out build/runs/model_ss105``
-   * - sequencer
-     - ``signoff sim signoff/gablecolumn.toml sequencer_bench sequencer_flow -j 1
-       --out build/runs/sequencer``
+       --samples 50 --out build/plots/sa_offset_ff105``, earlier design
    * - crossings
-     - ``make crossings``
+     - ``make crossings``, earlier design
 
 9.2 Testbenches
 ---------------
 
 Every transistor testbench is a plain ngspice deck with one thread a run and fixed seeds. The
 model, the sequencer testbench and the flow are command testbenches. The following table lists
-the testbenches of the slice with their method and the mean wall time of one run in the CI run,
-with eight runs at once on eight cores.
+the testbenches of the slice and of the array with their method and the mean wall time of one run
+in the CI run, on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -1057,61 +1257,78 @@ with eight runs at once on eight cores.
      - transient of the whole slice with the sequencer, two passes of read, write, opposite write
        to another row and read
      - 15
-     - 50.5
+     - 47.7
    * - snm
      - DC butterfly, read or hold, then the static noise margin tool
      - 1,000
-     - 1.9
+     - 2.0
    * - write_margin
      - slow transient ramp of each bitline with the wordline at supply
      - 500
-     - 4.0
+     - 4.2
    * - sa_offset
      - transient bracket and bisection of the input to 0.5 mV
      - 500
-     - 2.1
+     - 1.6
+   * - cell_leakage
+     - two sampled real cells against nominal lumped rows, hold current with the bitlines at vdd
+     - 50
+     - 0.3
    * - leakage
      - transient hold, average vdd current after settling
      - 1
-     - 1.9
+     - 1.7
+   * - idle_settle
+     - transient hold from the precharged column through pre_b rising to the floated bitlines
+     - 0, no row
+     - not timed
    * - supply
      - transient, alternating write and read, vdd and vdd_seq
      - 1
-     - 37.2
+     - 32.0
    * - precharge
      - transient restore from a full write
      - 2
-     - 1.6
+     - 1.5
    * - model
      - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
-       all at tt (a second run at ss, 1.08 V, 105 C for model_split_slow is not in this CI run)
-     - 1
-     - 79
+       at tt and at ss, 1.08 V, 105 C
+     - 2
+     - 61
    * - sequencer_bench
      - 1,200 seeded accesses of the RTL with the model, each read checked against a reference
-       memory, dout_q held through writes and idle accesses, and the phase rules on every access;
-       then the reset test of the mapped netlist with the kit's cell models, which counts output
-       samples at X or Z
+       memory, dout_q held through writes and idle accesses, and the phase rules on every access.
+       Then the reset test of the mapped netlist with the kit's cell models, which counts output
+       samples at X or Z and samples with precharge on before the first command
      - 1
      - under 1
    * - sequencer_flow
      - the PDK's stock OpenROAD flow, then OpenSTA on the routed design with its extracted
        parasitics, one corner's Liberty at a time, with a 5 % derate
      - 1
-     - 55
+     - 47
+   * - wl_far_rise
+     - transient of the extracted array with wire resistance, row 7 selected, each bitline loaded
+       by the rest of its column and the precharge
+     - 2
+     - 323
 
-The block testbenches (bitcell_read, tile_cap, precharge_restore, write_fall, sa_resolve and
-wl_rise) take 1 to 4 s of wall time for all the runs of their row. The whole CI run took 14.8
-minutes of wall time and 102.1 CPU minutes on 8 cores.
+The other block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
+sa_resolve and wl_rise) take 1 to 4 s of wall time for all the runs of their row. The array's
+testbench runs beside the other configurations. The whole CI run took 15.0 minutes of wall time
+and 101.7 CPU minutes on 8 cores.
 
 9.3 Corners and mismatch
 ------------------------
 
 Each row runs at the corners of section 3. The rows held at 1.08 V run every corner at -40 and
 105 C. The read SNM, write margin and offset rows, and the stretch row for hold SNM, take 50
-mismatch samples with fixed seeds at each point, through the PDK's mismatch library sections. The
-column's margins are measured with the real cell against lumped_cells, whose copies share one
-mismatch draw, so the unselected rows add almost no offset.
+mismatch samples with fixed seeds at each point, through the PDK's mismatch library sections, and
+lumped_leakage takes 50 at ff, 1.32 V, 105 C. The column's margins are measured with the real cell
+against lumped_cells, whose copies share one mismatch draw, so the unselected rows add almost no
+offset. lumped_cells scales every device's m by leak = 1.06, the mean hold current of 50
+fixed-seed samples of the real cell over the nominal cell's at ff, 1.32 V, 105 C (a ratio of 1.053
+in the CI run), so the unselected rows leak as mismatched cells would.
 
 9.4 Corner crossings
 --------------------
@@ -1119,15 +1336,17 @@ mismatch draw, so the unselected rows add almost no offset.
 Outside CI, the shortest testbench of each block and the column testbenches run once, with
 nominal devices, at four crossings of the corners' devices, supply, temperature and passives.
 They are slow and cold devices with worst-case and with best-case passives, fast and hot devices
-at 1.08 V, and fast and hot devices at 1.32 V with worst-case passives. Every row holds at every
-crossing (GableColumn corner crossings, section 4). The tightest are the tile's capacitance match
-with heavy wires (9.1 % against 10 %) and the sense amplifier's resolve time when slow and cold
-(0.42 ns against 0.5 ns).
+at 1.08 V, and fast and hot devices at 1.32 V with worst-case passives. The crossings were last
+run on the earlier design (run crossings), where every row held at every crossing (GableColumn
+corner crossings, section 4). They have not been repeated for the wide-short cell, its tile, the
+redrawn wordline driver or the array. The sense amplifier's resolve time, whose block and
+testbench have not changed since, was 0.42 ns against 0.5 ns with slow and cold devices.
 
 9.5 Planted faults and tests
 ----------------------------
 
 Each planted fault is a patch applied to a copy of the project, as the following table shows.
+Every one of them was caught in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1138,41 +1357,72 @@ Each planted fault is a patch applied to a copy of the project, as the following
      - Caught by
    * - write_driver_open_bl
      - the write driver's bl pin is left unconnected in the column assembly
-     - function_typical, 5 wrong values (CI)
+     - function_typical, 5 wrong values
    * - sense_amp_open_tail
      - the tail device's drain strip is drawn without its Metal1 run and via
-     - LVS of the sense amplifier (CI)
+     - LVS of the sense amplifier, 15 nets in the layout against 14 in the schematic
    * - lumped_pulldown_width
-     - one pull-down of lumped_cells typed 3.0 um wide in place of 0.30 um. At tt it moves the
-       model's hold current of a row from 19.9 to 115.7 pA (``signoff sim`` of the model
-       testbench at tt on a patched copy)
-     - hold_leakage, 3.77 uA against 0.6 uA at ff, 1.32 V, 105 C (CI)
+     - one pull-down of lumped_cells typed 3.0 um wide in place of 0.30 um
+     - hold_leakage, 4.01 uA against 0.6 uA at ff, 1.32 V, 105 C
    * - sequencer_sense_read_term
      - the sequencer's sense gate built without its read term, so sae and the dout_q clock also
        fire in writes and idle accesses
-     - sequencer_bench, 2,328 failed checks (CI, and the sequencer testbench by hand on a patched
-       copy of the present sequencer)
+     - sequencer_bench, 2,328 failed checks
    * - model_bitline_pair
      - the model's bitline capacitance doubled, as if taken for both lines of the pair
-     - model_split, 47.9 % at tt, while model_read_access reads 2.72 % (``signoff sim`` of the
-       model testbench at tt on a patched copy)
+     - model_split, 46.1 % at tt, while model_read_access reads 2.84 %
+   * - array_one_tap_row
+     - the array drawn without its top tap row, so the top rows lie more than 20 um from a well
+       tie
+     - DRC of the array, 96 LU.a errors
 
 The static noise margin tool is covered by pytest tests with butterflies of known answer, unequal
 lobes in both orders, monostable cells and broken or truncated sweeps, which must fail. A second
-test file checks that lumped_cells repeats the bitcell's devices, that the bitcell takes no
-parameters, and that no subcircuit of the project carries m. A third checks the model
-testbench's arithmetic (the sense constants from two known points, the worst read in either
+test file checks that lumped_cells repeats the bitcell's devices at rows times leak, that the
+bitcell takes no parameters, and that no subcircuit of the project carries m. A third checks the
+model testbench's arithmetic (the sense constants from two known points, the worst read in either
 order, the split's largest difference from the transistors' with the worst read first or last,
 and missing, garbled or wrong-signed figures, which must fail) and the model itself, whose split
 and read access must follow the equations of section 8.1 in an Icarus run with a strong row
-leakage and a read current that falls with the bitline.
+leakage and a read current that falls with the bitline. A fourth checks the wordline probe of the
+array's testbench on small ladders, including a cut wordline and one without a pull-up, which
+must fail. All 73 tests passed in the CI run.
 
 10. Open items
 ==============
 
 Every row not met and every part not built stands in the project's list of open items, which CI
-prints after each run. At this landing every row of the specification and of the project is met
-on every configuration, and the list holds no row. The CI run ended in SIGNOFF PASS on the slice
-and on each drawn block.
+prints after each run. No row of the specification or of the project stands there as failed, and
+the CI run ended in SIGNOFF PASS on the slice, on each drawn block and on the array. The stretch
+row bitline_cell is missed (section 5.2) and gates nothing. The parts of the plan that are not
+built yet are listed in the following table, with the finding of the GableColumn design review
+(section 2) that asks for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 62 16
+
+   * - Item
+     - Part not built
+     - Finding
+   * - periphery_pitch
+     - The precharge, write driver and sense amplifier keep their first drawings, and are not yet
+       one column pitch of the wide-short cell.
+     - 24
+   * - column_drawn
+     - The column is not drawn whole by abutment, and has no LEF abstract or pin timing yet.
+     - 24
+   * - footer
+     - The tap rows hold no footer fingers yet, and vssa is joined to vss by metal.
+     - 26
+   * - sleep_mode
+     - There is no sleep input, precharge-only access after wake or retention testbench yet.
+     - 27
+   * - sequencer_clock_gate
+     - The phase counter still sees every clk edge in idle.
+     - 28
+   * - sleep_bias
+     - There is no sleep bias block, periphery header or sleep-current table yet.
+     - 29
 
 Later work would add read and write assist by wordline underdrive.

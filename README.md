@@ -56,114 +56,125 @@ dout and dout_b stay low outside P2 and the first half of P3 of a read, whatever
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone, which runs
-`signoff run signoff/gablecolumn.toml` and the configurations of the drawn blocks. The bitcell,
-precharge, write driver, sense amplifier and wordline driver are simulated on their extracted
-netlists (Magic, with wiring capacitance). lumped_cells is never drawn and carries the tile's
-per-cell bitline wiring of 0.53 fF, and the sequencer is the kit's transistor netlists of its
-standard cells. Because those cells have no layout, the sign-off table labels every row "met on
-the schematic". Rows held at 1.08 V run every corner at -40 and 105 C, and mismatch rows take 50
+`signoff run signoff/gablecolumn.toml` and the configurations of the drawn blocks and the array.
+The bitcell, precharge, write driver, sense amplifier and wordline driver are simulated on their
+extracted netlists (Magic, with wiring capacitance). lumped_cells is never drawn and carries the
+drawn array's per-cell wiring, 0.32 fF on each bitline and 1.19 fF on the wordline, and the mean
+leakage of the mismatched cell. The sequencer is the kit's transistor netlists of its standard
+cells. Because those cells have no layout, the sign-off table labels every row "met on the
+schematic". Rows held at 1.08 V run every corner at -40 and 105 C, and mismatch rows take 50
 fixed-seed samples at each point.
 
 The table lists every row of the specification and the project's own rows, with the worst figure
-over the corners, where it occurred, the netlist it comes from and the run. The sequencer's rows
-are judged by command testbenches that no process corner reaches: the testbench and reset test run
-in Icarus, and the flow times its own slow and fast corners. After that CI run, the sequencer came
-to capture dout_q at the P3 edge and the model's read current to follow the bitline, so every
-testbench that contains the sequencer or the model was run again by hand, with the `signoff sim`
-commands that the datasheet lists (section 9.1) under the run names of the last column.
+over the corners, where it occurred and the netlist it comes from. The sequencer's rows are
+judged by command testbenches that no process corner reaches: the testbench and reset test run
+in Icarus, and the flow times its own slow and fast corners. The last column gives the figure of
+the previous landing, with the first cell (2.50 x 3.04 um), the first wordline driver and the
+read capture inside P2.
 
-| Row (testbench) | Limit | Figure | Where | Netlist | Run |
+| Row (testbench) | Limit | Figure | Where | Netlist | Before |
 |---|---|---|---|---|---|
-| function_typical (column) | 0 errors | 0 | tt | extracted | column_corners |
-| function (column) | 0 errors | 0 | every corner | extracted | column_corners |
-| read_snm (snm) | at least 50 mV | 59.2 mV | ff, 105 C, 1.08 V | extracted | CI |
-| write_margin (write_margin) | at least 150 mV | 282.0 mV | ss, -40 C, 1.08 V | extracted | CI |
-| read_access (column) | at most 5 ns | 2.67 ns | ss, -40 C, 1.08 V | extracted | column_corners |
-| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | extracted | CI |
-| bitline_split (column) | at least 100 mV | 253.5 mV | ss, 105 C, 1.08 V | extracted | column_corners |
-| hold_leakage (leakage) | at most 0.6 uA | 0.412 uA | ff, 105 C, 1.32 V | extracted | supply_leakage |
-| supply_current (supply) | at most 80 uA | 79.8 uA | tt | extracted | supply_leakage |
-| model_read_access (model) | at most 15 % | 3.61 % | tt | model against extracted | model_tt |
-| hold_snm_retention, stretch (snm) | at least 50 mV | 253.9 mV | ff, 105 C, 0.8 V | extracted | CI |
-| sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model | sequencer |
-| sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 in 4,375 samples | no corner | mapped netlist | sequencer |
-| sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed | sequencer |
-| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.084 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed | sequencer |
-| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.052 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed | sequencer |
-| sequencer_constrained (sequencer_flow) | 0 endpoints | 0 | slow and fast | routed | sequencer |
-| precharge_restore (precharge) | at most 10 mV | 1.11 mV | ss, 105 C | extracted | precharge |
-| precharge_equal (precharge) | at most 10 mV | 0.05 mV | ss, 105 C | extracted | precharge |
-| capture_margin (column) | at least 1.0 ns | 1.62 ns | ss, -40 C, 1.08 V | extracted | column_corners |
-| model_split (model) | at most 10 % | 2.20 % | tt | model against extracted | model_tt |
-| model_split_slow (model) | at most 10 % | 1.20 % | ss, 105 C, 1.08 V | model against extracted | model_ss105 |
+| function_typical (column) | 0 errors | 0 | tt | extracted | 0 |
+| function (column) | 0 errors | 0 | every corner | extracted | 0 |
+| read_snm (snm) | at least 50 mV | 60.42 mV | ff, 105 C, 1.08 V | extracted | 59.2 mV |
+| write_margin (write_margin) | at least 150 mV | 278.97 mV | ss, -40 C, 1.08 V | extracted | 282.0 mV |
+| read_access (column) | at most 5 ns | 2.648 ns | ss, -40 C, 1.08 V | extracted | 2.65 ns |
+| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | extracted | 4.94 mV |
+| bitline_split (column) | at least 100 mV | 325.2 mV | ss, 105 C, 1.08 V | extracted | 251.8 mV |
+| hold_leakage (leakage) | at most 0.6 uA | 0.445 uA | ff, 105 C, 1.32 V | extracted | 0.412 uA |
+| supply_current (supply) | at most 80 uA | 79.57 uA | tt | extracted | 78.4 uA |
+| model_read_access (model) | at most 15 % | 3.73 % | tt | model against extracted | 3.28 % |
+| hold_snm_retention, stretch (snm) | at least 50 mV | 256.5 mV | ff, 105 C, 0.8 V | extracted | 253.9 mV |
+| sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model | 0 |
+| sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 | no corner | mapped netlist | 0 |
+| sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed | 0 |
+| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.084 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed | 0.229 ns |
+| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.052 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed | 0.058 ns |
+| sequencer_constrained (sequencer_flow) | 0 endpoints | 0 | slow and fast | routed | 0 |
+| precharge_restore (precharge) | at most 10 mV | 0.365 mV | ss, 105 C | extracted | 1.11 mV |
+| precharge_equal (precharge) | at most 10 mV | 0.003 mV | ss, 105 C | extracted | 0.05 mV |
+| capture_margin (column) | at least 1.0 ns | 1.637 ns | ss, -40 C, 1.08 V | extracted | new |
+| model_split (model) | at most 10 % | 5.09 % | tt | model against extracted | new |
+| model_split_slow (model) | at most 10 % | 0.60 % | ss, 105 C, 1.08 V | model against extracted | new |
+| lumped_leakage (cell_leakage) | at most 1.0 | 0.983 | ff, 105 C, 1.32 V, mean of 50 samples | extracted cell | new |
+| sequencer_reset_idle (sequencer_bench) | 0 samples with pre_b low | 0 | no corner | mapped netlist | new |
 
-The CI run ended in SIGNOFF PASS on the slice and on every drawn block. The three planted faults of
-the slice were caught: `write_driver_open_bl`, which opens the write driver's bl pin in the column
-assembly, by function_typical with 5 wrong values; `lumped_pulldown_width`, which types one
-pull-down of lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 3.77 uA; and
-`sequencer_sense_read_term`, which builds the sense gate without its read term, by sequencer_bench
-with 2,328 failed checks, as it still is on the present sequencer (sequencer testbench by hand on a
-patched copy). A fourth, `model_bitline_pair`, doubles the model's bitline capacitance. It is
-caught by model_split with 47.9 % at tt, while model_read_access still reads 2.72 % (`signoff sim`
-of the model testbench at tt on a patched copy), and has not yet been through a CI run.
+The CI run ended in SIGNOFF PASS on the slice, on every drawn block and on the array. It took
+14.9 minutes of wall time and 101.7 CPU minutes on 8 cores (section 6). The planted faults were
+caught: `write_driver_open_bl`, which opens the write driver's bl pin in the column assembly, by
+function_typical with 5 wrong values; `lumped_pulldown_width`, which types one pull-down of
+lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 4.01 uA;
+`sequencer_sense_read_term`, which builds the sense gate without its read term, by
+sequencer_bench with 2,328 failed checks; `model_bitline_pair`, which doubles the model's bitline
+capacitance, by model_split with 46.1 % while model_read_access stays met; `sense_amp_open_tail`
+by the sense amplifier's LVS; and `array_one_tap_row` by the array's DRC, with 96 LU.a errors.
+
+The bitline split at ss, 105 C rose by 73 mV because the wide-short cell's bitline carries
+0.32 fF of wire and its share of a tap row, against 0.53 fF of the first cell. The new row
+lumped_leakage holds lumped_cells to the mean hold current of 50 sampled cells at ff, 1.32 V,
+105 C, which is 1.053 times the nominal cell's (cell_leakage testbench), and lumped_cells scales
+its devices by 1.06 for it. With the wide-short cell and that scaling, hold_leakage was 0.433 uA
+and supply_current 76.76 uA (`signoff sim signoff/gablecolumn.toml supply leakage`, with the
+first wordline driver and the 0.4 fF a cell wordline estimate). The array's wordline wire of
+1.19 fF a cell, three times the estimate, costs about 2.9 uA of supply current at 100 MHz, and
+the wordline driver was resized to rise it with the least gate charge, which added 12 nA of hold
+leakage (`doc/failures/array_wordline.md`). The row now stands 0.43 uA under its limit. The
+precharge rows moved with the lighter bitlines. capture_margin's worst read is at ss, -40 C, where dout reaches
+half supply 0.972 ns after the P2 edge.
 
 The enables of the sequencer's two clock gates are timed by data checks against the gates' clk
 pins, which OpenSTA does not infer (`doc/failures/sequencer_clock_gate_checks.md`). The worst
 slacks are 0.084 ns of setup at the slow corner, on command_clock_gate's enable, and 0.052 ns of
-hold at the fast corner, on read_clock_gate's enable. sae is held to the falling clk edge inside P3 by a set-reset pair of
-gates, because a latch or flip-flop for it broke supply_current
+hold at the fast corner, on read_clock_gate's enable. sae is held to the falling clk edge inside
+P3 by a set-reset pair of gates, because a latch or flip-flop for it broke supply_current
 (`doc/failures/sequencer_sense_hold_current.md`), and the flow's clock tree step runs without
 latency balancing, which crashed on it (`doc/failures/sequencer_clock_tree_crash.md`).
 
-Every figure of the transistor rows equals that of the previous landing, except the precharge
-rows, which now read the bitlines 2.5 ns after pre_b in place of 3.5 ns (0.12 mV and 0.001 mV
-before). When the column leaves idle, the routed sequencer's timing holds pre_b to the P0 edge, so
-precharge is only sure of P0 (`doc/failures/sequencer_precharge_slack.md`). The model and the
-sequencer's rows are new.
-
-When the core was drawn, read_access rose by 0.26 ns and bitline_split fell by 86 mV against the
-schematic column with estimated wire loads (2.39 ns and 338 mV). With every block but the sense
-amplifier extracted, the wire estimates removed and lumped_cells carrying the tile's 0.53 fF a
-cell in place of the 0.3 fF estimate, the column gave 2.46 ns and 260 mV at ss (`signoff sim`,
-column testbench). With the sense amplifier extracted too it gives 2.65 ns and 251.8 mV, and the
-extracted sense amplifier resolves in 0.44 ns at ss, 105 C against 0.27 ns on its schematic
-(`signoff sim signoff/sense_amp.toml sa_resolve --corner ss --schematic`). Precharge off in idle
-brought hold_leakage from 0.596 to 0.398 uA on the schematic. supply_current stands 0.17 uA under
-its limit, after the sense hold added 1.43 uA to the sequencer, and read_snm is 2.8 mV under the
-62 mV budget that the cell was sized for and meets its row.
+With the bitlines precharged the idle column holds 0.654 uA at ff, 1.32 V, 105 C, and with them
+floating 0.440 uA. Reset leaves the column idle with the precharge off, which the row
+sequencer_reset_idle holds. The vdd current comes within 10 % of its idle value 0.55 ns after
+pre_b rises, and a floating bitline falls to 10 % of vdd in 1.47 us (idle_settle testbench,
+`signoff sim signoff/gablecolumn.toml idle_settle --corner ff --at vdd=1.32 --at temp=105`,
+extracted blocks). The sequencer raises pre_b at the command edge of the first access after req
+falls, within one 10 ns access.
 
 The column testbench also prints the time from wl at half supply to a 100 mV bitline split, a
 figure with no row, and the highest dout or dout_b outside the read, which it counts as an error
-above half supply. The table gives the worst of the four reads at each corner at 1.08 V, from run
-column_corners.
+above half supply. The table gives the worst of the four reads at each corner at 1.08 V, from the
+CI run.
 
 | Corner | Temperature | wl to 100 mV split | Outputs outside the read |
 |---|---|---|---|
-| tt | 105 C | 0.68 ns | 7.2 mV |
-| ss | 105 C | 0.93 ns | 22.3 mV |
-| ss | -40 C | 0.90 ns | 61.3 mV |
-| ff | 105 C | 0.51 ns | 8.5 mV |
-| sf | 105 C | 0.76 ns | 9.5 mV |
-| fs | 105 C | 0.61 ns | 5.4 mV |
+| tt | -40 C | 0.52 ns | 8.0 mV |
+| tt | 105 C | 0.54 ns | 8.3 mV |
+| ss | -40 C | 0.72 ns | 73.6 mV |
+| ss | 105 C | 0.73 ns | 25.5 mV |
+| ff | -40 C | 0.37 ns | 9.5 mV |
+| ff | 105 C | 0.40 ns | 9.8 mV |
+| sf | -40 C | 0.58 ns | 10.1 mV |
+| sf | 105 C | 0.60 ns | 10.9 mV |
+| fs | -40 C | 0.46 ns | 6.2 mV |
+| fs | 105 C | 0.49 ns | 6.3 mV |
 
 The real-number model (`model/column.sv`) takes its parameters from four block decks simulated at
 the run's corner on the extracted blocks, runs with the sequencer's RTL in Icarus, and is compared
 with the column testbench on the same netlists. Its read current falls with the bitline, so its
 split at sae follows the transistors' read by read. The table gives its worst read beside the
-transistors', and the largest difference of the four reads' splits, at tt from run model_tt and
-at ss, 1.08 V, 105 C from run model_ss105. The datasheet (section 8) gives its equations and
+transistors', and the largest difference of the four reads' splits, at tt and at ss, 1.08 V,
+105 C, from the CI run. The datasheet (section 8) gives its equations and
 parameters.
 
 | Corner | Model access | Transistor access | Difference | Model split | Transistor split | Split difference |
 |---|---|---|---|---|---|---|
-| tt | 2.488 ns | 2.581 ns | 3.61 % | 531.9 mV | 520.4 mV | 2.20 % |
-| ss, 105 C, 1.08 V | 2.539 ns | 2.664 ns | 4.70 % | 251.8 mV | 253.5 mV | 1.20 % |
+| tt | 2.477 ns | 2.573 ns | 3.73 % | 681.1 mV | 648.0 mV | 5.09 % |
+| ss, 105 C, 1.08 V | 2.516 ns | 2.641 ns | 4.75 % | 327.2 mV | 325.2 mV | 0.60 % |
 
 The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, 105 C,
 best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 105 C). The rows precharge_restore and
 precharge_equal are the project's own and are not locked. The corner crossings (slow devices
 cold, fast devices hot at low supply, and passives against the devices) are run outside CI by
-`make crossings`, and every row holds there, as `doc/crossings.md` shows.
+`make crossings`. Every row held there on the first cell, as `doc/crossings.md` shows, and the
+crossings have not been run again on the wide-short cell and the array's wordline load.
 
 ## 3. Drawn blocks
 
@@ -175,25 +186,27 @@ writes `build/gds/CELL.gds`, and no GDS is committed. Each block has its own con
 `signoff/CELL.toml` of kind analog, with DRC in the kit's KLayout deck, LVS by Magic and netgen,
 and one row simulated on its extraction at tt, ss and ff, at -40 and 105 C. The column pitch is the
 bitcell's width, 3.22 um for the wide-short cell. The precharge, write driver and sense amplifier
-are still drawn on the first cell's 2.50 um pitch, and their widths are given in that pitch. The
-table gives each block's size and its row, from the same CI run, where every block configuration
-ended in SIGNOFF PASS with no DRC error and an LVS match. The rows of the bitcell, tap row and tile
-come instead from `signoff run signoff/bitcell.toml` and `signoff run signoff/tile.toml` on the
-wide-short drawing, which both ended in SIGNOFF PASS, and the kit's own SRAM cell is given beside
-them for comparison.
+keep their first drawings on the first cell's 2.50 um pitch until the next step redraws them on
+the new pitch, and their widths are given in that pitch. The
+table gives each block's size and its row from the same CI run, where every block configuration
+and the array's ended in SIGNOFF PASS with no DRC error and an LVS match, and the figure of the
+previous landing. The kit's own SRAM cell is given beside the bitcell for comparison. The
+precharge, write driver and sense amplifier load their bitlines with lumped_cells, so their
+figures moved with its lighter wire.
 
-| Block | Size (um) | Area (um2) | Width in column pitches | Row | Limit | Figure (extracted) |
-|---|---|---|---|---|---|---|
-| bitcell | 3.22 x 1.38 | 4.44 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C |
-| | | | | q against qb capacitance | within 3 % | 0.08 %, ss |
-| kit SRAM macro's cell pitch | 2.81 x 1.07 | 3.01 | | | | |
-| tap_row | 3.22 x 1.60 | 5.15 | 1 | checked in the tile | | |
-| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.12 | 91.71 | 4 | bitline capacitance against lumped_cells | within 10 % | 7.14 %, ff |
-| | | | | bitline load a cell, a quarter of the tap row in each (stretch) | at most 0.50 fF | 0.525 fF, ss, missed |
-| precharge | 2.50 x 6.60 | 16.50 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.26 mV, ss, 105 C |
-| write_driver | 2.50 x 21.90 | 54.75 | 1 | bitline fall | at most 1.25 ns | 1.04 ns, ss, 105 C |
-| sense_amp | 7.85 x 21.60 | 169.56 | 3.14 | resolve time, 100 mV split | at most 0.5 ns | 0.44 ns, ss, 105 C |
-| wl_driver | 10.83 x 1.91 | 20.63 | on the row side | wl rise with 32 columns | at most 300 ps | 229 ps, ss, 105 C |
+| Block | Size (um) | Area (um2) | Width in column pitches | Row | Limit | Figure (extracted) | Before |
+|---|---|---|---|---|---|---|---|
+| bitcell | 3.22 x 1.38 | 4.44 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C | 28.05 uA, 2.50 x 3.04 um |
+| | | | | q against qb capacitance | within 3 % | 0.08 %, ss | new |
+| kit SRAM macro's cell pitch | 2.81 x 1.07 | 3.01 | | | | | |
+| tap_row | 3.22 x 1.60 | 5.15 | 1 | checked in the tile and the array | | | |
+| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.12 | 91.71 | 4 | bitline capacitance against lumped_cells | within 10 % | 6.77 %, ff | 8.74 %, 12.18 x 13.74 um |
+| | | | | bitline load a cell, a quarter of the tap row in each (stretch) | at most 0.50 fF | 0.525 fF, ss, missed | new |
+| precharge | 2.50 x 6.60 | 16.50 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.13 mV, ff, 105 C | 0.26 mV |
+| write_driver | 2.50 x 21.90 | 54.75 | 1 | bitline fall | at most 1.25 ns | 0.89 ns, ss, 105 C | 1.04 ns |
+| sense_amp | 7.85 x 21.60 | 169.56 | 3.14 | resolve time, 100 mV split | at most 0.5 ns | 0.44 ns, ss, 105 C | 0.44 ns |
+| wl_driver | 11.11 x 1.91 | 21.17 | on the row side, two row pitches | wl rise with 32 columns of the array's wordline wire | at most 300 ps | 254.6 ps, ss, 105 C | 229 ps with the 0.4 fF estimate |
+| array (32 x 16 bitcells, two tap rows, 16 wordline drivers) | 127.26 x 28.33 | 3,605 | 32 | far-end wordline rise, wire resistance extracted | at most 300 ps | 238.2 ps, ss, 105 C | new |
 
 The bitcell is point-symmetric, so q and qb see the same wiring, and it abuts mirrored in x and in
 y. Metal2 holds its bitlines and via pads alone. The wordline runs along the row on Metal3 through
@@ -210,6 +223,33 @@ precharge and write driver are one column pitch wide. The sense amplifier is 3.1
 so a bank with one sense amplifier per column needs it folded or shared through a column
 multiplexer. The wordline driver sits on the row's side, 1.91 um tall against the first cell's
 3.04 um row pitch and the wide-short cell's 1.38 um.
+
+The array (`layout/array.py`, `signoff/array.toml`) is 32 columns by 16 rows of the wide-short
+cell between two tap rows, one under row 0 and one, mirrored, over row 15, so that no cell lies
+more than eight rows from a tap row. vssa runs on Metal4 on the column edges and is joined to vss
+by the tap rows' metal ties and by a Metal3 bar under the array. Each wordline is the cell's
+Metal3 strap across the row. The wordline drivers stand at two row pitches on alternate sides,
+even rows driven from the left and odd rows from the right, each 1.00 um from the array's edge,
+with Metal3 vss, vdd and wl_en lines over them. Its schematic `cells/array.spice` is a
+hierarchical netlist of rows, tap rows and drivers, kept by hand. The array's configuration runs
+DRC with the latch-up rules, LVS, and one row, wl_far_rise, on the extraction with wire
+resistance. The row holds the far-end 10-90% rise of row 7 at ss, 1.08 V, -40 and 105 C, with the
+rest of each 256-row column on its bitlines. The testbench finds the driver's output and the far access gate
+among the extracted wordline's pieces (`tools/wordline_probe.py`), and prints the near-end rise,
+the wordline's resistance between them (107 Ohm over the 32 columns) and its wire capacitance a
+cell (1.20 fF). In the CI run the far end rose in 212.1 ps at -40 C and 238.2 ps at 105 C, the
+near end in 212.0 and 238.3 ps, the far end passed half supply 2.1 ps after the near end, and the
+far end of row 6, driven low from the other side, rose by at most 5.8 mV. The planted fault `array_one_tap_row` draws the array without its top
+tap row, so the top rows lie more than 20 um from a well tie, and DRC must report LU.a.
+
+The array takes 3,605 um2 for its 512 bits, 7.04 um2 a bit with its drivers, straps and two tap
+rows, against 6.04 um2 a bit for the kit's 256 x 32 macro with all its periphery. Its cells and
+tap rows alone take 5.09 um2 a bit. In a 256 x 32 bank with one tap row every 16 rows the cells
+and tap rows come to 4.77 um2 a bit, and the drivers on both sides add 23% to the width, about
+5.9 um2 a bit before the precharge, write driver, sense amplifier and sequencer, which are not yet
+drawn on this pitch. LU.a ran on the array at line 239 of `build/signoff/array/drc/extra.log`
+("Rule LU.a: 0 error(s)") and LU.b at line 414 of `build/signoff/array/drc/front.log`, as on
+every block.
 
 In the sense amplifier the latch pairs and the isolation pair are each interdigitated (A B A B)
 with a dummy at each end of the row. The planted fault `sense_amp_open_tail` is a patch to
@@ -230,15 +270,14 @@ kit's KLayout deck that signoff runs, and every one of them ran on every block. 
 | M5.e | back.log, line 379 |
 | TM2.bR | back.log, line 428 |
 
-![Drawn tile and periphery](doc/plots/layout.png)
+![Drawn tile, periphery and array](doc/plots/layout.png)
 
 The picture is generated by `doc/plots/layout.py` from the GDS files (`make plots`).
 
 The sequencer is not drawn by hand. The kit's stock OpenROAD flow places and routes it
 (`flow/sequencer_flow.py`, with `flow/config.mk` and `flow/sequencer.sdc`) on a core of
 4,226 um2, the smallest that the platform's power grid takes, with 44 cells in all (run sequencer).
-The flow took 54 s of wall time and 63 s of CPU time in the CI run, with 41 cells before the read
-capture moved to the P3 edge.
+The flow took 46 s of wall time and 54 s of CPU time in the CI run.
 
 ## 4. Blocks and ports
 
@@ -248,20 +287,24 @@ table lists them.
 | File | Block | Ports |
 |---|---|---|
 | `cells/bitcell.spice` | 6T cell, no parameters, pull-down sources on vssa | bl blb wl vdd vssa vss |
-| `cells/lumped_cells.spice` | unselected rows, parameters rows and bitline_wire | bl blb wl vdd vssa vss |
+| `cells/lumped_cells.spice` | unselected rows, parameters rows, bitline_wire, wordline_wire and leak | bl blb wl vdd vssa vss |
 | `cells/tap_row.spice` | substrate and well ties of one column, vssa tied to vss, no devices | vdd vssa vss bl blb |
 | `cells/tile.spice` | 4 x 4 bitcells over a tap row, the drawn tile's schematic | bl0 to bl3, blb0 to blb3, wl0 to wl3, vdd, vss |
 | `cells/precharge.spice` | PMOS pull-ups and equalizer | bl blb pre_b vdd |
 | `cells/write_driver.spice` | we-gated stacked NMOS pull-downs | bl blb din we vdd vss |
 | `cells/sense_amp.spice` | latch over an NMOS tail, PMOS isolation, NOR outputs | bl blb sae dout dout_b vdd vss |
 | `cells/wl_driver.spice` | NAND2 and inverter | sel wl_en wl vdd vss |
+| `cells/array.spice` | 32 x 16 bitcells between two tap rows, a wordline driver a row; the drawn array's schematic | bl0 to bl31, blb0 to blb31, sel0 to sel15, wl_en, vdd, vss |
 | `cells/column.spice` | assembly of the blocks | pre_b wl_en sel we din sae dout dout_b bl blb wl vdd vss |
 | `rtl/sequencer.sv` | phase counter and decode | clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q |
 | `model/column.sv` | real-number model of the column | as `cells/column.spice`, with real bl, blb, wl, vdd, vss |
 | `model/slice.sv` | the sequencer driving the model, for the Icarus testbenches | clk rst_n req wr din sel, the control signals, dout_q |
 
 The blocks abut in the column, so their extractions carry all of the bitline and wordline wiring,
-and lumped_cells carries the wiring of the 255 unselected rows.
+and lumped_cells carries the wiring of the 255 unselected rows, taken from the drawn array's
+extraction: 0.32 fF of bitline wire and 1.19 fF of wordline wire a cell (section 3).
+`benches/array_state.ic`, the initial state of the array's cells in its far-end testbench, is
+written by `tools/array_state.py`.
 
 ## 5. Use
 
@@ -273,8 +316,9 @@ the IHP SG13G2 PDK under `$PDK_ROOT`. pytest comes from Debian's package python3
 Debian's Python refuses a pip install, and the Makefile runs the tests on Debian's own
 /usr/bin/python3, whatever python3 comes first on PATH.
 
-The main job maps the sequencer and runs the column testbench at the typical corner, printing its
-figures:
+The main job draws the layout, maps the sequencer and runs the column testbench at the typical
+corner on the extracted blocks, printing its figures. On a clean clone with an empty HOME and only
+the system folders on PATH it took 53 s:
 
 ```
 make column
@@ -305,30 +349,38 @@ is close to its CPU time.
 
 | Testbench | Method | Runs in CI | Time a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 50.5 | 12.6 |
-| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 1.9 | 31.7 |
-| write_margin | slow transient ramp of each bitline | 500 | 4.0 | 33.8 |
-| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 2.1 | 17.2 |
-| leakage | transient hold, average vdd current | 1 | 1.9 | 0.03 |
-| supply | transient, alternating write and read, vdd plus vdd_seq | 1 | 37.2 | 0.6 |
-| precharge | transient restore from a full write | 2 | 1.6 | 0.05 |
-| model | command: four block decks, the model in Icarus and the column testbench at tt | 1 | 79 | 1.3 |
-| sequencer_bench | command: 1,200 accesses of the RTL with the model, and the reset test of the mapped netlist, in Icarus | 1 | under 1 | 0.01 |
-| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners | 1 | 55 | 1.1 |
+| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 47.7 | 11.9 |
+| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 2.0 | 33.9 |
+| write_margin | slow transient ramp of each bitline | 500 | 4.2 | 34.7 |
+| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 1.6 | 13.4 |
+| cell_leakage | transient hold of two sampled cells and the lumped rows | 50 | 0.3 | 0.2 |
+| leakage | transient hold, average vdd current | 1 | 1.7 | 0.03 |
+| supply | transient, alternating write and read, vdd plus vdd_seq | 1 | 32.0 | 0.5 |
+| precharge | transient restore from a full write | 2 | 1.5 | 0.05 |
+| model | command: four block decks, the model in Icarus and the column testbench, at tt and at ss, 105 C | 2 | 61 | 2.0 |
+| sequencer_bench | command: 1,200 accesses of the RTL with the model, and the reset tests of the mapped netlist, in Icarus | 1 | under 1 | 0.01 |
+| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners | 1 | 47 | 0.9 |
+| wl_far_rise (array) | transient of the extracted array with wire resistance, 32 columns loaded | 2 | 323 | 10.8 |
 
-The block testbenches (bitcell_read, tile_cap, precharge_restore, write_fall, sa_resolve and
-wl_rise) take 1 to 4 s of wall time for all the runs of their row, and DRC takes 5 to 7 s a
-block. The planted faults of the slice took 42 s together.
+The block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
+sa_resolve and wl_rise) take under 15 s of wall time for all the runs of their row, and DRC takes
+5 to 7 s a block and 14 s on the array. The planted faults of the slice took 64 s together. The
+array's configuration runs beside the others, because its two long transients would otherwise add 5.4 minutes to the
+run. idle_settle has no row and is not run in CI.
 
 The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
-took 14.8 minutes of wall time and 102.1 CPU minutes on 8 cores, within the 20 minutes and 110 CPU
-minutes that CI is held to. An earlier run of the same testbenches, before the clock gates' data
-checks, took 13.3 minutes and 89.4 CPU minutes, so a run's time varies by about 15% on this
-machine. From its CPU time, a machine with 2 cores would take about 51 minutes.
+took 14.9 minutes of wall time and 101.7 CPU minutes on 8 cores, within the 20 minutes and 130
+CPU minutes that CI is held to. A run's time varies by about 15% on this machine. From its CPU
+time, a machine with 2 cores would take about 51 minutes, and the array's two transients would
+then run on one core each beside the rest.
 
 ## 7. Open items
 
 Every row not met and every part not built yet is listed in `signoff/pending`, which CI prints.
-At this landing every row of the specification and of the project is met and every part is built,
-so the list holds no row. Design failures met on the way are described in `doc/failures/`, the
+At this landing every row of the specification and of the project is met, so the list holds no
+row with a colon. It holds six parts of the plan that are not built yet, each under a key of its
+own: the precharge, write driver and sense amplifier on the new pitch (periphery_pitch), the
+column drawn whole with its LEF and pin timing (column_drawn), and the sleep mode's footer,
+sequencer input, clock gate and bias block (footer, sleep_mode, sequencer_clock_gate and
+sleep_bias). The design review lists the finding behind each. Design failures met on the way are described in `doc/failures/`, the
 review of the plan is in `doc/design_review.rst`, and the datasheet is `doc/datasheet.rst`.
