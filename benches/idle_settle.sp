@@ -59,8 +59,9 @@ meas tran precharged_ua avg column_current from=10n to=19n
 meas tran supply find v(pre_b) at=$&stop_time
 let half = supply/2
 let settle_from = stop_time*0.9
+let early_from = stop_time*0.8
 meas tran idle_ua avg column_current from=$&settle_from to=$&stop_time
-meas tran idle_early_ua avg column_current from=$&stop_time*0.8 to=$&settle_from
+meas tran idle_early_ua avg column_current from=$&early_from to=$&settle_from
 meas tran q_end find v(xcol.xcell.q) at=$&stop_time
 let t_release = 0
 meas tran t_release when v(pre_b)=$&half rise=1

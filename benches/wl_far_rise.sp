@@ -162,7 +162,7 @@ meas tran near_half when v($wl7_near)=$&half rise=1
 meas tran far_low   when v($wl7_far)=$&low   rise=1
 meas tran far_high  when v($wl7_far)=$&high  rise=1
 meas tran far_half  when v($wl7_far)=$&half  rise=1
-if (near_low le 0.1n) or (near_high le near_low) or (far_low le 0.1n) or (far_high le far_low)
+if (near_low le 0.1n) or (near_high le near_low) or (far_low le 0.1n) or (far_high le far_low) or (near_half le near_low) or (far_half le far_low)
   echo "the wordline never rose at both ends, so no figure is printed"
 else
   let near_rise_ps = (near_high - near_low)*1e12

@@ -1394,8 +1394,8 @@ must fail. All 73 tests passed in the CI run.
 Every row not met and every part not built stands in the project's list of open items, which CI
 prints after each run. No row of the specification or of the project stands there as failed, and
 the CI run ended in SIGNOFF PASS on the slice, on each drawn block and on the array. The stretch
-row bitline_cell is missed (section 5.2) and gates nothing. The parts of the plan that are not
-built yet are listed in the following table, with the finding of the GableColumn design review
+row bitline_cell is missed (section 5.2) and gates nothing, and stands in the list under its own
+key. The parts of the plan that are not built yet are listed in the following table, with the finding of the GableColumn design review
 (section 2) that asks for each.
 
 .. list-table::
@@ -1403,7 +1403,7 @@ built yet are listed in the following table, with the finding of the GableColumn
    :widths: 22 62 16
 
    * - Item
-     - Part not built
+     - Open item
      - Finding
    * - periphery_pitch
      - The precharge, write driver and sense amplifier keep their first drawings, and are not yet
@@ -1424,5 +1424,9 @@ built yet are listed in the following table, with the finding of the GableColumn
    * - sleep_bias
      - There is no sleep bias block, periphery header or sleep-current table yet.
      - 29
+   * - bitline_cell
+     - The tile's stretch row, 0.525 fF a cell against 0.50 fF. The tile counts a quarter of its
+       tap row in each cell; the array and a column count less.
+     - 24
 
 Later work would add read and write assist by wordline underdrive.

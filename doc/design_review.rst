@@ -235,7 +235,8 @@ The table lists each finding with its fix and the run or test that covers it.
      - Array configuration: DRC with LU.a and LU.b, LVS, and row wl_far_rise on the extraction
        with wire resistance. The planted fault array_one_tap_row must fail DRC. Not built yet:
        the periphery on the new pitch and the column drawn whole (signoff/pending, rows
-       periphery_pitch and column_drawn).
+       periphery_pitch and column_drawn). The tile's stretch row bitline_cell, 0.525 fF a cell
+       against 0.50 fF, is not yet met (row bitline_cell).
    * - 25
      - A cell whose pull-down sources share vss with the substrate forces a redraw of every block
        and the LEF when sleep comes.

@@ -9,18 +9,18 @@ module column #(
     parameter int  ROWS        = 256,
     parameter real I_READ      = 54.0e-6,   // A, cell current into its low node, bitline at vdd
     parameter real G_READ      = 10.5e-6,   // S, fall of that current per volt of bitline droop
-    parameter real I_LEAK      = 0.84e-9,   // A, unselected rows into the bitline they hold high
+    parameter real I_LEAK      = 0.89e-9,   // A, unselected rows into the bitline they hold high
     parameter real I_HOLD_CELL = 0.019e-9,  // A, the real cell from vdd in hold
-    parameter real I_HOLD_ROW  = 0.019e-9,  // A, one lumped row from vdd in hold
-    parameter real C_BL        = 219.4e-15, // F, one bitline with every block on it
-    parameter real C_WL        = 39.1e-15,  // F, wordline charge over vdd
-    parameter real T_WL_ON     = 0.218,     // ns, wl_en gate input to wl at half supply
-    parameter real T_WL_OFF    = 0.227,     // ns
+    parameter real I_HOLD_ROW  = 0.021e-9,  // A, one lumped row from vdd in hold
+    parameter real C_BL        = 168.5e-15, // F, one bitline with every block on it
+    parameter real C_WL        = 64.9e-15,  // F, wordline charge over vdd
+    parameter real T_WL_ON     = 0.220,     // ns, wl_en gate input to wl at half supply
+    parameter real T_WL_OFF    = 0.264,     // ns
     parameter real T_SENSE     = 0.177,     // ns, sae to dout with a full-swing split
     parameter real TAU_SENSE   = 0.0347,    // ns, latch regeneration
     parameter real E_SENSE     = 57.7e-15,  // J, one sense from vdd
-    parameter real T_WRITE     = 0.333,     // ns, we to the driver's turn-on
-    parameter real TAU_WRITE   = 0.127,     // ns, driven bitline fall
+    parameter real T_WRITE     = 0.311,     // ns, we to the driver's turn-on
+    parameter real TAU_WRITE   = 0.098,     // ns, driven bitline fall
     parameter real V_TRIP      = 0.518      // V, bitline level that flips the cell
 ) (
     input  logic pre_b,

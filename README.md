@@ -382,5 +382,7 @@ row with a colon. It holds six parts of the plan that are not built yet, each un
 own: the precharge, write driver and sense amplifier on the new pitch (periphery_pitch), the
 column drawn whole with its LEF and pin timing (column_drawn), and the sleep mode's footer,
 sequencer input, clock gate and bias block (footer, sleep_mode, sequencer_clock_gate and
-sleep_bias). The design review lists the finding behind each. Design failures met on the way are described in `doc/failures/`, the
+sleep_bias). It also holds the tile's stretch row bitline_cell, 0.525 fF a cell against 0.50 fF,
+which gates nothing but is not yet met (bitline_cell). The design review lists the finding behind
+each. Design failures met on the way are described in `doc/failures/`, the
 review of the plan is in `doc/design_review.rst`, and the datasheet is `doc/datasheet.rst`.
