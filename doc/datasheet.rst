@@ -761,7 +761,7 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - wl_far_rise (array)
      - far-end wordline 10-90 % rise of row 7, 1.08 V
      - at most 300 ps
-     - 238.2 ps
+     - 238.0 ps
      - ss, 105 C
      - extracted with wire resistance
      - CI
@@ -784,17 +784,17 @@ table (CI run, extraction with wire resistance).
      - -40 C
      - 105 C
    * - Far-end 10-90 % rise of row 7 (row wl_far_rise)
-     - 212.1 ps
-     - 238.2 ps
+     - 211.9 ps
+     - 238.0 ps
    * - Near-end 10-90 % rise, at the driver's output
-     - 212.0 ps
-     - 238.3 ps
+     - 211.8 ps
+     - 238.1 ps
    * - Far end after the near end, at half supply
      - 2.1 ps
      - 2.1 ps
    * - Peak at the far end of the unselected neighbour row 6
      - 5.5 mV
-     - 5.8 mV
+     - 5.9 mV
 
 The wordline's resistance between the driver and the far access gate is 106.8 Ohm, and its wire
 carries 1.20 fF a cell. lumped_cells carries 1.19 fF a cell, taken from the array's extraction.
@@ -1257,15 +1257,15 @@ in the CI run, on eight cores.
      - transient of the whole slice with the sequencer, two passes of read, write, opposite write
        to another row and read
      - 15
-     - 47.7
+     - 45.0
    * - snm
      - DC butterfly, read or hold, then the static noise margin tool
      - 1,000
-     - 2.0
+     - 1.9
    * - write_margin
      - slow transient ramp of each bitline with the wordline at supply
      - 500
-     - 4.2
+     - 4.3
    * - sa_offset
      - transient bracket and bisection of the input to 0.5 mV
      - 500
@@ -1285,16 +1285,16 @@ in the CI run, on eight cores.
    * - supply
      - transient, alternating write and read, vdd and vdd_seq
      - 1
-     - 32.0
+     - 28.6
    * - precharge
      - transient restore from a full write
      - 2
-     - 1.5
+     - 1.7
    * - model
      - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
        at tt and at ss, 1.08 V, 105 C
      - 2
-     - 61
+     - 57
    * - sequencer_bench
      - 1,200 seeded accesses of the RTL with the model, each read checked against a reference
        memory, dout_q held through writes and idle accesses, and the phase rules on every access.
@@ -1306,17 +1306,17 @@ in the CI run, on eight cores.
      - the PDK's stock OpenROAD flow, then OpenSTA on the routed design with its extracted
        parasitics, one corner's Liberty at a time, with a 5 % derate
      - 1
-     - 47
+     - 45
    * - wl_far_rise
      - transient of the extracted array with wire resistance, row 7 selected, each bitline loaded
        by the rest of its column and the precharge
      - 2
-     - 323
+     - 330
 
 The other block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
 sa_resolve and wl_rise) take 1 to 4 s of wall time for all the runs of their row. The array's
-testbench runs beside the other configurations. The whole CI run took 15.0 minutes of wall time
-and 101.7 CPU minutes on 8 cores.
+testbench runs beside the other configurations. The whole CI run took 14.4 minutes of wall time
+and 99.6 CPU minutes on 8 cores.
 
 9.3 Corners and mismatch
 ------------------------
