@@ -25,6 +25,7 @@ HEIGHT = 1.38
 BITLINE_X   = (0.55, 0.75)           # Metal2 bl; blb at WIDTH - x
 VSSA_LINE_X = (-0.10, 0.10)          # Metal4 vssa on both column edges, through the corners
 VDD_LINE_X  = (1.51, 1.71)           # Metal4 vdd on the centre line
+DIN_LINE_X  = (0.81, 1.01)           # Metal4 din, through the sense amplifier to the write driver
 
 # ---- Row lines, Metal3 (um) ----------------------------------------------------------
 # The row edges carry vssa and vdd in segments that alternate between the
