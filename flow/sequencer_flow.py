@@ -50,8 +50,25 @@ foreach pin [sta::endpoints] {{
     }}
 }}
 puts "untimed endpoints $untimed"
+foreach port {{clk rst_n req wr din sel}} {{
+    puts "pin begin $port"
+    if {{$port ne "clk"}} {{
+        report_checks -from [get_ports $port] -path_delay max -group_path_count 50 -endpoint_path_count 1 -format full_clock_expanded -digits 4
+        report_checks -from [get_ports $port] -path_delay min -group_path_count 50 -endpoint_path_count 1 -format full_clock_expanded -digits 4
+    }}
+    report_net -digits 4 $port
+    puts "pin end $port"
+}}
+puts "pin begin dout_q"
+report_checks -to [get_ports dout_q] -path_delay max -format full_clock_expanded -digits 4
+report_checks -to [get_ports dout_q] -path_delay min -format full_clock_expanded -digits 4
+puts "pin end dout_q"
 puts "sta done"
 """
+
+# Inputs timed at the pins, and the output taken from clk
+INPUTS = ["rst_n", "req", "wr", "din", "sel"]
+PINS   = ["clk", *INPUTS]
 
 
 class FlowError(Exception):
@@ -135,7 +152,78 @@ def corner_timing(work, results, corner, liberty):
     match = re.search(r"There (?:is|are) (\d+) unconstrained endpoints?", text)
     unconstrained = int(match.group(1)) if match else 0
     untimed = int(last_number(text, r"^untimed endpoints (\d+)", f"untimed endpoint count at {corner}"))
-    return setup, hold, max(unconstrained, untimed)
+    return setup, hold, max(unconstrained, untimed), pin_timing(text)
+
+
+# ---- Pin timing at one corner ---------------------------------------------------
+
+def section(text, name):
+    match = re.search(rf"^pin begin {name}$(.*?)^pin end {name}$", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        fail(f"no timing section for {name}")
+    return match.group(1)
+
+
+def edge_at(lines, pattern, what):
+    """(time, 'rise' or 'fall') of the first point that matches."""
+    for line in lines:
+        found = re.match(rf"^\s*-?[\d.]+\s+(-?[\d.]+)\s+([v^])\s+{pattern}\s*$", line)
+        if found:
+            return float(found.group(1)), "rise" if found.group(2) == "^" else "fall"
+    fail(f"no {what} in a timing path")
+
+
+def time_at(lines, pattern, what):
+    return edge_at(lines, pattern, what)[0]
+
+
+def paths(text, registers=False):
+    """(kind, arrival lines, required lines, slack) of each path in a report, to registers alone if asked."""
+    found = []
+    for block in re.split(r"^Startpoint:", text, flags=re.MULTILINE)[1:]:
+        if registers and re.search(r"^Endpoint:.*\((output port|internal path endpoint)", block, re.MULTILINE):
+            continue
+        kind = re.search(r"^Path Type: (max|min)", block, re.MULTILINE)
+        slack = re.search(r"^\s*(-?[\d.]+)\s+slack", block, re.MULTILINE)
+        if not kind or not slack or "data arrival time" not in block:
+            fail("a timing path without its type, arrival or slack")
+        arrival, required = block.split("data arrival time", 1)
+        found.append((kind.group(1), arrival.splitlines(), required.splitlines(), float(slack.group(1))))
+    return found
+
+
+def pin_timing(text):
+    """Setup and hold of each input at its pin against clk at its pin, clk to dout_q, pin capacitance.
+
+    rst_n's figures are its recovery and removal at the registers. Its paths
+    to sae and to the sense hold are no register checks and are left out.
+    """
+    figures = {}
+    for port in INPUTS:
+        found = {}
+        for kind, arrival, required, slack in paths(section(text, port), registers=True):
+            at_pin = time_at(arrival, rf"{port} \(in\)", f"{port} pin time")
+            edge, sense = edge_at(required, r"clk \(in\)", "capturing clk edge")
+            check, value = ("setup", edge - (at_pin + slack)) if kind == "max" else ("hold", (at_pin - slack) - edge)
+            key = f"{check}_{port}_{sense}"
+            found[key] = max(found.get(key, value), value)
+        if not any(key.startswith("setup") for key in found) or not any(key.startswith("hold") for key in found):
+            fail(f"{port} has no setup or no hold path")
+        figures.update(sorted(found.items()))
+
+    out = {}
+    for kind, arrival, _, _ in paths(section(text, "dout_q")):
+        out[kind] = time_at(arrival, r"dout_q \(out\)", "dout_q pin time") - time_at(arrival, r"clk \(in\)", "launching clk edge")
+    if set(out) != {"max", "min"}:
+        fail("clk to dout_q lacks its max or min path")
+    figures["clk_to_dout_q_max"], figures["clk_to_dout_q_min"] = out["max"], out["min"]
+
+    for port in PINS:
+        total = re.search(r"^\s*Total capacitance:\s*([\d.]+)(?:-([\d.]+))?", section(text, port), re.MULTILINE)
+        if not total:
+            fail(f"no capacitance of {port}")
+        figures[f"cap_{port}"] = float(total.group(2) or total.group(1)) * 1000
+    return figures
 
 
 # ---- Main ----------------------------------------------------------------------
@@ -179,13 +267,19 @@ def main():
 
     print(f"violations = {violations}")
     for corner in CORNERS:
-        setup, hold, _ = timing[corner]
+        setup, hold, _, _ = timing[corner]
         print(f"slack_{corner}_ns = {min(setup, hold):.4f}")
     for corner in CORNERS:
-        setup, hold, _ = timing[corner]
+        setup, hold, _, _ = timing[corner]
         print(f"setup_{corner}_ns = {setup:.4f}")
         print(f"hold_{corner}_ns = {hold:.4f}")
     print(f"unconstrained_endpoints = {unconstrained}")
+
+    # pin table, setup and hold against each clk edge (rise or fall) that takes the input
+    for corner in CORNERS:
+        for name, value in timing[corner][3].items():
+            unit = "ff" if name.startswith("cap_") else "ns"
+            print(f"pin_{name}_{corner}_{unit} = {value:.4f}")
     print(f"note: {cells} cells, core area {area:.1f} um^2, flow {wall:.0f} s wall, "
           f"{cpu:.0f} s CPU, work folder {work}", file=sys.stderr)
 
