@@ -1,74 +1,110 @@
 # ============================================================================
-# precharge.py  Bitline precharge and equalizer layout
+# precharge.py  Bitline precharge and equalizer on the column pitch
 # ============================================================================
 
 import sys
 
 from kit import Drawing, pya, um
+from bitcell import BITLINE_X, VDD_LINE_X, VSSA_LINE_X, WIDTH
 
-# ---- Column frame (um) -----------------------------------------------------
-PITCH       = 2.50
-ACTIVE_LEFT = 0.75                   # finger width runs along x
-FINGER      = 1.00
-BL_X        = (0.55, 0.75)           # Metal2 bitlines run the full height
-BLB_X       = (1.75, 1.95)
-VDD_X       = (1.10, 1.40)
-STRAP_X     = (0.35, 0.65)           # GatPoly joining every gate end
+# ---- Stack (um) ----------------------------------------------------------------
+# The three PMOS share one diffusion of five 1.00 um fingers, gates along x.
+# Its strips hold, from the bottom, bl, vdd, bl, blb, vdd and blb, so the
+# middle gate is the equalizer and each bitline lands on its own strips.
+MIDDLE        = sum(VDD_LINE_X) / 2
+FINGER        = 1.00
+ACTIVE_LEFT   = MIDDLE - FINGER / 2
+STRIP_PITCH   = 0.51                 # the PCell's gate and contact pitch
+STACK_HEIGHT  = 0.30 + 5 * STRIP_PITCH
+STRIPS        = ["bl", "vdd", "bl", "blb", "vdd", "blb"]
+STRAP_X       = (0.75, 0.95)         # GatPoly joining the gate ends
 
-drawing = Drawing("precharge")
-
-
-def place(pcell, bottom, **parameters):
-    """One device turned so that its gates run along x, active at (ACTIVE_LEFT, bottom)."""
-    instance = drawing.device(pcell, 0, 0, 1, False, **parameters)
-    active = instance.bbox(drawing.layer("Activ"))
-    instance.transform(pya.Trans(um(ACTIVE_LEFT) - active.left, um(bottom) - active.bottom))
-    return bottom
-
-
-def via(x, y):
-    drawing.device("via_stack", x, y, b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
-
-
-def strip(bottom, index, x1, x2):
-    """Metal1 over source or drain strip index, stretched from x1 to x2."""
-    y = bottom + 0.07 + 0.51 * index
-    drawing.box("Metal1", x1, y, x2, y + 0.16)
-    return y + 0.08
+# ---- Rows (um) -------------------------------------------------------------------
+# The well tie sits under the stack, because its buried layer must keep 1.50 um
+# (NBL.b) from the tap row's, which lies 0.12 um above the top edge.
+NWELL_Y     = 0.62                   # NW.b from the bottom edge
+TIE_Y       = NWELL_Y + 0.24
+TIE_LENGTH  = 0.52                   # buried layer 1.00 um (NBL.a)
+STACK_Y     = TIE_Y + TIE_LENGTH + 0.36
+STACK_TOP   = STACK_Y + STACK_HEIGHT
+GATE_Y      = STACK_TOP + 0.28       # pre_b contact over the stack
+NWELL_TOP   = STACK_TOP + 0.31
+HEIGHT      = round(NWELL_TOP + 0.62, 3)
+PRE_B_Y     = (round(GATE_Y - 0.10, 3), round(GATE_Y + 0.10, 3))
 
 
-# ---- Devices ----------------------------------------------------------------
-EQUAL_Y    = place("pmos", 0.90, w=1.0e-6, l=0.13e-6, ng=1)
-PULL_BLB_Y = place("pmos", 2.00, w=2.0e-6, l=0.13e-6, ng=2)
-PULL_BL_Y  = place("pmos", 3.60, w=2.0e-6, l=0.13e-6, ng=2)
-TAP_Y      = 5.35
-drawing.device("ntap1", 0.75, TAP_Y, w=1.0e-6, l=0.78e-6)
-HEIGHT     = 6.60
+def via_stack(drawing, x, y, top):
+    """Vias from Metal1 up to the top layer named, on pads of the minimum area."""
+    drawing.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    for via, pad in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4")):
+        drawing.box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if pad == top:
+            return
+        drawing.box(pad, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
-# ---- Equalizer between the lines ----------------------------------------------
-via(sum(BL_X) / 2, strip(EQUAL_Y, 0, BL_X[0], ACTIVE_LEFT + 0.05))
-via(sum(BLB_X) / 2, strip(EQUAL_Y, 1, ACTIVE_LEFT + FINGER - 0.05, BLB_X[1]))
 
-# ---- Pull-ups ---------------------------------------------------------------------
-via(sum(BLB_X) / 2, strip(PULL_BLB_Y, 1, ACTIVE_LEFT + FINGER - 0.05, BLB_X[1]))
-via(sum(BL_X) / 2, strip(PULL_BL_Y, 1, BL_X[0], ACTIVE_LEFT + 0.05))
-for bottom in (PULL_BLB_Y, PULL_BL_Y):
-    for index in (0, 2):
-        via(sum(VDD_X) / 2, bottom + 0.15 + 0.51 * index)
+def strip_y(index):
+    return STACK_Y + 0.15 + STRIP_PITCH * index
 
-# ---- Gate strap and pre_b -----------------------------------------------------------
-drawing.box("GatPoly", STRAP_X[0], 0.35, STRAP_X[1], PULL_BL_Y + 0.98)
-drawing.device("via_stack", sum(STRAP_X) / 2, 0.50, b_layer="GatPoly", t_layer="Metal1",
-               vn_columns=1, vn_rows=1)
-drawing.port("Metal1", "pre_b", 0.0, 0.42, PITCH, 0.58)
 
-# ---- Well tie -------------------------------------------------------------------
-via(sum(VDD_X) / 2, TAP_Y + 0.39)
-drawing.box("NWell", 0.0, 0.0, PITCH, HEIGHT)
+def draw(drawing):
+    """One column pitch of precharge, origin at its lower left corner."""
+    blb_x = (WIDTH - BITLINE_X[1], WIDTH - BITLINE_X[0])
+    bl_middle = sum(BITLINE_X) / 2
+    blb_middle = sum(blb_x) / 2
 
-# ---- Ports ---------------------------------------------------------------------
-drawing.port("Metal2", "bl", BL_X[0], 0.0, BL_X[1], HEIGHT)
-drawing.port("Metal2", "blb", BLB_X[0], 0.0, BLB_X[1], HEIGHT)
-drawing.port("Metal2", "vdd", VDD_X[0], 1.90, VDD_X[1], HEIGHT)
+    # stack, turned so that its fingers run along x
+    stack = drawing.device("pmos", 0, 0, 1, False, w=5 * FINGER * 1e-6, l=0.13e-6, ng=5)
+    active = stack.bbox(drawing.layer("Activ"))
+    stack.transform(pya.Trans(um(ACTIVE_LEFT) - active.left, um(STACK_Y) - active.bottom))
 
-drawing.write(sys.argv[1])
+    # strips out to their lines
+    for index, net in enumerate(STRIPS):
+        y = strip_y(index)
+        if net == "bl":
+            drawing.box("Metal1", bl_middle - 0.145, y - 0.08, ACTIVE_LEFT + 0.10, y + 0.08)
+            via_stack(drawing, bl_middle, y, "Metal2")
+        elif net == "blb":
+            drawing.box("Metal1", ACTIVE_LEFT + FINGER - 0.10, y - 0.08, blb_middle + 0.145, y + 0.08)
+            via_stack(drawing, blb_middle, y, "Metal2")
+        else:
+            via_stack(drawing, MIDDLE, y, "Metal4")
+
+    # gate strap up to pre_b
+    drawing.box("GatPoly", STRAP_X[0], STACK_Y + 0.34, STRAP_X[1], GATE_Y + 0.15)
+    drawing.box("GatPoly", STRAP_X[0], GATE_Y - 0.15, MIDDLE + 0.15, GATE_Y + 0.15)
+    drawing.device("via_stack", MIDDLE, GATE_Y, b_layer="GatPoly", t_layer="Metal1",
+                   vn_columns=1, vn_rows=1)
+    drawing.box("Metal1", MIDDLE - 0.145, GATE_Y - 0.16, MIDDLE + 0.145, GATE_Y + 0.16)
+    via_stack(drawing, MIDDLE, GATE_Y, "Metal3")
+    drawing.box("Metal3", 0.0, PRE_B_Y[0], WIDTH, PRE_B_Y[1])
+
+    # well tie under the stack
+    drawing.device("ntap1", ACTIVE_LEFT, TIE_Y, w=FINGER * 1e-6, l=TIE_LENGTH * 1e-6)
+    via_stack(drawing, MIDDLE, TIE_Y + TIE_LENGTH / 2, "Metal4")
+    drawing.box("NWell", ACTIVE_LEFT - 0.31, NWELL_Y, ACTIVE_LEFT + FINGER + 0.31, NWELL_TOP)
+
+    # lines through the block
+    for x1, x2 in (BITLINE_X, blb_x):
+        drawing.box("Metal2", x1, 0.0, x2, HEIGHT)
+    for x1, x2 in (VSSA_LINE_X, (WIDTH + VSSA_LINE_X[0], WIDTH + VSSA_LINE_X[1]), VDD_LINE_X):
+        drawing.box("Metal4", x1, 0.0, x2, HEIGHT)
+
+
+def draw_ports(drawing):
+    drawing.port("Metal2", "bl", BITLINE_X[0], 0.0, BITLINE_X[1], HEIGHT)
+    drawing.port("Metal2", "blb", WIDTH - BITLINE_X[1], 0.0, WIDTH - BITLINE_X[0], HEIGHT)
+    drawing.port("Metal3", "pre_b", 0.0, PRE_B_Y[0], WIDTH, PRE_B_Y[1])
+    drawing.port("Metal4", "vdd", VDD_LINE_X[0], 0.0, VDD_LINE_X[1], HEIGHT)
+
+
+def precharge_cell(drawing, name="precharge_core"):
+    """The precharge as a cell of its own, for the column."""
+    return drawing.subcell(name, draw)
+
+
+if __name__ == "__main__":
+    drawing = Drawing("precharge")
+    draw(drawing)
+    draw_ports(drawing)
+    drawing.write(sys.argv[1])

@@ -1,244 +1,313 @@
 # ============================================================================
-# write_driver.py  Write driver layout, turned pull-down stacks and gating
+# write_driver.py  Write driver on the column pitch, gating under the stacks
 # ============================================================================
 
 import sys
 
-from kit import Drawing
+from kit import Drawing, pya, um
+from bitcell import BITLINE_X, DIN_LINE_X, VDD_LINE_X, VSSA_LINE_X, WIDTH
 
-# ---- Column frame (um) -----------------------------------------------------
-WIDTH      = 2.50
-BL_X       = 0.65                    # centres of the bitcell's Metal2 tracks
-BLB_X      = 1.85
-TRACK      = 0.10                    # half width of a bitline track
-CENTRE_X   = 1.25                    # via column between the bitlines
-VSS_COLUMN = (0.00, 0.16)            # Metal1, joins every vss rail
-VDD_COLUMN = (2.16, 2.32)            # Metal1, held 0.18 um off the next column's vss
-VSS_RAIL_X = (0.00, 1.98)
-VDD_RAIL_X = (0.34, 2.32)
-VSS_RAIL   = 0.30
-VDD_RAIL   = 0.46
+BLB_X      = (WIDTH - BITLINE_X[1], WIDTH - BITLINE_X[0])
+VSS_RIGHT  = (WIDTH + VSSA_LINE_X[0], WIDTH + VSSA_LINE_X[1])
+MIDDLE     = sum(VDD_LINE_X) / 2
+BL_MIDDLE  = sum(BITLINE_X) / 2
+BLB_MIDDLE = sum(BLB_X) / 2
+DIN_MIDDLE = sum(DIN_LINE_X) / 2
+PITCH      = 0.51                    # the PCell's gate and contact pitch at 0.13 um
 
-# ---- Pull-down blocks ------------------------------------------------------
-FINGER = 1.75                        # one finger of each stack device a row
-GAP    = 1.05                        # gate contacts between the two rows
-LOWER  = 0.30                        # contact heights above the lower row
-UPPER  = 0.75
+# ---- Gate columns (um) ----------------------------------------------------------
+# gate_blb and gate_bl climb on Metal1 along the column edges, 0.09 um inside
+# them, because Metal2 is held by the bitlines and Metal4 by the through lines.
+COLUMN_BLB = (0.09, 0.25)
+COLUMN_BL  = (WIDTH - 0.25, WIDTH - 0.09)
 
-drawing = Drawing("write_driver")
+# ---- Tracks on Metal2 between the bitlines (um) -------------------------------------
+DIN_B_TRACK = (0.96, 1.16)
+DIN_TRACK   = (1.92, 2.12)
+VDD_SPINE   = VDD_LINE_X             # Metal2 and Metal3 under the vdd line
+VSS_STACK_X = 2.06                   # vss vias of the pull-down strips
+
+# ---- Nor pair (um) ------------------------------------------------------------------
+# One diffusion each for the four NMOS and the four PMOS of both nor gates,
+# gates from the left we_b, din_b, din, we_b. The NMOS outputs sit inside,
+# the PMOS outputs on the ends.
+RAIL_Y        = (0.46, 0.72)         # Metal1 vss under the nor NMOS
+NOR_LEFT      = (WIDTH - 0.30 - 4 * PITCH) / 2
+NOR_N_Y       = 0.95
+NOR_N_TOP     = NOR_N_Y + 0.30
+NOR_STRAP_Y   = NOR_N_TOP + 0.26     # NMOS outputs out to the gate columns
+NOR_P_Y       = NOR_N_TOP + 0.93
+NOR_CONTACT_Y = NOR_P_Y - 0.30       # din_b and din
+NOR_P_TOP     = NOR_P_Y + 0.60
+JOG_Y         = NOR_P_TOP + 0.18     # PMOS outputs out to the gate columns
+BAR_Y         = (NOR_P_TOP + 0.36, NOR_P_TOP + 0.49)   # GatPoly joining both we_b gates
+WE_B_CONTACT  = (2.20, NOR_P_TOP + 0.50)
+
+# ---- Well tie and inverters (um) -----------------------------------------------------
+TIE_Y            = NOR_P_TOP + 0.72
+TIE_SIDE         = 0.52              # buried layer 1.00 um (NBL.a)
+INVERTER_P_X     = MIDDLE - 0.15 - 0.68   # din_b, vdd and we_b strips, gates 0.30 um long
+INVERTER_N_X     = MIDDLE - 0.15 - PITCH
+INVERTER_P_Y     = TIE_Y + TIE_SIDE + 0.48
+INVERTER_P_TOP   = INVERTER_P_Y + 0.30
+DIN_CONTACT_Y    = INVERTER_P_TOP + 0.285
+WE_CONTACT_Y     = INVERTER_P_TOP + 0.85
+INVERTER_N_Y     = INVERTER_P_TOP + 1.21
+INVERTER_STRAP_Y = INVERTER_N_Y + 0.065
+INVERTER_N_TOP   = INVERTER_N_Y + 0.30
+DIN_GATE_X       = INVERTER_N_X + 0.405
+WE_GATE_X        = DIN_GATE_X + PITCH
+
+# ---- Pull-down stacks (um) ----------------------------------------------------------
+# Both bitlines share one diffusion of eight 1.75 um fingers, gates along x.
+# Its strips hold, from the bottom, vss, bl, vss, blb and vss with a middle
+# node between each pair, so each path is two stacks in parallel on a shared
+# drain. The we gates are joined by GatPoly at both ends of the diffusion.
+FINGER      = 1.75
+STACK_LEFT  = (WIDTH - FINGER) / 2
+STACK_RIGHT = STACK_LEFT + FINGER
+STACK_Y     = INVERTER_N_TOP + 0.79
+STACK_TOP   = STACK_Y + 0.30 + 8 * PITCH
+WE_Y        = (round(STACK_Y - 0.65, 3), round(STACK_Y - 0.45, 3))
+WE_CONTACT  = (1.20, STACK_Y - 0.28)
+HEIGHT      = round(STACK_TOP + 0.40, 3)
 
 
-def via(x, y, bottom="Metal1", top="Metal2"):
-    drawing.device("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
+def strip_y(index):
+    return STACK_Y + 0.15 + PITCH * index
 
 
-def gate_contact(x, y):
+def gate_y(index):
+    return STACK_Y + 0.34 + PITCH * index
+
+
+def via1(drawing, x, y):
+    drawing.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    drawing.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def cut(drawing, layer, x, y):
+    drawing.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def gate_contact(drawing, x, y):
     drawing.device("via_stack", x, y, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
 
 
-def vss_rail(y):
-    drawing.box("Metal1", VSS_RAIL_X[0], y, VSS_RAIL_X[1], y + VSS_RAIL)
-    drawing.device("ptap1", 0.42, y - 0.03, w=1.6e-6, l=0.36e-6)
-    return y
+def device(drawing, pcell, x, y, turned=False, **parameters):
+    """One PCell with its active's lower left corner at (x, y)."""
+    instance = drawing.device(pcell, 0, 0, 1 if turned else 0, False, **parameters)
+    active = instance.bbox(drawing.layer("Activ"))
+    instance.transform(pya.Trans(um(x) - active.left, um(y) - active.bottom))
+    return instance
 
 
-# The ntap is a 0.52 um square, so that its buried layer is 1 um wide (NBL.a)
-# and stays 1.5 um from the next column's (NBL.b).
-def vdd_rail(y):
-    drawing.box("Metal1", VDD_RAIL_X[0], y, VDD_RAIL_X[1], y + VDD_RAIL)
-    drawing.device("ntap1", 0.99, y - 0.03, w=0.52e-6, l=0.52e-6)
-    return y
+def draw_nor(drawing):
+    """Both nor gates, the vss rail under them and the we_b bar over them."""
+    device(drawing, "nmos", NOR_LEFT, NOR_N_Y, w=4 * 0.30e-6, l=0.13e-6, ng=4)
+    device(drawing, "pmos", NOR_LEFT, NOR_P_Y, w=4 * 0.60e-6, l=0.13e-6, ng=4)
+    regions = [NOR_LEFT + 0.15 + PITCH * index for index in range(5)]
+    gates = [NOR_LEFT + 0.34 + PITCH * index for index in range(4)]
+
+    # vss rail, tied to the substrate and to the vss lines on both edges
+    drawing.box("Metal1", -0.25, RAIL_Y[0], WIDTH + 0.25, RAIL_Y[1])
+    middle = sum(RAIL_Y) / 2
+    for x in (0.0, WIDTH):
+        drawing.device("ptap1", x - 0.45, middle - 0.15, w=0.90e-6, l=0.30e-6)
+        drawing.box("Metal1", x - 0.145, middle - 0.105, x + 0.145, middle + 0.105)
+        for layer in ("Via1", "Via2", "Via3"):
+            cut(drawing, layer, x, middle)
+        for layer in ("Metal2", "Metal3"):
+            drawing.box(layer, x - 0.19, middle - 0.19, x + 0.19, middle + 0.19)
+    for x in regions[0::2]:
+        drawing.box("Metal1", x - 0.08, RAIL_Y[1] - 0.05, x + 0.08, NOR_N_Y + 0.05)
+
+    # gates through from NMOS to PMOS, the we_b gates on to the bar
+    for index, x in enumerate(gates):
+        top = BAR_Y[1] if index in (0, 3) else NOR_P_Y
+        drawing.box("GatPoly", x, NOR_N_TOP, x + 0.13, top)
+    drawing.box("GatPoly", gates[0], BAR_Y[0], gates[3] + 0.13, BAR_Y[1])
+    gate_contact(drawing, *WE_B_CONTACT)
+    drawing.box("GatPoly", WE_B_CONTACT[0] - 0.15, BAR_Y[0], gates[3] + 0.13, WE_B_CONTACT[1] + 0.15)
+
+    # NMOS outputs along the strap, PMOS outputs along the jog
+    strap = (NOR_STRAP_Y - 0.08, NOR_STRAP_Y + 0.08)
+    for x in (regions[1], regions[3]):
+        drawing.box("Metal1", x - 0.08, NOR_N_TOP - 0.05, x + 0.08, strap[1])
+    drawing.box("Metal1", COLUMN_BLB[0], strap[0], regions[1] + 0.08, strap[1])
+    drawing.box("Metal1", regions[3] - 0.08, strap[0], COLUMN_BL[1], strap[1])
+    jog = (JOG_Y - 0.08, JOG_Y + 0.08)
+    for x in (regions[0], regions[4]):
+        drawing.box("Metal1", x - 0.08, NOR_P_TOP - 0.05, x + 0.08, jog[1])
+    drawing.box("Metal1", COLUMN_BLB[0], jog[0], regions[0] + 0.08, jog[1])
+    drawing.box("Metal1", regions[4] - 0.08, jog[0], COLUMN_BL[1], jog[1])
+
+    # din_b and din inputs from their tracks
+    for index, track in ((1, DIN_B_TRACK), (2, DIN_TRACK)):
+        x = gates[index] + 0.065
+        gate_contact(drawing, x, NOR_CONTACT_Y)
+        via_x = sum(track) / 2
+        via1(drawing, via_x, NOR_CONTACT_Y)
+        drawing.box("Metal1", min(x - 0.13, via_x), NOR_CONTACT_Y - 0.105,
+                    max(x + 0.13, via_x), NOR_CONTACT_Y + 0.105)
+
+    # vdd up the spine
+    vdd_y = NOR_P_Y + 0.30
+    via1(drawing, MIDDLE, vdd_y)
+    cut(drawing, "Via2", MIDDLE, vdd_y)
+    cut(drawing, "Via3", MIDDLE, vdd_y)
+
+    # n-well band, full width so that the neighbours' bands merge with it
+    drawing.box("NWell", 0.0, NOR_P_Y - 0.31, WIDTH, NOR_P_TOP + 0.31)
+    return vdd_y
 
 
-def patch(layer, x, y, reach):
-    """Via landing stretched along y to the layer's minimum area."""
-    drawing.box(layer, x - 0.145, min(y - 0.10, y + reach), x + 0.145, max(y + 0.10, y + reach))
+def draw_inverters(drawing):
+    """din and we inverters over the well tie, PMOS below."""
+    device(drawing, "ntap1", MIDDLE - TIE_SIDE / 2, TIE_Y, w=TIE_SIDE * 1e-6, l=TIE_SIDE * 1e-6)
+    tie_y = TIE_Y + TIE_SIDE / 2
+    via1(drawing, MIDDLE, tie_y)
+    cut(drawing, "Via2", MIDDLE, tie_y)
+    cut(drawing, "Via3", MIDDLE, tie_y)
 
+    device(drawing, "pmos", INVERTER_P_X, INVERTER_P_Y, w=2 * 0.30e-6, l=0.30e-6, ng=2)
+    device(drawing, "nmos", INVERTER_N_X, INVERTER_N_Y, w=2 * 0.30e-6, l=0.13e-6, ng=2)
+    p_regions = [INVERTER_P_X + 0.15 + 0.68 * index for index in range(3)]
+    n_regions = [INVERTER_N_X + 0.15 + PITCH * index for index in range(3)]
 
-def riser(x, y1, y2):
-    drawing.box("Metal1", x - 0.08, y1, x + 0.08, y2)
-
-
-# ---- Pull-down block ---------------------------------------------------------
-def stack_block(rail, left, line_x, vss_x, contacts):
-    """Two rows of one finger per stack device, gates run through the gap.
-    contacts holds (gate x, lower or upper, via top layer) per gate."""
-    row_low  = rail + VSS_RAIL + 0.36
-    gap      = row_low + FINGER
-    row_high = gap + GAP
-    top      = row_high + FINGER
-    for bottom in (row_low, row_high):
-        for finger in range(2):
-            drawing.device("nmos", left + 0.51 * finger, bottom, w=FINGER * 1e-6, l=0.13e-6, ng=1)
-        for offset in (0.30, 0.875, 1.45):
-            via(line_x, bottom + offset)
-
-    # gates through the gap
-    for finger in range(2):
-        x = left + 0.34 + 0.51 * finger
-        drawing.box("GatPoly", x, gap, x + 0.13, row_high)
-
-    # gate contacts to the via column
-    for gate_x, height, layer in contacts:
-        y = gap + height
-        gate_contact(gate_x, y)
-        drawing.box("Metal1", min(gate_x - 0.13, CENTRE_X - 0.145), y - 0.105,
-                    max(gate_x + 0.13, CENTRE_X + 0.145), y + 0.105)
-        via(CENTRE_X, y, top=layer)
-        if layer == "Metal3":
-            patch("Metal2", CENTRE_X, y, 0.40 if height == UPPER else -0.40)
-
-    # vss strips to both rails
-    riser(vss_x, rail + VSS_RAIL, row_low)
-    riser(vss_x, top, top + 0.36)
-    return gap, top + 0.36
-
-
-# ---- Nor row -----------------------------------------------------------------
-def nor_row(rail):
-    """Nor with its vdd strip on the right and its output on the left.
-    Returns the NMOS top, the contact height and the PMOS bottom."""
-    left     = 0.45
-    n_bottom = rail + VSS_RAIL + 0.36
-    n_top    = n_bottom + 0.30
-    strap    = n_top + 0.285
-    contact  = n_top + 0.70
-    p_bottom = n_top + 1.10
-    for finger in range(2):
-        drawing.device("nmos", left + 0.51 * finger, n_bottom, w=0.3e-6, l=0.13e-6, ng=1)
-        drawing.device("pmos", left + 0.51 * finger, p_bottom, w=0.6e-6, l=0.13e-6, ng=1)
-        x = left + 0.34 + 0.51 * finger
-        drawing.box("GatPoly", x, n_top, x + 0.13, p_bottom)
-        gate_contact(x + 0.065, contact)
-        via(x + 0.065, contact)
-        drawing.box("Metal1", x - 0.08, contact - 0.105, x + 0.21, contact + 0.215)
-
-    # supplies
-    riser(left + 0.66, rail + VSS_RAIL, n_bottom)
-    riser(left + 1.17, p_bottom + 0.60, p_bottom + 1.08)
-
-    # output strap and riser, kept 0.2 um off the input contacts
-    riser(left + 0.15, n_top, strap)
-    riser(left + 1.17, n_top, strap)
-    drawing.box("Metal1", left - 0.09, strap - 0.105, left + 1.25, strap + 0.105)
-    drawing.box("Metal1", left - 0.09, strap, left + 0.07, p_bottom + 0.30)
-    return n_top, contact, p_bottom
-
-
-# ---- Inverter row ------------------------------------------------------------
-def inverter_row(rail):
-    """we and din inverters, PMOS on the vdd rail below. Returns the PMOS
-    bottom, the contact height and the NMOS top."""
-    p_bottom = rail + VDD_RAIL + 0.48
-    n_bottom = p_bottom + 0.98
-    contact  = p_bottom + 0.585
-    for finger in range(2):
-        drawing.device("pmos", 0.33 + 0.68 * finger, p_bottom, w=0.3e-6, l=0.3e-6, ng=1)
-        drawing.device("nmos", 0.50 + 0.51 * finger, n_bottom, w=0.3e-6, l=0.13e-6, ng=1)
-
-    # supplies
-    riser(1.16, rail + VDD_RAIL, p_bottom)
-    riser(1.16, n_bottom + 0.30, n_bottom + 0.66)
-
-    # we_b on the left, din_b on the right
-    drawing.box("Metal1", 0.40, p_bottom + 0.30, 0.56, n_bottom + 0.16)
-    drawing.box("Metal1", 0.40, n_bottom, 0.73, n_bottom + 0.16)
-    drawing.box("Metal1", 1.76, p_bottom + 0.30, 1.92, n_bottom + 0.16)
-    drawing.box("Metal1", 1.59, n_bottom, 1.92, n_bottom + 0.16)
+    # PMOS vdd down to the well tie, NMOS vss up to the pull-down strip
+    drawing.box("Metal1", MIDDLE - 0.08, tie_y, MIDDLE + 0.08, INVERTER_P_Y + 0.05)
+    drawing.box("Metal1", MIDDLE - 0.08, INVERTER_N_TOP - 0.05, MIDDLE + 0.08, strip_y(0))
 
     # gates bridged from PMOS to NMOS
-    for x in (0.84, 1.35):
-        drawing.box("GatPoly", x, p_bottom + 0.30, x + 0.13, n_bottom)
-        gate_contact(x + 0.065, contact)
-        drawing.box("Metal1", x - 0.08, contact - 0.105, x + 0.21, contact + 0.215)
-    return p_bottom, contact, n_bottom + 0.30
+    for x in (DIN_GATE_X, WE_GATE_X):
+        drawing.box("GatPoly", x - 0.065, INVERTER_P_TOP, x + 0.065, INVERTER_N_Y)
+
+    # outputs joined over the contacts, din_b on the left and we_b on the right
+    strap = (INVERTER_STRAP_Y - 0.08, INVERTER_STRAP_Y + 0.08)
+    for p_x, n_x in ((p_regions[0], n_regions[0]), (p_regions[2], n_regions[2])):
+        drawing.box("Metal1", p_x - 0.08, INVERTER_P_TOP - 0.05, p_x + 0.08, strap[1])
+        drawing.box("Metal1", min(p_x, n_x) - 0.08, strap[0], max(p_x, n_x) + 0.08, strap[1])
+    drawing.box("Metal1", p_regions[0] - 0.08, WE_CONTACT_Y - 0.105, sum(DIN_B_TRACK) / 2, WE_CONTACT_Y + 0.105)
+    via1(drawing, sum(DIN_B_TRACK) / 2, WE_CONTACT_Y)
+
+    # we_b down to the bar over the nor gates
+    x = p_regions[2]
+    drawing.box("Metal1", x - 0.08, WE_B_CONTACT[1] - 0.08, x + 0.08, INVERTER_P_Y + 0.05)
+    drawing.box("Metal1", WE_B_CONTACT[0] - 0.13, WE_B_CONTACT[1] - 0.08, x + 0.08, WE_B_CONTACT[1] + 0.08)
+
+    # din from its line: Metal4 down to a Metal3 jog, which feeds the gate and the track
+    drawing.box("Metal4", DIN_LINE_X[0], 0.0, DIN_LINE_X[1], DIN_CONTACT_Y + 0.145)
+    drawing.box("Metal3", DIN_MIDDLE - 0.145, DIN_CONTACT_Y - 0.10,
+                sum(DIN_TRACK) / 2 + 0.145, DIN_CONTACT_Y + 0.10)
+    cut(drawing, "Via3", DIN_MIDDLE, DIN_CONTACT_Y)
+    din_via_x = DIN_GATE_X + 0.16
+    gate_contact(drawing, DIN_GATE_X, DIN_CONTACT_Y)
+    drawing.box("Metal1", DIN_GATE_X - 0.13, DIN_CONTACT_Y - 0.105, din_via_x + 0.145, DIN_CONTACT_Y + 0.105)
+    cut(drawing, "Via1", din_via_x, DIN_CONTACT_Y)
+    cut(drawing, "Via2", din_via_x, DIN_CONTACT_Y)
+    drawing.box("Metal2", din_via_x - 0.145, DIN_CONTACT_Y - 0.395, din_via_x + 0.145, DIN_CONTACT_Y + 0.105)
+    cut(drawing, "Via2", sum(DIN_TRACK) / 2, DIN_CONTACT_Y)
+
+    # we up to its line
+    gate_contact(drawing, WE_GATE_X, WE_CONTACT_Y)
+    via1(drawing, WE_GATE_X, WE_CONTACT_Y)
+    drawing.box("Metal1", WE_GATE_X - 0.145, WE_CONTACT_Y - 0.16, WE_GATE_X + 0.145, WE_CONTACT_Y + 0.16)
+    drawing.box("Metal2", WE_GATE_X - 0.145, WE_CONTACT_Y - 0.145, WE_GATE_X + 0.145, sum(WE_Y) / 2 + 0.145)
+    cut(drawing, "Via2", WE_GATE_X, sum(WE_Y) / 2)
+
+    # inverter PMOS in a narrower well on top of the band. The deck derives a buried
+    # layer under any well 2.99 um wide both ways.
+    drawing.box("NWell", INVERTER_P_X - 0.31, NOR_P_TOP, INVERTER_P_X + 1.66 + 0.31, INVERTER_P_TOP + 0.31)
+    return tie_y
 
 
-# ---- Floorplan, bottom to top ------------------------------------------------
-RAIL_A = vss_rail(0.20)
-BLB_GAP, RAIL_B = stack_block(RAIL_A, 0.68, BLB_X, 0.83,
-                              ((1.085, LOWER, "Metal3"), (1.595, UPPER, "Metal2")))
-vss_rail(RAIL_B)
-NOR_B_NMOS, NOR_B_CONTACT, NOR_B_PMOS = nor_row(RAIL_B)
-RAIL_C = vdd_rail(NOR_B_PMOS + 0.60 + 0.48)
-INVERTER_PMOS, INVERTER_CONTACT, INVERTER_NMOS = inverter_row(RAIL_C)
-RAIL_D = vss_rail(INVERTER_NMOS + 0.36)
-NOR_A_NMOS, NOR_A_CONTACT, NOR_A_PMOS = nor_row(RAIL_D)
-RAIL_E = vdd_rail(NOR_A_PMOS + 0.60 + 0.48)
-RAIL_F = vss_rail(RAIL_E + VDD_RAIL + 0.74)
-BL_GAP, RAIL_G = stack_block(RAIL_F, 0.50, BL_X, 1.67,
-                             ((0.905, LOWER, "Metal2"), (1.415, UPPER, "Metal3")))
-vss_rail(RAIL_G)
-HEIGHT = RAIL_G + VSS_RAIL + 0.20
+def draw_stack(drawing):
+    """Both pull-down paths in one diffusion."""
+    device(drawing, "nmos", STACK_LEFT, STACK_Y, turned=True, w=8 * FINGER * 1e-6, l=0.13e-6, ng=8)
 
-# ---- Supply columns and wells ------------------------------------------------
-drawing.box("Metal1", VSS_COLUMN[0], RAIL_A, VSS_COLUMN[1], RAIL_G + VSS_RAIL)
-drawing.box("Metal1", VDD_COLUMN[0], RAIL_C, VDD_COLUMN[1], RAIL_E + VDD_RAIL)
-drawing.box("NWell", 0.0, NOR_B_PMOS - 0.31, WIDTH, INVERTER_PMOS + 0.61)
-drawing.box("NWell", 0.0, NOR_A_PMOS - 0.31, WIDTH, RAIL_E + 0.73)
+    # vss strips up to Metal3 rails, which meet the vss lines on both edges
+    for index in (0, 4, 8):
+        y = strip_y(index)
+        via1(drawing, VSS_STACK_X, y)
+        cut(drawing, "Via2", VSS_STACK_X, y)
+        bottom = y - 0.40 if index == 8 else y - 0.10     # clear of the top edge
+        drawing.box("Metal2", VSS_STACK_X - 0.145, bottom, VSS_STACK_X + 0.145, bottom + 0.50)
+        drawing.box("Metal3", -0.145, y - 0.10, WIDTH + 0.145, y + 0.10)
+        for x in (0.0, WIDTH):
+            cut(drawing, "Via3", x, y)
 
-# ---- Bitlines ------------------------------------------------------------------
-# Over the gating the bitlines climb to Metal4, which leaves Metal2 and
-# Metal3 to the gate nets and keeps them two layers off the bitlines.
-LOW_HOP  = RAIL_B + 0.15
-HIGH_HOP = RAIL_F + 0.15
-for x in (BL_X, BLB_X):
-    drawing.box("Metal2", x - TRACK, 0.0, x + TRACK, LOW_HOP + 0.10)
-    drawing.box("Metal2", x - TRACK, HIGH_HOP - 0.10, x + TRACK, HEIGHT)
-    drawing.box("Metal4", x - TRACK, LOW_HOP - 0.10, x + TRACK, HIGH_HOP + 0.10)
-    for y in (LOW_HOP, HIGH_HOP):
-        via(x, y, "Metal2", "Metal4")
-        patch("Metal3", x, y - 0.25, 0.50)
+    # bitline strips out to their lines
+    y = strip_y(2)
+    drawing.box("Metal1", BL_MIDDLE, y - 0.08, STACK_LEFT + 0.10, y + 0.08)
+    via1(drawing, BL_MIDDLE, y)
+    y = strip_y(6)
+    drawing.box("Metal1", STACK_RIGHT - 0.10, y - 0.08, BLB_MIDDLE, y + 0.08)
+    via1(drawing, BLB_MIDDLE, y)
 
-# ---- Gate nets ---------------------------------------------------------------
-LEFT_INPUT  = 0.855                  # nor gate next to the output
-RIGHT_INPUT = 1.365                  # nor gate next to the vdd strip
-STRAP_B     = NOR_B_NMOS + 0.285
+    # data gates: gate_bl on the right end, gate_blb on the left end
+    for lower, x_stub, x_pad, column in ((1, STACK_RIGHT + 0.07, STACK_RIGHT + 0.31, COLUMN_BL),
+                                         (5, STACK_LEFT - 0.20, STACK_LEFT - 0.31, COLUMN_BLB)):
+        drawing.box("GatPoly", x_stub, gate_y(lower), x_stub + 0.13, gate_y(lower + 1) + 0.13)
+        y = strip_y(lower + 1)
+        gate_contact(drawing, x_pad, y)
+        drawing.box("Metal1", min(x_pad - 0.13, column[0]), y - 0.08, max(x_pad + 0.13, column[1]), y + 0.08)
+        drawing.box("Metal1", column[0], NOR_STRAP_Y - 0.08, column[1], y + 0.08)
 
-# gate_blb down to its block
-via(CENTRE_X, STRAP_B)
-drawing.box("Metal2", CENTRE_X - 0.10, BLB_GAP + UPPER, CENTRE_X + 0.10, STRAP_B)
+    # we gates: bars at both ends, joined under the diffusion to the contact
+    left_bar = (STACK_LEFT - 0.49, STACK_LEFT - 0.36)
+    right_bar = (STACK_RIGHT + 0.36, STACK_RIGHT + 0.49)
+    drawing.box("GatPoly", left_bar[0], STACK_Y - 0.20, left_bar[1], gate_y(4) + 0.13)
+    drawing.box("GatPoly", right_bar[0], gate_y(3), right_bar[1], gate_y(7) + 0.13)
+    for index in (0, 3, 4):
+        drawing.box("GatPoly", left_bar[0], gate_y(index), STACK_LEFT - 0.10, gate_y(index) + 0.13)
+    for index in (3, 4, 7):
+        drawing.box("GatPoly", STACK_RIGHT + 0.10, gate_y(index), right_bar[1], gate_y(index) + 0.13)
+    drawing.box("GatPoly", left_bar[0], STACK_Y - 0.20, WE_CONTACT[0], STACK_Y - 0.07)
+    gate_contact(drawing, *WE_CONTACT)
+    x, y = WE_CONTACT
+    drawing.box("Metal1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    cut(drawing, "Via1", x, y)
+    drawing.box("Metal2", x - 0.145, sum(WE_Y) / 2 - 0.145, x + 0.145, y + 0.145)
+    cut(drawing, "Via2", x, sum(WE_Y) / 2)
+    drawing.box("Metal3", 0.0, WE_Y[0], WIDTH, WE_Y[1])
 
-# gate_bl up from the nor output strip to its block
-GATE_BL_Y = NOR_A_PMOS + 0.30
-via(0.60, GATE_BL_Y)
-drawing.box("Metal2", 0.50, GATE_BL_Y, 0.70, RAIL_E + 0.23)
-drawing.box("Metal2", 0.50, RAIL_E + 0.13, CENTRE_X + 0.10, RAIL_E + 0.33)
-drawing.box("Metal2", CENTRE_X - 0.10, RAIL_E + 0.13, CENTRE_X + 0.10, BL_GAP + LOWER)
 
-# we_b from the left inverter output to the left input of both nors
-WE_B_Y = INVERTER_PMOS + 0.15
-via(0.485, WE_B_Y)
-drawing.box("Metal2", 0.34, WE_B_Y, 0.54, INVERTER_NMOS + 0.35)
-drawing.box("Metal2", 0.34, INVERTER_NMOS + 0.15, LEFT_INPUT + 0.10, INVERTER_NMOS + 0.35)
-drawing.box("Metal2", LEFT_INPUT - 0.10, INVERTER_NMOS + 0.15, LEFT_INPUT + 0.10, NOR_A_CONTACT)
-drawing.box("Metal2", 0.34, RAIL_C, 0.54, WE_B_Y)
-drawing.box("Metal2", 0.34, RAIL_C, LEFT_INPUT + 0.10, RAIL_C + 0.20)
-drawing.box("Metal2", LEFT_INPUT - 0.10, NOR_B_CONTACT, LEFT_INPUT + 0.10, RAIL_C + 0.20)
+def draw(drawing):
+    """One column pitch of write driver, origin at its lower left corner."""
+    vdd_low = draw_nor(drawing)
+    vdd_high = draw_inverters(drawing)
+    draw_stack(drawing)
 
-# din_b from the right inverter output to the right input of nor B
-DIN_B_Y = INVERTER_PMOS + 0.15
-via(1.83, DIN_B_Y)
-drawing.box("Metal2", 1.73, RAIL_C + 0.25, 1.93, DIN_B_Y)
-drawing.box("Metal2", RIGHT_INPUT - 0.10, RAIL_C + 0.25, 1.93, RAIL_C + 0.45)
-drawing.box("Metal2", RIGHT_INPUT - 0.10, NOR_B_CONTACT, RIGHT_INPUT + 0.10, RAIL_C + 0.45)
+    # din_b, din and vdd between the bitlines
+    drawing.box("Metal2", DIN_B_TRACK[0], NOR_CONTACT_Y - 0.145, DIN_B_TRACK[1], WE_CONTACT_Y + 0.145)
+    drawing.box("Metal2", DIN_TRACK[0], NOR_CONTACT_Y - 0.145, DIN_TRACK[1], DIN_CONTACT_Y + 0.145)
+    for layer in ("Metal2", "Metal3"):
+        drawing.box(layer, VDD_SPINE[0], vdd_low - 0.145, VDD_SPINE[1], vdd_high + 0.145)
 
-# din from the inverter to the right input of nor A
-via(1.415, INVERTER_CONTACT)
-drawing.box("Metal2", RIGHT_INPUT - 0.10, INVERTER_CONTACT, RIGHT_INPUT + 0.10, NOR_A_CONTACT)
+    # lines through the block
+    for x1, x2 in (BITLINE_X, BLB_X):
+        drawing.box("Metal2", x1, 0.0, x2, HEIGHT)
+    for x1, x2 in (VSSA_LINE_X, VSS_RIGHT, VDD_LINE_X):
+        drawing.box("Metal4", x1, 0.0, x2, HEIGHT)
 
-# we on Metal3 from block to block, jogging to the inverter
-via(0.905, INVERTER_CONTACT, top="Metal3")
-patch("Metal2", 0.905, INVERTER_CONTACT, 0.40)
-drawing.box("Metal3", CENTRE_X - 0.10, BLB_GAP + LOWER, CENTRE_X + 0.10, BL_GAP + UPPER)
-drawing.box("Metal3", 0.905, INVERTER_CONTACT - 0.10, CENTRE_X + 0.10, INVERTER_CONTACT + 0.10)
 
-# ---- Ports -----------------------------------------------------------------------
-drawing.port("Metal2", "bl", BL_X - TRACK, HIGH_HOP - 0.10, BL_X + TRACK, HEIGHT)
-drawing.port("Metal2", "blb", BLB_X - TRACK, HIGH_HOP - 0.10, BLB_X + TRACK, HEIGHT)
-drawing.port("Metal2", "din", RIGHT_INPUT - 0.10, INVERTER_CONTACT, RIGHT_INPUT + 0.10, NOR_A_CONTACT)
-drawing.port("Metal3", "we", CENTRE_X - 0.10, BLB_GAP + LOWER, CENTRE_X + 0.10, BL_GAP + UPPER)
-drawing.port("Metal1", "vss", VSS_RAIL_X[0], RAIL_D, VSS_RAIL_X[1], RAIL_D + VSS_RAIL)
-drawing.port("Metal1", "vdd", VDD_RAIL_X[0], RAIL_C, VDD_RAIL_X[1], RAIL_C + VDD_RAIL)
+def draw_ports(drawing):
+    drawing.port("Metal2", "bl", BITLINE_X[0], 0.0, BITLINE_X[1], HEIGHT)
+    drawing.port("Metal2", "blb", BLB_X[0], 0.0, BLB_X[1], HEIGHT)
+    drawing.port("Metal4", "din", DIN_LINE_X[0], 0.0, DIN_LINE_X[1], 0.40)
+    drawing.port("Metal3", "we", 0.0, WE_Y[0], WIDTH, WE_Y[1])
+    drawing.port("Metal4", "vdd", VDD_LINE_X[0], 0.0, VDD_LINE_X[1], HEIGHT)
+    drawing.port("Metal4", "vss", VSSA_LINE_X[0], 0.0, VSSA_LINE_X[1], HEIGHT)
 
-drawing.write(sys.argv[1])
+
+def write_driver_cell(drawing, name="write_driver_core"):
+    """The write driver as a cell of its own, for the column."""
+    return drawing.subcell(name, draw)
+
+
+if __name__ == "__main__":
+    drawing = Drawing("write_driver")
+    draw(drawing)
+    draw_ports(drawing)
+    drawing.write(sys.argv[1])
