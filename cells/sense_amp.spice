@@ -24,15 +24,21 @@ xsae_inv_n       sae_b     sae     vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=
 xsae_inv_p       sae_b     sae     vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the return of the outputs after a read is not timed
 
 * dout is the latch node on the bl side, gated by sae
-xdout_nor_pa     dout_mid  sae_b   vdd       vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ minimum length for the drawn output rise; in hold it leaks only while pb is on
-xdout_nor_pb     dout      latch_b dout_mid  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ sets the output rise, 0.42 ns from sae to 90% at ss, 105 C
-xdout_nor_na     dout      latch_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ low trip point, so the dip of the winning node moves the other output by under a quarter of supply
-xdout_nor_nb     dout      sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds the output low while the latch follows the bitlines
+* Each pull-up finger pair is a series stack of its own in the drawing, with
+* its own middle node, so pa and pb are written as two devices of half width.
+xdout_nor_pa1    dout_mid1 sae_b   vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half of 1.0 um, minimum length for the drawn output rise; in hold it leaks only while pb is on
+xdout_nor_pa2    dout_mid2 sae_b   vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ other half, on the far end of the common-centroid row
+xdout_nor_pb1    dout      latch_b dout_mid1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half of 1.0 um, sets the output rise, 0.42 ns from sae to 90% at ss, 105 C
+xdout_nor_pb2    dout      latch_b dout_mid2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ other half
+xdout_nor_na     dout      latch_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=2 $ two fingers for the common-centroid row; low trip point, so the dip of the winning node moves the other output by under a quarter of supply
+xdout_nor_nb     dout      sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two fingers for the common-centroid row; holds the output low while the latch follows the bitlines
 
 * dout_b is the latch node on the blb side, gated by sae
-xdout_b_nor_pa   dout_b_mid sae_b  vdd       vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ same as dout, so both latch nodes carry equal loads
-xdout_b_nor_pb   dout_b    latch   dout_b_mid vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ same as dout
-xdout_b_nor_na   dout_b    latch   vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ same as dout
-xdout_b_nor_nb   dout_b    sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as dout
+xdout_b_nor_pa1  dout_b_mid1 sae_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as dout, so both latch nodes carry equal loads
+xdout_b_nor_pa2  dout_b_mid2 sae_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as dout
+xdout_b_nor_pb1  dout_b    latch   dout_b_mid1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as dout
+xdout_b_nor_pb2  dout_b    latch   dout_b_mid2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as dout
+xdout_b_nor_na   dout_b    latch   vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=2 $ same as dout
+xdout_b_nor_nb   dout_b    sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=2 $ same as dout
 
 .ends sense_amp

@@ -1,331 +1,543 @@
 # ============================================================================
-# sense_amp.py  Latch sense amplifier layout with matched rows
+# sense_amp.py  Latch sense amplifier on one column pitch
 # ============================================================================
 
 import sys
 
-from kit import Drawing
+from kit import Drawing, pya, um
+from bitcell import BITLINE_X, DIN_LINE_X, VDD_LINE_X, VSSA_LINE_X, WIDTH
 
-# ---- Frame (um) ----------------------------------------------------------------
-WIDTH         = 7.85                 # ten Metal3 trunks 0.60 um apart, and margin
-CENTRE        = WIDTH / 2
-TRACK_PITCH   = 0.42                 # Metal2 tracks along x
-DEVICE_GAP    = 0.25                 # active to active between devices
-STRIP_TO_SD   = 0.35                 # active bottom to its first source-drain track
-GATE_CONTACT  = 0.30                 # active top to the gate contacts
-TRACK_MINIMUM = 0.80                 # Metal2 length for the minimum area
+# ============================================================================
+# Frame
+# ============================================================================
+# Every stack has horizontal gates and is centred on the column, and its
+# strips leave through one via column on the centre line. Metal2 runs along
+# y on fixed tracks, Metal3 along x, and Metal1 carries the gate lines beside
+# each stack.
 
-# ---- Latch core (um) -------------------------------------------------------------
-LATCH_LENGTH  = 0.50
-LATCH_PITCH   = LATCH_LENGTH + 0.38  # strip to strip
-N_FINGER      = 1.50
-P_FINGER      = 0.75
-CORE_GAP      = 1.00                 # NMOS top to PMOS bottom, gate contacts between
-LOW_PAD       = 0.30                 # above the NMOS top, gates of side A
-HIGH_PAD      = 0.70                 # above the NMOS top, gates of side B
-ISO_FINGER    = 0.50
-ISO_PITCH     = 0.51
+CENTRE = WIDTH / 2
+EDGE   = 0.40                        # top and bottom margins, through lines only
+GAP    = 0.25                        # active to active inside a group
+BREAK  = 0.50                        # active to active where a via lands between
+WELL   = 0.80                        # n-type to p-type active across a well edge
+TAP    = 0.40                        # pull-up active to an n-well tie, clear of the implant
 
-# ---- Metal3 trunks (um) -----------------------------------------------------------
-# The latch trunks sit on their drain columns between the bitline and supply
-# trunks, and sae keeps clear of sae_b.
-TRUNK_X = {
-    "tail": CENTRE - 0.30, "sae_b":  CENTRE + 0.30,
-    "dout": CENTRE - 0.90, "dout_b": CENTRE + 0.90,
-    "bl":   CENTRE - 1.50, "blb":    CENTRE + 1.50,
-    "vss":  CENTRE - 2.60, "vdd":    CENTRE + 2.60,
-    "sae":  CENTRE - 3.20, "head":   CENTRE + 3.20,
-}
-MATCHED = [("latch", "latch_b"), ("dout", "dout_b"), ("bl", "blb")]
-PORTS   = ["bl", "blb", "sae", "dout", "dout_b", "vdd", "vss"]
-THROUGH = ["bl", "blb", "vdd", "vss"]
+# ---- Metal2 tracks along y (um) ------------------------------------------------
+OUTER_X   = 0.24                     # latch_b
+LEFT_X    = sum(BITLINE_X) / 2       # bl at the top, dout at the bottom
+INNER_X   = 1.10                     # sae over the rail, sae_b under it
+SPARE_X   = WIDTH - INNER_X          # vss drops
+RIGHT_X   = WIDTH - LEFT_X           # blb at the top, dout_b at the bottom
+OUTER_B_X = WIDTH - OUTER_X          # latch
 
-drawing = Drawing("sense_amp")
-spans   = {}                         # (band, net) -> [y, x1, x2] of a Metal2 track
-stacks  = []                         # (net, x, y) of Metal1 to Metal3 stacks
+# ---- Gate contacts (um) ----------------------------------------------------------
+CONTACT_OUT = 0.30                   # active edge to the gate contact centre
+LINE_OUT    = 0.26                   # active edge to the Metal1 gate line centre
+PAD_RIGHT   = 2.26                   # Metal2 and Metal3 pads on the centre line end here
 
 
-def via1(x, y):
-    drawing.device("via_stack", x, y, b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
+# ============================================================================
+# Stacks
+# ============================================================================
+
+class Stack:
+    """One PCell turned so that its gates run along x, centred on the column.
+
+    A finger under 0.3 um is drawn by the kit with 0.3 um contact heads and a
+    wider strip pitch, and its left and right are those of the heads.
+    """
+
+    def __init__(self, pcell, bottom, finger, length, fingers):
+        self.pcell = pcell
+        self.finger = finger
+        self.length = length
+        self.fingers = fingers
+        narrow = finger < 0.3
+        self.offset = 0.37 if narrow else 0.34
+        self.pitch = length + 2 * self.offset - 0.30
+        self.bottom = bottom
+        half = 0.15 if narrow else finger / 2
+        self.left = CENTRE - half
+        self.right = CENTRE + half
+        self.top = bottom + self.pitch * fingers + 0.30
+
+    def strip(self, index):
+        return self.bottom + 0.15 + self.pitch * index
+
+    def gate(self, index):
+        return self.bottom + self.offset + self.length / 2 + self.pitch * index
+
+    def side(self, side):
+        return self.left if side < 0 else self.right
+
+    def contact_x(self, side):
+        return self.side(side) + side * CONTACT_OUT
+
+    def line_x(self, side):
+        return self.side(side) + side * LINE_OUT
 
 
-def gate_contact(x, y):
+def above(stack, gap=GAP):
+    return stack.top + gap
+
+
+# ---- Floorplan, bottom to top (um) ------------------------------------------------
+# Output stage: pull-downs na and holders nb as A B B A stacks, then the
+# series pull-ups, one pa and pb pair a finger, as A | B B | A.
+TIE_LOW     = EDGE + 0.05            # ptap under the outputs
+NA_LOW      = Stack("nmos", TIE_LOW + 0.30 + GAP, 0.5, 0.13, 1)
+NA          = Stack("nmos", above(NA_LOW), 0.5, 0.13, 4)
+NA_HIGH     = Stack("nmos", above(NA), 0.5, 0.13, 1)
+NB_LOW      = Stack("nmos", above(NA_HIGH, BREAK), 0.15, 0.13, 1)
+NB          = Stack("nmos", above(NB_LOW), 0.15, 0.13, 4)
+NB_HIGH     = Stack("nmos", above(NB), 0.15, 0.13, 1)
+
+P_LOW       = Stack("pmos", above(NB_HIGH, WELL), 0.5, 0.13, 1)
+P_A_LOW     = Stack("pmos", above(P_LOW), 0.5, 0.13, 2)
+P_B         = Stack("pmos", above(P_A_LOW, BREAK), 0.5, 0.13, 4)
+P_A_HIGH    = Stack("pmos", above(P_B, BREAK), 0.5, 0.13, 2)
+P_HIGH      = Stack("pmos", above(P_A_HIGH), 0.5, 0.13, 1)
+TIE_P       = above(P_HIGH, TAP)     # ntap between the output and latch pull-ups
+
+# Latch pull-ups, strips latch_b head latch head latch_b, gates B A A B
+LP_LOW      = Stack("pmos", TIE_P + 0.52 + TAP, 0.75, 0.50, 1)
+LP          = Stack("pmos", above(LP_LOW), 0.75, 0.50, 4)
+LP_HIGH     = Stack("pmos", above(LP), 0.75, 0.50, 1)
+TIE_HEAD    = above(LP_HIGH, TAP)
+
+# Enables: header, inverter, sae rail across the well edge, inverter, tail
+HEAD        = Stack("pmos", TIE_HEAD + 0.52 + TAP, 1.0, 0.20, 1)
+INV_P       = Stack("pmos", above(HEAD, BREAK), 0.5, 0.13, 1)
+INV_N       = Stack("nmos", above(INV_P, 2 * WELL), 0.3, 0.13, 1)
+TAIL        = Stack("nmos", above(INV_N), 1.0, 0.13, 1)
+TIE_TAIL    = above(TAIL)
+
+# Latch pull-downs, strips latch tail latch_b tail latch, gates A B B A
+LN_LOW      = Stack("nmos", TIE_TAIL + 0.30 + GAP, 1.5, 0.50, 1)
+LN          = Stack("nmos", above(LN_LOW), 1.5, 0.50, 4)
+LN_HIGH     = Stack("nmos", above(LN), 1.5, 0.50, 1)
+TIE_LATCH   = above(LN_HIGH)
+
+# Bitline isolation as A | B B | A, all gates on sae
+ISO_LOW     = Stack("pmos", TIE_LATCH + 0.30 + WELL, 0.5, 0.13, 1)
+ISO_A_LOW   = Stack("pmos", above(ISO_LOW), 0.5, 0.13, 1)
+ISO_B       = Stack("pmos", above(ISO_A_LOW, BREAK), 0.5, 0.13, 2)
+ISO_A_HIGH  = Stack("pmos", above(ISO_B, BREAK), 0.5, 0.13, 1)
+ISO_HIGH    = Stack("pmos", above(ISO_A_HIGH), 0.5, 0.13, 1)
+TIE_ISO     = above(ISO_HIGH, TAP)
+
+HEIGHT      = TIE_ISO + 0.52 + 0.24 + 0.62
+RAIL_Y      = (INV_P.top + INV_N.bottom) / 2
+SAE_Y       = (RAIL_Y - 0.10, RAIL_Y + 0.10)
+
+# ---- Well bands (um) ----------------------------------------------------------------
+LOW_WELL_Y  = (P_LOW.bottom - 0.40, INV_P.top + 0.40)
+HIGH_WELL_Y = (ISO_LOW.bottom - 0.40, TIE_ISO + 0.52 + 0.24)
+
+
+# ============================================================================
+# Primitives
+# ============================================================================
+
+def box(drawing, layer, x1, y1, x2, y2):
+    drawing.box(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def metal(drawing, layer, x1, y1, x2, y2, half):
+    box(drawing, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def metal1(drawing, x1, y1, x2, y2):
+    metal(drawing, "Metal1", x1, y1, x2, y2, 0.08)
+
+
+def metal3(drawing, x1, y1, x2, y2):
+    metal(drawing, "Metal3", x1, y1, x2, y2, 0.10)
+
+
+def track(drawing, x, y1, y2):
+    """Metal2 along y, past its end vias by the endcap."""
+    box(drawing, "Metal2", x - 0.10, min(y1, y2) - 0.145, x + 0.10, max(y1, y2) + 0.145)
+
+
+def via1(drawing, x, y):
+    """Via1 onto a Metal2 track, on a Metal1 pad along x."""
+    box(drawing, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(drawing, "Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+def via2(drawing, x, y):
+    """Via2 from a Metal2 track onto a Metal3 wire, its pad along the track."""
+    box(drawing, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(drawing, "Metal3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
+
+
+def via3(drawing, x, y):
+    box(drawing, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(drawing, "Metal3", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+
+
+def stack_via(drawing, x, y, top="Metal3"):
+    drawing.device("via_stack", x, y, b_layer="Metal1", t_layer=top, vn_columns=1, vn_rows=1)
+
+
+def gate_contact(drawing, x, y):
     drawing.device("via_stack", x, y, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
 
 
-def wire(layer, x1, y1, x2, y2, half=0.08):
-    """Wire of width 2 * half between two points on one axis."""
-    drawing.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+def pad(drawing, layer, x1, x2, y, half=0.10):
+    """Landing grown along x for the layer's minimum area."""
+    box(drawing, layer, x1, y - half, x2, y + half)
 
 
-def reach(band, y, net, x):
-    """Stretch the Metal2 track of net in band over x."""
-    span = spans.setdefault((band, net), [y, x, x])
-    span[1] = min(span[1], x)
-    span[2] = max(span[2], x)
+def centre_stack(drawing, y):
+    """Metal1 up to Metal3 on the centre line; its Metal2 pad grows right for the minimum area."""
+    stack_via(drawing, CENTRE, y)
+    pad(drawing, "Metal2", CENTRE - 0.145, PAD_RIGHT, y)
 
 
-def width_of(devices):
-    """Row width from (length, fingers) of each device."""
-    return sum(0.30 + (length + 0.38) * fingers for length, fingers in devices) + DEVICE_GAP * (len(devices) - 1)
+def tie_stack(drawing, y):
+    """Metal1 up to Metal3 beside the centre line, for the ties."""
+    stack_via(drawing, SPARE_X, y)
+    pad(drawing, "Metal2", SPARE_X - 0.18, SPARE_X + 0.54, y, 0.12)
 
 
-class Row:
-    """Devices in one line, gates along y, with a track band under and over.
-
-    Every strip runs down to the bottom track and every gate up to the top
-    one, whichever track it joins, so that the two sides of a matched pair
-    see the same Metal1.
-    """
-
-    def __init__(self, bottom, source_drain_nets, gate_nets, height, devices):
-        self.source_drain = {net: bottom + TRACK_PITCH * k for k, net in enumerate(source_drain_nets)}
-        self.active = bottom + TRACK_PITCH * (len(source_drain_nets) - 1) + STRIP_TO_SD
-        self.height = height
-        self.top = self.active + height
-        self.gate = {net: self.top + GATE_CONTACT + TRACK_PITCH * k for k, net in enumerate(gate_nets)}
-        self.ceiling = self.top + GATE_CONTACT + TRACK_PITCH * max(len(gate_nets) - 1, 0)
-        self.floor = bottom
-        self.next_x = (WIDTH - width_of(devices)) / 2
-
-    def device(self, pcell, length, strips, gates, width=None):
-        """Place one PCell with a net for each strip and each finger; None leaves a strip alone."""
-        x = self.next_x
-        fingers = len(gates)
-        pitch = length + 0.38
-        finger_width = self.height if width is None else width
-        drawing.device(pcell, x, self.active, w=finger_width * fingers * 1e-6, l=length * 1e-6, ng=fingers)
-        strip_x = [x + 0.15 + pitch * k for k in range(fingers + 1)]
-        gate_x = [x + 0.34 + length / 2 + pitch * k for k in range(fingers)]
-
-        for sx, net in zip(strip_x, strips):
-            if net is None:
-                continue
-            y = self.source_drain[net]
-            drawing.box("Metal1", sx - 0.08, self.floor, sx + 0.08, self.active + 0.05)
-            via1(sx, y)
-            reach((self, "source_drain"), y, net, sx)
-
-        for gx, net in zip(gate_x, gates):
-            contact = self.top + GATE_CONTACT
-            y = self.gate[net]
-            if finger_width < self.height:
-                drawing.box("GatPoly", gx - length / 2, self.active + finger_width, gx + length / 2, contact)
-            gate_contact(gx, contact)
-            drawing.box("Metal1", gx - 0.08, contact, gx + 0.08, self.ceiling)
-            via1(gx, y)
-            reach((self, "gate"), y, net, gx)
-
-        self.next_x = x + 0.30 + pitch * fingers + DEVICE_GAP
-        return strip_x, gate_x
-
-
-# ---- Substrate tie -----------------------------------------------------------------
-drawing.device("ptap1", TRUNK_X["vss"] - 0.39, 0.20, w=0.78e-6, l=0.78e-6)
-stacks.append(("vss", TRUNK_X["vss"], 0.59))
-
-# ---- Gate pull-downs, tail and inverter ------------------------------------------------
-logic_n = Row(1.40, ["sae_b", "tail", "dout", "vss", "dout_b"], ["latch_b", "sae", "sae_b", "latch"], 1.00,
-              [(0.13, 1)] * 6)
-logic_n.device("nmos", 0.13, ["dout", "vss"], ["latch_b"])
-logic_n.device("nmos", 0.13, ["dout", "vss"], ["sae_b"], width=0.30)
-logic_n.device("nmos", 0.13, ["tail", "vss"], ["sae"])
-logic_n.device("nmos", 0.13, ["sae_b", "vss"], ["sae"], width=0.30)
-logic_n.device("nmos", 0.13, ["vss", "dout_b"], ["sae_b"], width=0.30)
-logic_n.device("nmos", 0.13, ["vss", "dout_b"], ["latch"])
-
-# ---- Gate pull-ups, header and inverter ------------------------------------------------
-# The series pair of each gate shares its middle node through a Metal1 bridge.
-logic_p = Row(logic_n.ceiling + TRACK_PITCH + 0.40, ["sae_b", "head", "dout", "vdd", "dout_b"],
-              ["latch_b", "sae_b", "sae", "latch"], 1.00,
-              [(0.13, 1), (0.13, 1), (0.20, 1), (0.13, 1), (0.13, 1), (0.13, 1)])
-outer, _ = logic_p.device("pmos", 0.13, ["vdd", None], ["sae_b"])
-inner, _ = logic_p.device("pmos", 0.13, [None, "dout"], ["latch_b"])
-drawing.box("Metal1", outer[1], logic_p.active + 0.42, inner[0], logic_p.active + 0.58)
-logic_p.device("pmos", 0.20, ["head", "vdd"], ["sae_b"])
-logic_p.device("pmos", 0.13, ["sae_b", "vdd"], ["sae"], width=0.50)
-inner, _ = logic_p.device("pmos", 0.13, ["dout_b", None], ["latch"])
-outer, _ = logic_p.device("pmos", 0.13, [None, "vdd"], ["sae_b"])
-drawing.box("Metal1", inner[1], logic_p.active + 0.42, outer[0], logic_p.active + 0.58)
-
-# ---- Well tie under the core ---------------------------------------------------------
-LOW_TAP_Y = logic_p.ceiling + 0.30
-drawing.device("ntap1", TRUNK_X["vdd"] - 0.70, LOW_TAP_Y, w=1.0e-6, l=0.78e-6)
-stacks.append(("vdd", TRUNK_X["vdd"], LOW_TAP_Y + 0.39))
-drawing.box("NWell", 0.0, logic_n.ceiling + 0.50, WIDTH, LOW_TAP_Y + 1.02)
-
-# ---- Latch core, dummy A B A B dummy over dummy A B A B dummy ---------------------------
-# Each NMOS finger shares its gate with the PMOS finger above it, as in an
-# inverter, and the drain strips of both run through as one Metal1 column.
-# The row is its own mirror image with latch and latch_b exchanged, so both
-# latch nodes carry the same strips, neighbours and wire.
-VSS_Y    = LOW_TAP_Y + 1.00
-TAIL_Y   = VSS_Y + TRACK_PITCH
-N_BOTTOM = TAIL_Y + STRIP_TO_SD
-N_TOP    = N_BOTTOM + N_FINGER
-P_BOTTOM = N_TOP + CORE_GAP
-P_TOP    = P_BOTTOM + P_FINGER
-VDD_Y    = P_TOP + 0.40
-HEAD_Y   = VDD_Y + TRACK_PITCH
-BL_Y     = HEAD_Y + TRACK_PITCH
-BLB_Y    = BL_Y + TRACK_PITCH
-
-core_left = CENTRE - width_of([(LATCH_LENGTH, 1), (LATCH_LENGTH, 2), (LATCH_LENGTH, 2), (LATCH_LENGTH, 1)]) / 2
-pair_left = [core_left + 1.18 + DEVICE_GAP, core_left + 1.18 + 2.06 + 2 * DEVICE_GAP]
-dummy_left = [core_left, pair_left[1] + 2.06 + DEVICE_GAP]
-
-for left in pair_left:
-    drawing.device("nmos", left, N_BOTTOM, w=2 * N_FINGER * 1e-6, l=LATCH_LENGTH * 1e-6, ng=2)
-    drawing.device("pmos", left, P_BOTTOM, w=2 * P_FINGER * 1e-6, l=LATCH_LENGTH * 1e-6, ng=2)
-strips = [left + 0.15 + LATCH_PITCH * k for left in pair_left for k in range(3)]
-gates  = [left + 0.34 + LATCH_LENGTH / 2 + LATCH_PITCH * k for left in pair_left for k in range(2)]
-LATCH_X, LATCH_B_X = strips[0], strips[5]
-
-# shared gates and drain columns
-for gx in gates:
-    drawing.box("GatPoly", gx - LATCH_LENGTH / 2, N_TOP, gx + LATCH_LENGTH / 2, P_BOTTOM)
-for sx in (strips[0], strips[2], strips[3], strips[5]):
-    drawing.box("Metal1", sx - 0.08, N_TOP - 0.05, sx + 0.08, P_BOTTOM + 0.05)
-
-# side A gates are latch_b, joined low to the drain column on their right
-for gx, column in ((gates[0], strips[2]), (gates[2], strips[5])):
-    gate_contact(gx, N_TOP + LOW_PAD)
-    wire("Metal1", gx, N_TOP + LOW_PAD, column, N_TOP + LOW_PAD)
-
-# side B gates are latch, joined high to the drain column on their left
-for gx, column in ((gates[1], strips[0]), (gates[3], strips[3])):
-    gate_contact(gx, N_TOP + HIGH_PAD)
-    wire("Metal1", gx, N_TOP + HIGH_PAD, column, N_TOP + HIGH_PAD)
-
-# tail under the NMOS, head over the PMOS
-for sx in (strips[1], strips[4]):
-    wire("Metal1", sx, TAIL_Y, sx, N_BOTTOM)
-    via1(sx, TAIL_Y)
-    reach("core_tail", TAIL_Y, "tail", sx)
-    wire("Metal1", sx, P_TOP, sx, HEAD_Y)
-    via1(sx, HEAD_Y)
-    reach("core_head", HEAD_Y, "head", sx)
-
-# the two halves of each side joined over the NMOS, then to the trunks
-for net, y, (left, right) in (("latch", N_BOTTOM + 0.45, (strips[0], strips[3])),
-                              ("latch_b", N_BOTTOM + 1.05, (strips[2], strips[5]))):
-    via1(left, y)
-    via1(right, y)
-    drawing.box("Metal2", left - 0.145, y - 0.10, right + 0.145, y + 0.10)
-    stacks.append((net, LATCH_X if net == "latch" else LATCH_B_X, y))
-
-# ---- Core dummies ------------------------------------------------------------------------
-# Every terminal of a dummy sits on its rail, so LVS drops it. The gate
-# contacts face away from the core gap to keep the NMOS and PMOS dummy
-# gates apart.
-for left in dummy_left:
-    first, second = left + 0.15, left + 0.15 + LATCH_PITCH
-    gx = left + 0.34 + LATCH_LENGTH / 2
-    drawing.device("nmos", left, N_BOTTOM, w=N_FINGER * 1e-6, l=LATCH_LENGTH * 1e-6, ng=1)
-    drawing.device("pmos", left, P_BOTTOM, w=P_FINGER * 1e-6, l=LATCH_LENGTH * 1e-6, ng=1)
-
-    drawing.box("GatPoly", gx - LATCH_LENGTH / 2, VSS_Y, gx + LATCH_LENGTH / 2, N_BOTTOM)
-    gate_contact(gx, VSS_Y)
-    for sx in (first, second):
-        wire("Metal1", sx, VSS_Y, sx, N_BOTTOM)
-    wire("Metal1", first, VSS_Y, second, VSS_Y)
-    via1(first, VSS_Y)
-    reach("core_vss", VSS_Y, "vss", first)
-
-    gate_contact(gx, P_TOP + GATE_CONTACT)
-    for sx in (first, second):
-        wire("Metal1", sx, P_TOP, sx, P_TOP + GATE_CONTACT)
-    wire("Metal1", first, P_TOP + GATE_CONTACT, second, P_TOP + GATE_CONTACT)
-    wire("Metal1", first, VDD_Y, second, VDD_Y, half=0.105)
-    via1(first, VDD_Y)
-    reach("core_vdd", VDD_Y, "vdd", first)
-
-# ---- Isolation PMOS, dummy A B A B dummy -------------------------------------------------
-# Each drain sits straight over a latch drain column, so the columns run on
-# up in Metal1. Sources reach down to the bitline tracks and gates up to sae.
-ISO_BOTTOM = BLB_Y + STRIP_TO_SD
-ISO_TOP    = ISO_BOTTOM + ISO_FINGER
-SAE_Y      = ISO_TOP + GATE_CONTACT
-ISO_VDD_Y  = SAE_Y + TRACK_PITCH
-isolation = [
-    (strips[0], +1, "bl",  BL_Y),
-    (strips[2], -1, "blb", BLB_Y),
-    (strips[3], +1, "bl",  BL_Y),
-    (strips[5], -1, "blb", BLB_Y),
-]
-for drain, side, source, track_y in isolation:
-    left = drain - 0.15 if side > 0 else drain - 0.15 - ISO_PITCH
-    drawing.device("pmos", left, ISO_BOTTOM, w=ISO_FINGER * 1e-6, l=0.13e-6, ng=1)
-    wire("Metal1", drain, P_TOP, drain, ISO_BOTTOM)
-    sx = drain + side * ISO_PITCH
-    wire("Metal1", sx, track_y, sx, ISO_BOTTOM)
-    via1(sx, track_y)
-    reach("iso_source", track_y, source, sx)
-    gx = left + 0.34 + 0.065
-    gate_contact(gx, SAE_Y)
-    via1(gx, SAE_Y)
-    drawing.box("Metal1", gx - 0.145, SAE_Y - 0.105, gx + 0.145, SAE_Y + 0.215)
-    reach("iso_gate", SAE_Y, "sae", gx)
-
-# The dummy strips land on the vdd bridge of the core dummy below, because a
-# strip running up would pass the gate contact closer than the Metal1 space.
-iso_dummy_left = [strips[0] - 0.15 - DEVICE_GAP - 0.81, strips[5] + 0.15 + DEVICE_GAP]
-for left in iso_dummy_left:
-    gx = left + 0.34 + 0.065
-    drawing.device("pmos", left, ISO_BOTTOM, w=ISO_FINGER * 1e-6, l=0.13e-6, ng=1)
-    for sx in (left + 0.15, left + 0.15 + ISO_PITCH):
-        wire("Metal1", sx, VDD_Y, sx, ISO_BOTTOM)
-    gate_contact(gx, SAE_Y)
-    wire("Metal1", gx, SAE_Y, gx, ISO_VDD_Y)
-    via1(gx, ISO_VDD_Y)
-    reach("iso_vdd", ISO_VDD_Y, "vdd", gx)
-
-# one implant over the row, as the gaps are narrower than the pSD space
-drawing.box("pSD", iso_dummy_left[0] - 0.18, ISO_BOTTOM - 0.30, iso_dummy_left[1] + 0.99, ISO_TOP + 0.30)
-
-# ---- Well tie over the core ----------------------------------------------------------
-TAP_Y  = ISO_VDD_Y + 0.45
-HEIGHT = TAP_Y + 1.20
-drawing.device("ntap1", TRUNK_X["vdd"] - 0.70, TAP_Y, w=1.0e-6, l=0.78e-6)
-stacks.append(("vdd", TRUNK_X["vdd"], TAP_Y + 0.39))
-drawing.box("NWell", 0.0, N_TOP + 0.50, WIDTH, HEIGHT)
-
-# ---- Tracks out to their trunks ----------------------------------------------------------
-# The devices and trunks of a pair are mirrored about the centre, so both
-# nets of a pair get tracks of the same length without padding.
-TRUNK_X["latch"], TRUNK_X["latch_b"] = LATCH_X, LATCH_B_X
-for (band, net), span in spans.items():
-    span[1] = min(span[1], TRUNK_X[net])
-    span[2] = max(span[2], TRUNK_X[net])
-
-# ---- Metal2 tracks onto the Metal3 trunks -----------------------------------------------
-reach_y = {}
-for (band, net), (y, x1, x2) in spans.items():
-    drawing.device("via_stack", TRUNK_X[net], y, b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
-    x1, x2 = x1 - 0.145, x2 + 0.145
-    if x2 - x1 < TRACK_MINIMUM:
-        x2 = x1 + TRACK_MINIMUM
-    drawing.box("Metal2", x1, y - 0.10, x2, y + 0.10)
-    low, high = reach_y.get(net, (y, y))
-    reach_y[net] = (min(low, y), max(high, y))
-for net, x, y in stacks:
-    drawing.device("via_stack", x, y, b_layer="Metal1", t_layer="Metal3", vn_columns=1, vn_rows=1)
-    drawing.box("Metal2", x - 0.145, y - 0.26, x + 0.145, y + 0.26)
-    low, high = reach_y.get(net, (y, y))
-    reach_y[net] = (min(low, y), max(high, y))
-
-# ---- Trunks and ports --------------------------------------------------------------------
-# both trunks of a pair span the same height
-for pair in MATCHED:
-    low = min(reach_y[net][0] for net in pair)
-    high = max(reach_y[net][1] for net in pair)
-    for net in pair:
-        reach_y[net] = (low, high)
-for net, x in TRUNK_X.items():
-    y1, y2 = (0.0, HEIGHT) if net in THROUGH else (reach_y[net][0] - 0.10, reach_y[net][1] + 0.10)
-    if net in PORTS:
-        drawing.port("Metal3", net, x - 0.10, y1, x + 0.10, y2)
+def to_vdd(drawing, y, beside=False):
+    """Metal1 up to Metal3 and along to the vdd line."""
+    if beside:
+        tie_stack(drawing, y)
+        metal3(drawing, SPARE_X, y, CENTRE, y)
     else:
-        drawing.box("Metal3", x - 0.10, y1, x + 0.10, y2)
+        centre_stack(drawing, y)
+        pad(drawing, "Metal3", CENTRE - 0.145, PAD_RIGHT, y)
+    via3(drawing, CENTRE, y)
 
-drawing.write(sys.argv[1])
+
+def vss_rail(drawing, y, beside=False):
+    """Metal1 up to a Metal3 rail across the column, down the vss lines at both edges."""
+    (tie_stack if beside else centre_stack)(drawing, y)
+    box(drawing, "Metal3", -0.145, y - 0.10, WIDTH + 0.145, y + 0.10)
+    for edge in (0.0, WIDTH):
+        box(drawing, "Via3", edge - 0.095, y - 0.095, edge + 0.095, y + 0.095)
+
+
+# ---- Stack drawing ---------------------------------------------------------------------
+
+def place(drawing, stack):
+    instance = drawing.device(stack.pcell, 0, 0, 1, False, w=stack.finger * stack.fingers * 1e-6,
+                              l=stack.length * 1e-6, ng=stack.fingers)
+    active = instance.bbox(drawing.layer("Activ"))
+    instance.transform(pya.Trans(um(stack.left) - active.left, um(stack.bottom) - active.bottom))
+
+
+def contact(drawing, stack, index, side):
+    """Gate contact beyond the active; returns its x."""
+    x = stack.contact_x(side)
+    y = stack.gate(index)
+    half = max(stack.length / 2, 0.065)
+    box(drawing, "GatPoly", stack.side(side), y - half, x, y + half)
+    gate_contact(drawing, x, y)
+    return x
+
+
+def line(drawing, stack, side, y1, y2):
+    x = stack.line_x(side)
+    metal1(drawing, x, y1, x, y2)
+    return x
+
+
+def reach(drawing, stack, index, side):
+    """Metal1 from a strip out to the gate line on its side."""
+    y = stack.strip(index)
+    metal1(drawing, stack.side(side), y, stack.line_x(side), y)
+
+
+def stub(drawing, stack, index, x):
+    """Metal1 from a gate contact out to a track at x, with its via."""
+    y = stack.gate(index)
+    metal(drawing, "Metal1", stack.contact_x(-1 if x < CENTRE else 1), y, x, y, 0.105)
+    via1(drawing, x, y)
+
+
+def to_track(drawing, stack, index, x):
+    """Strip up to Metal3 on the centre line and along to the Metal2 track at x."""
+    y = stack.strip(index)
+    centre_stack(drawing, y)
+    metal3(drawing, CENTRE, y, x, y)
+    via2(drawing, x, y)
+    return y
+
+
+def dummy(drawing, stack, side):
+    """Gate and both strips of a one-finger dummy joined beside it; returns the Metal1 x span."""
+    place(drawing, stack)
+    x = contact(drawing, stack, 0, side)
+    outer = x + side * 0.13
+    box(drawing, "Metal1", outer, stack.strip(0) - 0.105, CENTRE - side * 0.145, stack.strip(1) + 0.105)
+    return outer
+
+
+def tap(drawing, pcell, y, length):
+    """Tie across the column, through both side edges."""
+    drawing.device(pcell, -0.45, y, w=(WIDTH + 0.90) * 1e-6, l=length * 1e-6)
+    return y + length / 2
+
+
+# ============================================================================
+# Layout
+# ============================================================================
+
+def draw(drawing):
+    """Every shape of the block, origin at its lower left corner."""
+    draw_outputs(drawing)
+    draw_latch(drawing)
+    draw_isolation(drawing)
+    draw_lines(drawing)
+
+
+def draw_outputs(drawing):
+    # ---- Substrate tie ----------------------------------------------------------
+    tie = tap(drawing, "ptap1", TIE_LOW, 0.30)
+    vss_rail(drawing, tie)
+
+    # ---- Pull-downs, gates latch_b latch latch latch_b --------------------------------
+    outer = dummy(drawing, NA_LOW, -1)
+    box(drawing, "Metal1", outer, tie, outer + 0.26, NA_LOW.strip(1))
+    place(drawing, NA)
+    for index, x in ((0, LEFT_X), (2, RIGHT_X), (4, LEFT_X)):
+        to_track(drawing, NA, index, x)
+    for index in (1, 3):
+        vss_rail(drawing, NA.strip(index))
+    for index in (0, 3):
+        contact(drawing, NA, index, -1)
+        stub(drawing, NA, index, OUTER_X)
+    for index in (1, 2):
+        contact(drawing, NA, index, +1)
+    line(drawing, NA, +1, NA.gate(1), NA.gate(2))
+    stub(drawing, NA, 1, OUTER_B_X)
+    dummy(drawing, NA_HIGH, -1)
+    vss_rail(drawing, NA_HIGH.strip(1))
+
+    # ---- Holders, every gate on sae_b ----------------------------------------------------
+    dummy(drawing, NB_LOW, +1)
+    vss_rail(drawing, NB_LOW.strip(0))
+    place(drawing, NB)
+    for index, x in ((0, LEFT_X), (2, RIGHT_X), (4, LEFT_X)):
+        to_track(drawing, NB, index, x)
+    for index in (1, 3):
+        vss_rail(drawing, NB.strip(index))
+    for index in range(5):
+        pad(drawing, "Metal1", CENTRE, CENTRE + 0.30, NB.strip(index), 0.105)
+    for index in range(4):
+        contact(drawing, NB, index, -1)
+    hold_via = (NB_LOW.bottom + NA_HIGH.top) / 2
+    x = line(drawing, NB, -1, hold_via, NB.gate(3))
+    metal(drawing, "Metal1", x, hold_via, INNER_X, hold_via, 0.105)
+    via1(drawing, INNER_X, hold_via)
+    dummy(drawing, NB_HIGH, +1)
+    vss_rail(drawing, NB_HIGH.strip(1))
+
+    # ---- Series pull-ups, A | B B | A ---------------------------------------------------
+    # Each A stack holds one pa and pb finger of dout with its own middle node,
+    # and the B stack both fingers of dout_b around one vdd strip.
+    dummy(drawing, P_LOW, +1)
+    to_vdd(drawing, P_LOW.strip(0))
+    for stack, vdd, out in ((P_A_LOW, 0, 2), (P_A_HIGH, 2, 0)):
+        place(drawing, stack)
+        to_vdd(drawing, stack.strip(vdd))
+        to_track(drawing, stack, out, LEFT_X)
+    place(drawing, P_B)
+    to_vdd(drawing, P_B.strip(2))
+
+    # the middle strips stand alone, so they are drawn a little taller for the minimum area
+    for stack, index in ((P_A_LOW, 1), (P_B, 1), (P_B, 3), (P_A_HIGH, 1)):
+        pad(drawing, "Metal1", stack.left, stack.right, stack.strip(index), 0.095)
+    for index in (0, 4):
+        to_track(drawing, P_B, index, RIGHT_X)
+
+    # sae_b on the left line, latch_b gates reached in poly under it
+    hold = [(P_A_LOW, 0), (P_B, 1), (P_B, 2), (P_A_HIGH, 1)]
+    for stack, index in hold:
+        contact(drawing, stack, index, -1)
+    x = P_A_LOW.line_x(-1)
+    metal1(drawing, x, P_A_LOW.gate(0), x, P_A_HIGH.gate(1))
+    for y in ((P_A_LOW.top + P_B.bottom) / 2, (P_B.top + P_A_HIGH.bottom) / 2):
+        metal(drawing, "Metal1", x, y, INNER_X, y, 0.105)
+        via1(drawing, INNER_X, y)
+    for stack, index in ((P_A_LOW, 1), (P_A_HIGH, 0)):
+        y = stack.gate(index)
+        x = LEFT_X - 0.10
+        box(drawing, "GatPoly", stack.left, y - 0.065, x, y + 0.065)
+        gate_contact(drawing, x, y)
+        metal(drawing, "Metal1", x, y, OUTER_X, y, 0.105)
+        via1(drawing, OUTER_X, y)
+
+    # latch gates of dout_b on the right line
+    for index in (0, 3):
+        contact(drawing, P_B, index, +1)
+    line(drawing, P_B, +1, P_B.gate(0), P_B.gate(3))
+    stub(drawing, P_B, 0, OUTER_B_X)
+    dummy(drawing, P_HIGH, +1)
+    to_vdd(drawing, P_HIGH.strip(1))
+
+    # ---- Well tie ------------------------------------------------------------------------
+    tie = tap(drawing, "ntap1", TIE_P, 0.52)
+    to_vdd(drawing, tie)
+
+
+def draw_latch(drawing):
+    # ---- Latch pull-ups, gates B A A B -------------------------------------------------------
+    outer = dummy(drawing, LP_LOW, -1)
+    box(drawing, "Metal1", outer, TIE_P + 0.26, outer + 0.26, LP_LOW.strip(1))
+    place(drawing, LP)
+    for index in (1, 2):
+        contact(drawing, LP, index, -1)
+    line(drawing, LP, -1, LP.strip(0), LP.strip(4))
+    for index in (0, 4):
+        reach(drawing, LP, index, -1)
+    stub(drawing, LP, 1, OUTER_X)
+    for index in (0, 3):
+        contact(drawing, LP, index, +1)
+    line(drawing, LP, +1, LP.gate(0), LP.gate(3))
+    reach(drawing, LP, 2, +1)
+    stub(drawing, LP, 0, OUTER_B_X)
+    for index in (1, 3):
+        via1(drawing, CENTRE, LP.strip(index))
+    outer = dummy(drawing, LP_HIGH, -1)
+    box(drawing, "Metal1", outer, LP_HIGH.strip(0), outer + 0.26, TIE_HEAD + 0.26)
+    tie = tap(drawing, "ntap1", TIE_HEAD, 0.52)
+    to_vdd(drawing, tie, beside=True)
+
+    # ---- Header and inverter ------------------------------------------------------------
+    place(drawing, HEAD)
+    via1(drawing, CENTRE, HEAD.strip(0))
+    track(drawing, CENTRE, LP.strip(1), HEAD.strip(0))
+    to_vdd(drawing, HEAD.strip(1))
+    place(drawing, INV_P)
+    to_vdd(drawing, INV_P.strip(0))
+    place(drawing, INV_N)
+    place(drawing, TAIL)
+    vss_rail(drawing, INV_N.strip(1))
+    pad(drawing, "Metal1", INNER_X + 0.05, CENTRE, INV_N.strip(1), 0.105)
+    vss_rail(drawing, TAIL.strip(0))
+
+    # sae_b on the left: both inverter drains and the header gate
+    x = INV_P.line_x(-1) - 0.30
+    contact(drawing, HEAD, 0, -1)
+    reach_y = (HEAD.top + INV_P.bottom) / 2
+    metal1(drawing, HEAD.contact_x(-1), HEAD.gate(0), x, HEAD.gate(0))
+    metal1(drawing, x, HEAD.gate(0), x, INV_N.strip(0))
+    for stack, index in ((INV_P, 1), (INV_N, 0)):
+        y = stack.strip(index)
+        metal1(drawing, stack.left, y, x, y)
+    metal(drawing, "Metal1", x, reach_y, INNER_X, reach_y, 0.105)
+    via1(drawing, INNER_X, reach_y)
+
+    # sae on the right: inverter and tail gates, up to the rail
+    x = TAIL.line_x(+1) + 0.10
+    for stack in (INV_P, INV_N, TAIL):
+        contact(drawing, stack, 0, +1)
+        metal1(drawing, stack.contact_x(+1), stack.gate(0), x, stack.gate(0))
+    metal1(drawing, x, INV_P.gate(0), x, TAIL.gate(0))
+    stack_via(drawing, x, RAIL_Y)
+    pad(drawing, "Metal2", x - 0.60, x + 0.145, RAIL_Y, 0.12)
+    box(drawing, "Metal3", 0.0, SAE_Y[0], WIDTH, SAE_Y[1])
+    via2(drawing, INNER_X, RAIL_Y)
+
+    # tail up the centre line
+    via1(drawing, CENTRE, TAIL.strip(1))
+    track(drawing, CENTRE, TAIL.strip(1), LN.strip(3))
+    tie = tap(drawing, "ptap1", TIE_TAIL, 0.30)
+    vss_rail(drawing, tie, beside=True)
+
+    # ---- Latch pull-downs, gates A B B A --------------------------------------------------
+    outer = dummy(drawing, LN_LOW, -1)
+    box(drawing, "Metal1", outer, tie, outer + 0.26, LN_LOW.strip(1))
+    place(drawing, LN)
+    for index in (0, 3):
+        contact(drawing, LN, index, -1)
+    line(drawing, LN, -1, LN.gate(0), LN.gate(3))
+    reach(drawing, LN, 2, -1)
+    stub(drawing, LN, 0, OUTER_X)
+    for index in (1, 2):
+        contact(drawing, LN, index, +1)
+    line(drawing, LN, +1, LN.strip(0), LN.strip(4))
+    for index in (0, 4):
+        reach(drawing, LN, index, +1)
+    stub(drawing, LN, 1, OUTER_B_X)
+    for index in (1, 3):
+        via1(drawing, CENTRE, LN.strip(index))
+    outer = dummy(drawing, LN_HIGH, -1)
+    box(drawing, "Metal1", outer, LN_HIGH.strip(0), outer + 0.26, TIE_LATCH + 0.15)
+    tie = tap(drawing, "ptap1", TIE_LATCH, 0.30)
+    vss_rail(drawing, tie, beside=True)
+
+
+def draw_isolation(drawing):
+    # ---- Isolation, A | B B | A ---------------------------------------------------------------
+    dummy(drawing, ISO_LOW, +1)
+    to_vdd(drawing, ISO_LOW.strip(0))
+    for stack, source, drain in ((ISO_A_LOW, 0, 1), (ISO_A_HIGH, 1, 0)):
+        place(drawing, stack)
+        to_track(drawing, stack, source, LEFT_X)
+        to_track(drawing, stack, drain, OUTER_B_X)
+    place(drawing, ISO_B)
+    to_track(drawing, ISO_B, 1, RIGHT_X)
+    for index in (0, 2):
+        to_track(drawing, ISO_B, index, OUTER_X)
+    gates = [(ISO_A_LOW, 0), (ISO_B, 0), (ISO_B, 1), (ISO_A_HIGH, 0)]
+    for stack, index in gates:
+        contact(drawing, stack, index, -1)
+    x = line(drawing, ISO_B, -1, ISO_A_LOW.gate(0), ISO_A_HIGH.gate(0))
+    for y in ((ISO_A_LOW.top + ISO_B.bottom) / 2,):
+        metal(drawing, "Metal1", x, y, INNER_X, y, 0.105)
+        via1(drawing, INNER_X, y)
+    dummy(drawing, ISO_HIGH, +1)
+    to_vdd(drawing, ISO_HIGH.strip(1))
+    tie = tap(drawing, "ntap1", TIE_ISO, 0.52)
+    to_vdd(drawing, tie)
+
+
+def draw_lines(drawing):
+    # ---- Wells and implant -----------------------------------------------------------------
+    for y1, y2 in (LOW_WELL_Y, HIGH_WELL_Y):
+        box(drawing, "NWell", -0.31, y1, WIDTH + 0.31, y2)
+    for first, last in ((P_LOW, P_HIGH), (LP_LOW, LP_HIGH), (HEAD, INV_P), (ISO_LOW, ISO_HIGH)):
+        box(drawing, "pSD", first.left - 0.30, first.bottom - 0.18, first.right + 0.30, last.top + 0.18)
+
+    # ---- Metal2 tracks ------------------------------------------------------------------
+    track(drawing, OUTER_X, NA.gate(0), ISO_B.strip(2))
+    track(drawing, OUTER_B_X, NA.gate(1), ISO_A_HIGH.strip(0))
+    box(drawing, "Metal2", BITLINE_X[0], 0.0, BITLINE_X[1], P_A_HIGH.strip(0) + 0.145)
+    box(drawing, "Metal2", WIDTH - BITLINE_X[1], 0.0, WIDTH - BITLINE_X[0], P_B.strip(4) + 0.145)
+    box(drawing, "Metal2", BITLINE_X[0], ISO_A_LOW.strip(0) - 0.145, BITLINE_X[1], HEIGHT)
+    box(drawing, "Metal2", WIDTH - BITLINE_X[1], ISO_B.strip(1) - 0.145, WIDTH - BITLINE_X[0], HEIGHT)
+    track(drawing, INNER_X, (NB_LOW.bottom + NA_HIGH.top) / 2, (HEAD.top + INV_P.bottom) / 2)
+    track(drawing, INNER_X, RAIL_Y, (ISO_A_LOW.top + ISO_B.bottom) / 2)
+
+    # ---- Metal4 through lines ----------------------------------------------------------------
+    for x1, x2 in (VSSA_LINE_X, (WIDTH + VSSA_LINE_X[0], WIDTH + VSSA_LINE_X[1]), VDD_LINE_X, DIN_LINE_X):
+        box(drawing, "Metal4", x1, 0.0, x2, HEIGHT)
+
+
+def draw_ports(drawing):
+    """Pins on the lines that carry each port; din is left unlabelled."""
+    drawing.port("Metal2", "bl", BITLINE_X[0], HEIGHT - 0.20, BITLINE_X[1], HEIGHT)
+    drawing.port("Metal2", "blb", WIDTH - BITLINE_X[1], HEIGHT - 0.20, WIDTH - BITLINE_X[0], HEIGHT)
+    drawing.port("Metal2", "dout", BITLINE_X[0], 0.0, BITLINE_X[1], 0.20)
+    drawing.port("Metal2", "dout_b", WIDTH - BITLINE_X[1], 0.0, WIDTH - BITLINE_X[0], 0.20)
+    drawing.port("Metal3", "sae", 0.0, SAE_Y[0], WIDTH, SAE_Y[1])
+    drawing.port("Metal4", "vdd", VDD_LINE_X[0], 0.0, VDD_LINE_X[1], HEIGHT)
+    drawing.port("Metal4", "vss", VSSA_LINE_X[0], 0.0, VSSA_LINE_X[1], HEIGHT)
+
+
+def sense_amp_cell(drawing, name="sense_amp_core"):
+    """The block as a cell of its own, for the column."""
+    return drawing.subcell(name, draw)
+
+
+if __name__ == "__main__":
+    drawing = Drawing("sense_amp")
+    draw(drawing)
+    draw_ports(drawing)
+    drawing.write(sys.argv[1])
