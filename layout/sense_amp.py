@@ -19,21 +19,27 @@ CENTRE = WIDTH / 2
 EDGE   = 0.40                        # top and bottom margins, through lines only
 GAP    = 0.25                        # active to active inside a group
 BREAK  = 0.50                        # active to active where a via lands between
-WELL   = 0.80                        # n-type to p-type active across a well edge
+WELL   = 0.70                        # n-type to p-type active across a well edge
 TAP    = 0.40                        # pull-up active to an n-well tie, clear of the implant
 
 # ---- Metal2 tracks along y (um) ------------------------------------------------
-OUTER_X   = 0.24                     # latch_b
+LATCH_X   = 0.24                     # beside dout, which rises with latch
 LEFT_X    = sum(BITLINE_X) / 2       # bl at the top, dout at the bottom
-INNER_X   = 1.10                     # sae over the rail, sae_b under it
+INNER_X   = 1.10                     # sae over the rail, sae_b under it, dout under the latch
+DOUT_X    = INNER_X                  # clear of the latch trunk beside BITLINE_X
+DOUT_B_X  = WIDTH - DOUT_X
+HOLD_X    = 0.74                     # Metal1 sae_b down the output stacks
+HOLD_VIA_X = 0.70
 SPARE_X   = WIDTH - INNER_X          # vss drops
 RIGHT_X   = WIDTH - LEFT_X           # blb at the top, dout_b at the bottom
-OUTER_B_X = WIDTH - OUTER_X          # latch
+LATCH_B_X = WIDTH - LATCH_X          # beside dout_b
 
 # ---- Gate contacts (um) ----------------------------------------------------------
 CONTACT_OUT = 0.30                   # active edge to the gate contact centre
 LINE_OUT    = 0.26                   # active edge to the Metal1 gate line centre
 PAD_RIGHT   = 2.26                   # Metal2 and Metal3 pads on the centre line end here
+TIE_INSET   = 0.25                   # side edge to a tie's active
+BURIED_LAYER = (32, 0)               # nBuLay, drawn by the kit's n-tie
 
 
 # ============================================================================
@@ -47,8 +53,9 @@ class Stack:
     wider strip pitch, and its left and right are those of the heads.
     """
 
-    def __init__(self, pcell, bottom, finger, length, fingers):
+    def __init__(self, pcell, bottom, finger, length, fingers, out=(CONTACT_OUT, LINE_OUT)):
         self.pcell = pcell
+        self.contact_out, self.line_out = out
         self.finger = finger
         self.length = length
         self.fingers = fingers
@@ -71,10 +78,10 @@ class Stack:
         return self.left if side < 0 else self.right
 
     def contact_x(self, side):
-        return self.side(side) + side * CONTACT_OUT
+        return self.side(side) + side * self.contact_out
 
     def line_x(self, side):
-        return self.side(side) + side * LINE_OUT
+        return self.side(side) + side * self.line_out
 
 
 def above(stack, gap=GAP):
@@ -85,23 +92,25 @@ def above(stack, gap=GAP):
 # Output stage: pull-downs na and holders nb as A B B A stacks, then the
 # series pull-ups, one pa and pb pair a finger, as A | B B | A.
 TIE_LOW     = EDGE + 0.05            # ptap under the outputs
+JOG_Y       = TIE_LOW + 0.15
 NA_LOW      = Stack("nmos", TIE_LOW + 0.30 + GAP, 0.5, 0.13, 1)
-NA          = Stack("nmos", above(NA_LOW), 0.5, 0.13, 4)
+NA          = Stack("nmos", above(NA_LOW), 0.5, 0.13, 4, (0.45, 0.50))
 NA_HIGH     = Stack("nmos", above(NA), 0.5, 0.13, 1)
-NB_LOW      = Stack("nmos", above(NA_HIGH, BREAK), 0.15, 0.13, 1)
-NB          = Stack("nmos", above(NB_LOW), 0.15, 0.13, 4)
+NB_LOW      = Stack("nmos", above(NA_HIGH), 0.15, 0.13, 1)
+NB          = Stack("nmos", above(NB_LOW), 0.15, 0.13, 4, (0.55, 0.72))
 NB_HIGH     = Stack("nmos", above(NB), 0.15, 0.13, 1)
 
 P_LOW       = Stack("pmos", above(NB_HIGH, WELL), 0.5, 0.13, 1)
-P_A_LOW     = Stack("pmos", above(P_LOW), 0.5, 0.13, 2)
-P_B         = Stack("pmos", above(P_A_LOW, BREAK), 0.5, 0.13, 4)
-P_A_HIGH    = Stack("pmos", above(P_B, BREAK), 0.5, 0.13, 2)
+P_A_LOW     = Stack("pmos", above(P_LOW), 0.5, 0.13, 2, (0.45, 0.62))
+P_B         = Stack("pmos", above(P_A_LOW), 0.5, 0.13, 4, (0.45, 0.62))
+P_A_HIGH    = Stack("pmos", above(P_B), 0.5, 0.13, 2, (0.45, 0.62))
 P_HIGH      = Stack("pmos", above(P_A_HIGH), 0.5, 0.13, 1)
 TIE_P       = above(P_HIGH, TAP)     # ntap between the output and latch pull-ups
 
-# Latch pull-ups, strips latch_b head latch head latch_b, gates B A A B
+# Latch pull-ups, strips latch_b head latch head latch_b, gates B A A B. The
+# gate lines stand off the active, clear of the sae_b track.
 LP_LOW      = Stack("pmos", TIE_P + 0.52 + TAP, 0.75, 0.50, 1)
-LP          = Stack("pmos", above(LP_LOW), 0.75, 0.50, 4)
+LP          = Stack("pmos", above(LP_LOW), 0.75, 0.50, 4, (0.45, 0.50))
 LP_HIGH     = Stack("pmos", above(LP), 0.75, 0.50, 1)
 TIE_HEAD    = above(LP_HIGH, TAP)
 
@@ -128,11 +137,12 @@ TIE_ISO     = above(ISO_HIGH, TAP)
 
 HEIGHT      = TIE_ISO + 0.52 + 0.24 + 0.62
 RAIL_Y      = (INV_P.top + INV_N.bottom) / 2
+HOLD_VIA_Y  = P_HIGH.gate(0)             # sae_b from its track onto the Metal1 line
 SAE_Y       = (RAIL_Y - 0.10, RAIL_Y + 0.10)
 
 # ---- Well bands (um) ----------------------------------------------------------------
-LOW_WELL_Y  = (P_LOW.bottom - 0.40, INV_P.top + 0.40)
-HIGH_WELL_Y = (ISO_LOW.bottom - 0.40, TIE_ISO + 0.52 + 0.24)
+LOW_WELL_Y  = (P_LOW.bottom - WELL / 2, INV_P.top + WELL / 2)
+HIGH_WELL_Y = (ISO_LOW.bottom - WELL / 2, TIE_ISO + 0.52 + 0.24)
 
 
 # ============================================================================
@@ -196,15 +206,24 @@ def centre_stack(drawing, y):
     pad(drawing, "Metal2", CENTRE - 0.145, PAD_RIGHT, y)
 
 
+def island(drawing, y):
+    """Metal1 up to Metal3 on the centre line, its Metal2 pad square between the output tracks."""
+    stack_via(drawing, CENTRE, y)
+    box(drawing, "Metal2", CENTRE - 0.18, y - 0.20, CENTRE + 0.18, y + 0.20)
+
+
 def tie_stack(drawing, y):
     """Metal1 up to Metal3 beside the centre line, for the ties."""
     stack_via(drawing, SPARE_X, y)
     pad(drawing, "Metal2", SPARE_X - 0.18, SPARE_X + 0.54, y, 0.12)
 
 
-def to_vdd(drawing, y, beside=False):
+def to_vdd(drawing, y, beside=False, island=False):
     """Metal1 up to Metal3 and along to the vdd line."""
-    if beside:
+    if island:
+        globals()["island"](drawing, y)
+        pad(drawing, "Metal3", CENTRE - 0.145, PAD_RIGHT, y)
+    elif beside:
         tie_stack(drawing, y)
         metal3(drawing, SPARE_X, y, CENTRE, y)
     else:
@@ -213,9 +232,10 @@ def to_vdd(drawing, y, beside=False):
     via3(drawing, CENTRE, y)
 
 
-def vss_rail(drawing, y, beside=False):
+def vss_rail(drawing, y, beside=False, via=True):
     """Metal1 up to a Metal3 rail across the column, down the vss lines at both edges."""
-    (tie_stack if beside else centre_stack)(drawing, y)
+    if via:
+        (tie_stack if beside else centre_stack)(drawing, y)
     box(drawing, "Metal3", -0.145, y - 0.10, WIDTH + 0.145, y + 0.10)
     for edge in (0.0, WIDTH):
         box(drawing, "Via3", edge - 0.095, y - 0.095, edge + 0.095, y + 0.095)
@@ -268,6 +288,14 @@ def to_track(drawing, stack, index, x):
     return y
 
 
+def to_output(drawing, stack, index, x):
+    """Strip through Via1 on the centre line and along Metal2 to an output track at x."""
+    y = stack.strip(index)
+    drawing.device("via_stack", CENTRE, y, b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
+    metal(drawing, "Metal2", CENTRE, y, x, y, 0.10)
+    return y
+
+
 def dummy(drawing, stack, side):
     """Gate and both strips of a one-finger dummy joined beside it; returns the Metal1 x span."""
     place(drawing, stack)
@@ -278,8 +306,17 @@ def dummy(drawing, stack, side):
 
 
 def tap(drawing, pcell, y, length):
-    """Tie across the column, through both side edges."""
-    drawing.device(pcell, -0.45, y, w=(WIDTH + 0.90) * 1e-6, l=length * 1e-6)
+    """Tie across the column, its contacts clear of the side edges.
+
+    The mirrored neighbour's contacts would not fall on these, so the tie
+    stops short of each edge. An n-tie's buried layer is carried across both
+    edges instead, where it meets the neighbour's (NBL.b).
+    """
+    drawing.device(pcell, TIE_INSET, y, w=(WIDTH - 2 * TIE_INSET) * 1e-6, l=length * 1e-6)
+    if pcell == "ntap1":
+        for edge in (0.0, WIDTH):
+            shape = pya.Box(um(edge - 0.30), um(y - 0.24), um(edge + 0.30), um(y + length + 0.24))
+            drawing.top.shapes(drawing.layout.layer(*BURIED_LAYER)).insert(shape)
     return y + length / 2
 
 
@@ -298,87 +335,87 @@ def draw(drawing):
 def draw_outputs(drawing):
     # ---- Substrate tie ----------------------------------------------------------
     tie = tap(drawing, "ptap1", TIE_LOW, 0.30)
-    vss_rail(drawing, tie)
+    island(drawing, tie)
+    vss_rail(drawing, tie, via=False)
 
     # ---- Pull-downs, gates latch_b latch latch latch_b --------------------------------
     outer = dummy(drawing, NA_LOW, -1)
     box(drawing, "Metal1", outer, tie, outer + 0.26, NA_LOW.strip(1))
     place(drawing, NA)
-    for index, x in ((0, LEFT_X), (2, RIGHT_X), (4, LEFT_X)):
-        to_track(drawing, NA, index, x)
+    for index, x in ((0, DOUT_X), (2, DOUT_B_X), (4, DOUT_X)):
+        to_output(drawing, NA, index, x)
     for index in (1, 3):
-        vss_rail(drawing, NA.strip(index))
+        island(drawing, NA.strip(index))
+        vss_rail(drawing, NA.strip(index), via=False)
     for index in (0, 3):
-        contact(drawing, NA, index, -1)
-        stub(drawing, NA, index, OUTER_X)
-    for index in (1, 2):
         contact(drawing, NA, index, +1)
-    line(drawing, NA, +1, NA.gate(1), NA.gate(2))
-    stub(drawing, NA, 1, OUTER_B_X)
+    line(drawing, NA, +1, NA.gate(0), NA.gate(3))
+    stub(drawing, NA, 0, LATCH_B_X)
+    for index in (1, 2):
+        contact(drawing, NA, index, -1)
+    line(drawing, NA, -1, NA.gate(1), NA.gate(2))
+    stub(drawing, NA, 1, LATCH_X)
     dummy(drawing, NA_HIGH, -1)
-    vss_rail(drawing, NA_HIGH.strip(1))
+    island(drawing, NA_HIGH.strip(1))
+    vss_rail(drawing, NA_HIGH.strip(1), via=False)
 
     # ---- Holders, every gate on sae_b ----------------------------------------------------
     dummy(drawing, NB_LOW, +1)
-    vss_rail(drawing, NB_LOW.strip(0))
+    island(drawing, NB_LOW.strip(1))
+    vss_rail(drawing, NB_LOW.strip(1), via=False)
     place(drawing, NB)
-    for index, x in ((0, LEFT_X), (2, RIGHT_X), (4, LEFT_X)):
-        to_track(drawing, NB, index, x)
+    for index, x in ((0, DOUT_X), (2, DOUT_B_X), (4, DOUT_X)):
+        to_output(drawing, NB, index, x)
     for index in (1, 3):
-        vss_rail(drawing, NB.strip(index))
+        island(drawing, NB.strip(index))
+        vss_rail(drawing, NB.strip(index), via=False)
     for index in range(5):
         pad(drawing, "Metal1", CENTRE, CENTRE + 0.30, NB.strip(index), 0.105)
     for index in range(4):
         contact(drawing, NB, index, -1)
-    hold_via = (NB_LOW.bottom + NA_HIGH.top) / 2
-    x = line(drawing, NB, -1, hold_via, NB.gate(3))
-    metal(drawing, "Metal1", x, hold_via, INNER_X, hold_via, 0.105)
-    via1(drawing, INNER_X, hold_via)
     dummy(drawing, NB_HIGH, +1)
-    vss_rail(drawing, NB_HIGH.strip(1))
+    island(drawing, NB_HIGH.strip(1))
+    vss_rail(drawing, NB_HIGH.strip(1), via=False)
 
     # ---- Series pull-ups, A | B B | A ---------------------------------------------------
     # Each A stack holds one pa and pb finger of dout with its own middle node,
     # and the B stack both fingers of dout_b around one vdd strip.
     dummy(drawing, P_LOW, +1)
-    to_vdd(drawing, P_LOW.strip(0))
+    to_vdd(drawing, P_LOW.strip(0), island=True)
     for stack, vdd, out in ((P_A_LOW, 0, 2), (P_A_HIGH, 2, 0)):
         place(drawing, stack)
-        to_vdd(drawing, stack.strip(vdd))
-        to_track(drawing, stack, out, LEFT_X)
+        to_vdd(drawing, stack.strip(vdd), island=True)
+        to_output(drawing, stack, out, DOUT_X)
     place(drawing, P_B)
-    to_vdd(drawing, P_B.strip(2))
+    to_vdd(drawing, P_B.strip(2), island=True)
+    for index in (0, 4):
+        to_output(drawing, P_B, index, DOUT_B_X)
 
     # the middle strips stand alone, so they are drawn a little taller for the minimum area
     for stack, index in ((P_A_LOW, 1), (P_B, 1), (P_B, 3), (P_A_HIGH, 1)):
         pad(drawing, "Metal1", stack.left, stack.right, stack.strip(index), 0.095)
-    for index in (0, 4):
-        to_track(drawing, P_B, index, RIGHT_X)
 
-    # sae_b on the left line, latch_b gates reached in poly under it
-    hold = [(P_A_LOW, 0), (P_B, 1), (P_B, 2), (P_A_HIGH, 1)]
-    for stack, index in hold:
+    # sae_b on a Metal1 line down to the holders, clear of the output tracks;
+    # the latch gates of dout_b are reached in poly under it
+    for stack, index in ((P_A_LOW, 0), (P_B, 1), (P_B, 2), (P_A_HIGH, 1)):
         contact(drawing, stack, index, -1)
-    x = P_A_LOW.line_x(-1)
-    metal1(drawing, x, P_A_LOW.gate(0), x, P_A_HIGH.gate(1))
-    for y in ((P_A_LOW.top + P_B.bottom) / 2, (P_B.top + P_A_HIGH.bottom) / 2):
-        metal(drawing, "Metal1", x, y, INNER_X, y, 0.105)
-        via1(drawing, INNER_X, y)
-    for stack, index in ((P_A_LOW, 1), (P_A_HIGH, 0)):
-        y = stack.gate(index)
-        x = LEFT_X - 0.10
-        box(drawing, "GatPoly", stack.left, y - 0.065, x, y + 0.065)
-        gate_contact(drawing, x, y)
-        metal(drawing, "Metal1", x, y, OUTER_X, y, 0.105)
-        via1(drawing, OUTER_X, y)
-
-    # latch gates of dout_b on the right line
+    metal1(drawing, HOLD_X, NB.gate(0), HOLD_X, HOLD_VIA_Y)
+    via1(drawing, HOLD_VIA_X, HOLD_VIA_Y)
+    box(drawing, "Metal2", HOLD_VIA_X - 0.145, HOLD_VIA_Y - 0.145, INNER_X + 0.10, HOLD_VIA_Y + 0.145)
     for index in (0, 3):
-        contact(drawing, P_B, index, +1)
-    line(drawing, P_B, +1, P_B.gate(0), P_B.gate(3))
-    stub(drawing, P_B, 0, OUTER_B_X)
+        y = P_B.gate(index)
+        x = LATCH_X + 0.11
+        box(drawing, "GatPoly", P_B.left, y - 0.065, x, y + 0.065)
+        gate_contact(drawing, x, y)
+        via1(drawing, LATCH_X, y)
+        box(drawing, "Metal1", LATCH_X - 0.145, y - 0.125, x + 0.13, y + 0.125)
+
+    # latch_b gates of dout on the right
+    for stack, index in ((P_A_LOW, 1), (P_A_HIGH, 0)):
+        contact(drawing, stack, index, +1)
+        stub(drawing, stack, index, LATCH_B_X)
     dummy(drawing, P_HIGH, +1)
-    to_vdd(drawing, P_HIGH.strip(1))
+    to_vdd(drawing, P_HIGH.strip(1), island=True)
 
     # ---- Well tie ------------------------------------------------------------------------
     tie = tap(drawing, "ntap1", TIE_P, 0.52)
@@ -390,17 +427,17 @@ def draw_latch(drawing):
     outer = dummy(drawing, LP_LOW, -1)
     box(drawing, "Metal1", outer, TIE_P + 0.26, outer + 0.26, LP_LOW.strip(1))
     place(drawing, LP)
-    for index in (1, 2):
-        contact(drawing, LP, index, -1)
-    line(drawing, LP, -1, LP.strip(0), LP.strip(4))
-    for index in (0, 4):
-        reach(drawing, LP, index, -1)
-    stub(drawing, LP, 1, OUTER_X)
     for index in (0, 3):
+        contact(drawing, LP, index, -1)
+    line(drawing, LP, -1, LP.gate(0), LP.gate(3))
+    reach(drawing, LP, 2, -1)
+    stub(drawing, LP, 0, LATCH_X)
+    for index in (1, 2):
         contact(drawing, LP, index, +1)
-    line(drawing, LP, +1, LP.gate(0), LP.gate(3))
-    reach(drawing, LP, 2, +1)
-    stub(drawing, LP, 0, OUTER_B_X)
+    line(drawing, LP, +1, LP.strip(0), LP.strip(4))
+    for index in (0, 4):
+        reach(drawing, LP, index, +1)
+    stub(drawing, LP, 1, LATCH_B_X)
     for index in (1, 3):
         via1(drawing, CENTRE, LP.strip(index))
     outer = dummy(drawing, LP_HIGH, -1)
@@ -454,17 +491,17 @@ def draw_latch(drawing):
     outer = dummy(drawing, LN_LOW, -1)
     box(drawing, "Metal1", outer, tie, outer + 0.26, LN_LOW.strip(1))
     place(drawing, LN)
-    for index in (0, 3):
-        contact(drawing, LN, index, -1)
-    line(drawing, LN, -1, LN.gate(0), LN.gate(3))
-    reach(drawing, LN, 2, -1)
-    stub(drawing, LN, 0, OUTER_X)
     for index in (1, 2):
-        contact(drawing, LN, index, +1)
-    line(drawing, LN, +1, LN.strip(0), LN.strip(4))
+        contact(drawing, LN, index, -1)
+    line(drawing, LN, -1, LN.strip(0), LN.strip(4))
     for index in (0, 4):
-        reach(drawing, LN, index, +1)
-    stub(drawing, LN, 1, OUTER_B_X)
+        reach(drawing, LN, index, -1)
+    stub(drawing, LN, 1, LATCH_X)
+    for index in (0, 3):
+        contact(drawing, LN, index, +1)
+    line(drawing, LN, +1, LN.gate(0), LN.gate(3))
+    reach(drawing, LN, 2, +1)
+    stub(drawing, LN, 0, LATCH_B_X)
     for index in (1, 3):
         via1(drawing, CENTRE, LN.strip(index))
     outer = dummy(drawing, LN_HIGH, -1)
@@ -480,11 +517,11 @@ def draw_isolation(drawing):
     for stack, source, drain in ((ISO_A_LOW, 0, 1), (ISO_A_HIGH, 1, 0)):
         place(drawing, stack)
         to_track(drawing, stack, source, LEFT_X)
-        to_track(drawing, stack, drain, OUTER_B_X)
+        to_track(drawing, stack, drain, LATCH_X)
     place(drawing, ISO_B)
     to_track(drawing, ISO_B, 1, RIGHT_X)
     for index in (0, 2):
-        to_track(drawing, ISO_B, index, OUTER_X)
+        to_track(drawing, ISO_B, index, LATCH_B_X)
     gates = [(ISO_A_LOW, 0), (ISO_B, 0), (ISO_B, 1), (ISO_A_HIGH, 0)]
     for stack, index in gates:
         contact(drawing, stack, index, -1)
@@ -506,13 +543,18 @@ def draw_lines(drawing):
         box(drawing, "pSD", first.left - 0.30, first.bottom - 0.18, first.right + 0.30, last.top + 0.18)
 
     # ---- Metal2 tracks ------------------------------------------------------------------
-    track(drawing, OUTER_X, NA.gate(0), ISO_B.strip(2))
-    track(drawing, OUTER_B_X, NA.gate(1), ISO_A_HIGH.strip(0))
-    box(drawing, "Metal2", BITLINE_X[0], 0.0, BITLINE_X[1], P_A_HIGH.strip(0) + 0.145)
-    box(drawing, "Metal2", WIDTH - BITLINE_X[1], 0.0, WIDTH - BITLINE_X[0], P_B.strip(4) + 0.145)
+    track(drawing, LATCH_X, NA.gate(1), ISO_A_HIGH.strip(0))
+    track(drawing, LATCH_B_X, NA.gate(0), ISO_B.strip(2))
     box(drawing, "Metal2", BITLINE_X[0], ISO_A_LOW.strip(0) - 0.145, BITLINE_X[1], HEIGHT)
-    box(drawing, "Metal2", WIDTH - BITLINE_X[1], ISO_B.strip(1) - 0.145, WIDTH - BITLINE_X[0], HEIGHT)
-    track(drawing, INNER_X, (NB_LOW.bottom + NA_HIGH.top) / 2, (HEAD.top + INV_P.bottom) / 2)
+    box(drawing, "Metal2", WIDTH - BITLINE_X[1], ISO_A_LOW.strip(0) - 0.145, WIDTH - BITLINE_X[0], HEIGHT)
+    track(drawing, INNER_X, HOLD_VIA_Y, (HEAD.top + INV_P.bottom) / 2)
+
+    # dout and dout_b leave on BITLINE_X and step in to their own tracks
+    for x1, x2, track_x, top in ((BITLINE_X[0], BITLINE_X[1], DOUT_X, P_A_HIGH.strip(0)),
+                                 (WIDTH - BITLINE_X[1], WIDTH - BITLINE_X[0], DOUT_B_X, P_B.strip(4))):
+        box(drawing, "Metal2", x1, 0.0, x2, JOG_Y + 0.10)
+        metal(drawing, "Metal2", (x1 + x2) / 2, JOG_Y, track_x, JOG_Y, 0.10)
+        track(drawing, track_x, JOG_Y, top)
     track(drawing, INNER_X, RAIL_Y, (ISO_A_LOW.top + ISO_B.bottom) / 2)
 
     # ---- Metal4 through lines ----------------------------------------------------------------
