@@ -28,9 +28,9 @@ LEFT_X    = sum(BITLINE_X) / 2       # bl at the top, dout at the bottom
 INNER_X   = 1.10                     # sae over the rail, sae_b under it, dout under the latch
 DOUT_X    = INNER_X                  # clear of the latch trunk beside BITLINE_X
 DOUT_B_X  = WIDTH - DOUT_X
-HOLD_X    = 0.74                     # Metal1 sae_b down the output stacks
-HOLD_VIA_X = 0.70
-SPARE_X   = WIDTH - INNER_X          # vss drops
+HOLD_X    = 0.87                     # Metal1 sae_b down the output stacks, clear of the latch trunk
+HOLD_VIA_X = HOLD_X
+SPARE_X   = WIDTH - INNER_X          # mirror spurs of sae and sae_b
 RIGHT_X   = WIDTH - LEFT_X           # blb at the top, dout_b at the bottom
 LATCH_B_X = WIDTH - LATCH_X          # beside dout_b
 
@@ -116,7 +116,7 @@ TIE_HEAD    = above(LP_HIGH, TAP)
 
 # Enables: header, inverter, sae rail across the well edge, inverter, tail
 HEAD        = Stack("pmos", TIE_HEAD + 0.52 + TAP, 1.0, 0.20, 1)
-INV_P       = Stack("pmos", above(HEAD, BREAK), 0.5, 0.13, 1)
+INV_P       = Stack("pmos", above(HEAD, BREAK + 0.15), 0.5, 0.13, 1)
 INV_N       = Stack("nmos", above(INV_P, 2 * WELL), 0.3, 0.13, 1)
 TAIL        = Stack("nmos", above(INV_N), 1.0, 0.13, 1)
 TIE_TAIL    = above(TAIL)
@@ -419,7 +419,7 @@ def draw_outputs(drawing):
 
     # ---- Well tie ------------------------------------------------------------------------
     tie = tap(drawing, "ntap1", TIE_P, 0.52)
-    to_vdd(drawing, tie)
+    to_vdd(drawing, tie, island=True)
 
 
 def draw_latch(drawing):
@@ -443,23 +443,26 @@ def draw_latch(drawing):
     outer = dummy(drawing, LP_HIGH, -1)
     box(drawing, "Metal1", outer, LP_HIGH.strip(0), outer + 0.26, TIE_HEAD + 0.26)
     tie = tap(drawing, "ntap1", TIE_HEAD, 0.52)
-    to_vdd(drawing, tie, beside=True)
 
     # ---- Header and inverter ------------------------------------------------------------
     place(drawing, HEAD)
     via1(drawing, CENTRE, HEAD.strip(0))
     track(drawing, CENTRE, LP.strip(1), HEAD.strip(0))
-    to_vdd(drawing, HEAD.strip(1))
+    to_vdd(drawing, HEAD.strip(1), island=True)
+    x = HEAD.line_x(+1)
+    reach(drawing, HEAD, 1, +1)
+    metal1(drawing, x, TIE_HEAD + 0.26, x, HEAD.strip(1))
     place(drawing, INV_P)
     to_vdd(drawing, INV_P.strip(0))
     place(drawing, INV_N)
     place(drawing, TAIL)
-    vss_rail(drawing, INV_N.strip(1))
     pad(drawing, "Metal1", INNER_X + 0.05, CENTRE, INV_N.strip(1), 0.105)
-    vss_rail(drawing, TAIL.strip(0))
+    box(drawing, "Metal1", INNER_X + 0.05, INV_N.strip(1), INV_N.left + 0.04, TAIL.strip(0))
+    island(drawing, INV_N.strip(1))
+    vss_rail(drawing, INV_N.strip(1), via=False)
 
     # sae_b on the left: both inverter drains and the header gate
-    x = INV_P.line_x(-1) - 0.30
+    x = HEAD.line_x(-1)
     contact(drawing, HEAD, 0, -1)
     reach_y = (HEAD.top + INV_P.bottom) / 2
     metal1(drawing, HEAD.contact_x(-1), HEAD.gate(0), x, HEAD.gate(0))
@@ -469,6 +472,9 @@ def draw_latch(drawing):
         metal1(drawing, stack.left, y, x, y)
     metal(drawing, "Metal1", x, reach_y, INNER_X, reach_y, 0.105)
     via1(drawing, INNER_X, reach_y)
+    for track_x in (INNER_X, SPARE_X):
+        via2(drawing, track_x, reach_y)
+    metal3(drawing, INNER_X, reach_y, SPARE_X, reach_y)
 
     # sae on the right: inverter and tail gates, up to the rail
     x = TAIL.line_x(+1) + 0.10
@@ -485,7 +491,9 @@ def draw_latch(drawing):
     via1(drawing, CENTRE, TAIL.strip(1))
     track(drawing, CENTRE, TAIL.strip(1), LN.strip(3))
     tie = tap(drawing, "ptap1", TIE_TAIL, 0.30)
-    vss_rail(drawing, tie, beside=True)
+    x = TAIL.line_x(-1)
+    reach(drawing, TAIL, 0, -1)
+    metal1(drawing, x, TAIL.strip(0), x, tie)
 
     # ---- Latch pull-downs, gates A B B A --------------------------------------------------
     outer = dummy(drawing, LN_LOW, -1)
@@ -507,13 +515,14 @@ def draw_latch(drawing):
     outer = dummy(drawing, LN_HIGH, -1)
     box(drawing, "Metal1", outer, LN_HIGH.strip(0), outer + 0.26, TIE_LATCH + 0.15)
     tie = tap(drawing, "ptap1", TIE_LATCH, 0.30)
-    vss_rail(drawing, tie, beside=True)
+    island(drawing, tie)
+    vss_rail(drawing, tie, via=False)
 
 
 def draw_isolation(drawing):
     # ---- Isolation, A | B B | A ---------------------------------------------------------------
     dummy(drawing, ISO_LOW, +1)
-    to_vdd(drawing, ISO_LOW.strip(0))
+    to_vdd(drawing, ISO_LOW.strip(1), island=True)
     for stack, source, drain in ((ISO_A_LOW, 0, 1), (ISO_A_HIGH, 1, 0)):
         place(drawing, stack)
         to_track(drawing, stack, source, LEFT_X)
@@ -544,10 +553,15 @@ def draw_lines(drawing):
 
     # ---- Metal2 tracks ------------------------------------------------------------------
     track(drawing, LATCH_X, NA.gate(1), ISO_A_HIGH.strip(0))
-    track(drawing, LATCH_B_X, NA.gate(0), ISO_B.strip(2))
+    track(drawing, LATCH_B_X, NA.gate(0), ISO_A_HIGH.strip(0))
     box(drawing, "Metal2", BITLINE_X[0], ISO_A_LOW.strip(0) - 0.145, BITLINE_X[1], HEIGHT)
     box(drawing, "Metal2", WIDTH - BITLINE_X[1], ISO_A_LOW.strip(0) - 0.145, WIDTH - BITLINE_X[0], HEIGHT)
     track(drawing, INNER_X, HOLD_VIA_Y, (HEAD.top + INV_P.bottom) / 2)
+
+    # sae and sae_b pass the latch rows on the left, so each has a spur of the
+    # same run on the right, to load latch and latch_b alike
+    track(drawing, SPARE_X, HOLD_VIA_Y, (HEAD.top + INV_P.bottom) / 2)
+    track(drawing, SPARE_X, RAIL_Y, ISO_LOW.strip(1) - 0.615)
 
     # dout and dout_b leave on BITLINE_X and step in to their own tracks
     for x1, x2, track_x, top in ((BITLINE_X[0], BITLINE_X[1], DOUT_X, P_A_HIGH.strip(0)),
