@@ -24,17 +24,16 @@ TAP    = 0.40                        # pull-up active to an n-well tie, clear of
 
 # ---- Metal2 tracks along y (um) ------------------------------------------------
 LATCH_X   = 0.24                     # beside dout, which rises with latch
-LEFT_X    = sum(BITLINE_X) / 2       # bl at the top, dout at the bottom
-INNER_X   = 1.10                     # sae over the rail, sae_b under it, dout under the latch
+BL_X      = sum(BITLINE_X) / 2       # bl over the isolation stacks
+INNER_X   = 1.10                     # sae above the rail, sae_b below it, dout in the output stacks
 DOUT_X    = INNER_X                  # clear of the latch trunk beside BITLINE_X
 DOUT_B_X  = WIDTH - DOUT_X
 HOLD_X    = 0.87                     # Metal1 sae_b down the output stacks, clear of the latch trunk
-HOLD_VIA_X = HOLD_X
 SPARE_X   = WIDTH - INNER_X          # mirror spurs of sae and sae_b
-RIGHT_X   = WIDTH - LEFT_X           # blb at the top, dout_b at the bottom
+BLB_X     = WIDTH - BL_X
 LATCH_B_X = WIDTH - LATCH_X          # beside dout_b
 
-# ---- Gate contacts (um) ----------------------------------------------------------
+# ---- Stack wiring (um) ------------------------------------------------------------
 CONTACT_OUT = 0.30                   # active edge to the gate contact centre
 LINE_OUT    = 0.26                   # active edge to the Metal1 gate line centre
 PAD_RIGHT   = 2.26                   # Metal2 and Metal3 pads on the centre line end here
@@ -114,7 +113,8 @@ LP          = Stack("pmos", above(LP_LOW), 0.75, 0.50, 4, (0.45, 0.50))
 LP_HIGH     = Stack("pmos", above(LP), 0.75, 0.50, 1)
 TIE_HEAD    = above(LP_HIGH, TAP)
 
-# Enables: header, inverter, sae rail across the well edge, inverter, tail
+# Enables: header, inverter, sae rail across the well edge, inverter, tail.
+# The gap over the header is wider, for the Metal3 that ties the sae_b spur.
 HEAD        = Stack("pmos", TIE_HEAD + 0.52 + TAP, 1.0, 0.20, 1)
 INV_P       = Stack("pmos", above(HEAD, BREAK + 0.15), 0.5, 0.13, 1)
 INV_N       = Stack("nmos", above(INV_P, 2 * WELL), 0.3, 0.13, 1)
@@ -137,8 +137,13 @@ TIE_ISO     = above(ISO_HIGH, TAP)
 
 HEIGHT      = TIE_ISO + 0.52 + 0.24 + 0.62
 RAIL_Y      = (INV_P.top + INV_N.bottom) / 2
-HOLD_VIA_Y  = P_HIGH.gate(0)             # sae_b from its track onto the Metal1 line
 SAE_Y       = (RAIL_Y - 0.10, RAIL_Y + 0.10)
+
+# ---- Vias of sae and sae_b between the stacks (um) ---------------------------------------
+HOLD_VIA_Y  = P_HIGH.gate(0)         # sae_b track onto the Metal1 line
+HEAD_VIA_Y  = (HEAD.top + INV_P.bottom) / 2
+ISO_VIA_Y   = (ISO_A_LOW.top + ISO_B.bottom) / 2
+SPUR_TOP    = ISO_LOW.strip(1) - 0.615   # sae spur, clear of the isolation dummy's vdd pad
 
 # ---- Well bands (um) ----------------------------------------------------------------
 LOW_WELL_Y  = (P_LOW.bottom - WELL / 2, INV_P.top + WELL / 2)
@@ -187,8 +192,8 @@ def via3(drawing, x, y):
     box(drawing, "Metal3", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
 
 
-def stack_via(drawing, x, y, top="Metal3"):
-    drawing.device("via_stack", x, y, b_layer="Metal1", t_layer=top, vn_columns=1, vn_rows=1)
+def stack_via(drawing, x, y):
+    drawing.device("via_stack", x, y, b_layer="Metal1", t_layer="Metal3", vn_columns=1, vn_rows=1)
 
 
 def gate_contact(drawing, x, y):
@@ -212,30 +217,16 @@ def island(drawing, y):
     box(drawing, "Metal2", CENTRE - 0.18, y - 0.20, CENTRE + 0.18, y + 0.20)
 
 
-def tie_stack(drawing, y):
-    """Metal1 up to Metal3 beside the centre line, for the ties."""
-    stack_via(drawing, SPARE_X, y)
-    pad(drawing, "Metal2", SPARE_X - 0.18, SPARE_X + 0.54, y, 0.12)
-
-
-def to_vdd(drawing, y, beside=False, island=False):
-    """Metal1 up to Metal3 and along to the vdd line."""
-    if island:
-        globals()["island"](drawing, y)
-        pad(drawing, "Metal3", CENTRE - 0.145, PAD_RIGHT, y)
-    elif beside:
-        tie_stack(drawing, y)
-        metal3(drawing, SPARE_X, y, CENTRE, y)
-    else:
-        centre_stack(drawing, y)
-        pad(drawing, "Metal3", CENTRE - 0.145, PAD_RIGHT, y)
+def to_vdd(drawing, y, square=False):
+    """Metal1 up to the vdd line on the centre line; its Metal3 pad grows right for the minimum area."""
+    (island if square else centre_stack)(drawing, y)
+    pad(drawing, "Metal3", CENTRE - 0.145, PAD_RIGHT, y)
     via3(drawing, CENTRE, y)
 
 
-def vss_rail(drawing, y, beside=False, via=True):
+def vss_rail(drawing, y, square=False):
     """Metal1 up to a Metal3 rail across the column, down the vss lines at both edges."""
-    if via:
-        (tie_stack if beside else centre_stack)(drawing, y)
+    (island if square else centre_stack)(drawing, y)
     box(drawing, "Metal3", -0.145, y - 0.10, WIDTH + 0.145, y + 0.10)
     for edge in (0.0, WIDTH):
         box(drawing, "Via3", edge - 0.095, y - 0.095, edge + 0.095, y + 0.095)
@@ -285,7 +276,6 @@ def to_track(drawing, stack, index, x):
     centre_stack(drawing, y)
     metal3(drawing, CENTRE, y, x, y)
     via2(drawing, x, y)
-    return y
 
 
 def to_output(drawing, stack, index, x):
@@ -293,11 +283,10 @@ def to_output(drawing, stack, index, x):
     y = stack.strip(index)
     drawing.device("via_stack", CENTRE, y, b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
     metal(drawing, "Metal2", CENTRE, y, x, y, 0.10)
-    return y
 
 
 def dummy(drawing, stack, side):
-    """Gate and both strips of a one-finger dummy joined beside it; returns the Metal1 x span."""
+    """Gate and both strips of a one-finger dummy joined beside it; returns the outer Metal1 edge."""
     place(drawing, stack)
     x = contact(drawing, stack, 0, side)
     outer = x + side * 0.13
@@ -335,8 +324,7 @@ def draw(drawing):
 def draw_outputs(drawing):
     # ---- Substrate tie ----------------------------------------------------------
     tie = tap(drawing, "ptap1", TIE_LOW, 0.30)
-    island(drawing, tie)
-    vss_rail(drawing, tie, via=False)
+    vss_rail(drawing, tie, square=True)
 
     # ---- Pull-downs, gates latch_b latch latch latch_b --------------------------------
     outer = dummy(drawing, NA_LOW, -1)
@@ -345,8 +333,7 @@ def draw_outputs(drawing):
     for index, x in ((0, DOUT_X), (2, DOUT_B_X), (4, DOUT_X)):
         to_output(drawing, NA, index, x)
     for index in (1, 3):
-        island(drawing, NA.strip(index))
-        vss_rail(drawing, NA.strip(index), via=False)
+        vss_rail(drawing, NA.strip(index), square=True)
     for index in (0, 3):
         contact(drawing, NA, index, +1)
     line(drawing, NA, +1, NA.gate(0), NA.gate(3))
@@ -356,38 +343,34 @@ def draw_outputs(drawing):
     line(drawing, NA, -1, NA.gate(1), NA.gate(2))
     stub(drawing, NA, 1, LATCH_X)
     dummy(drawing, NA_HIGH, -1)
-    island(drawing, NA_HIGH.strip(1))
-    vss_rail(drawing, NA_HIGH.strip(1), via=False)
+    vss_rail(drawing, NA_HIGH.strip(1), square=True)
 
     # ---- Holders, every gate on sae_b ----------------------------------------------------
     dummy(drawing, NB_LOW, +1)
-    island(drawing, NB_LOW.strip(1))
-    vss_rail(drawing, NB_LOW.strip(1), via=False)
+    vss_rail(drawing, NB_LOW.strip(1), square=True)
     place(drawing, NB)
     for index, x in ((0, DOUT_X), (2, DOUT_B_X), (4, DOUT_X)):
         to_output(drawing, NB, index, x)
     for index in (1, 3):
-        island(drawing, NB.strip(index))
-        vss_rail(drawing, NB.strip(index), via=False)
+        vss_rail(drawing, NB.strip(index), square=True)
     for index in range(5):
         pad(drawing, "Metal1", CENTRE, CENTRE + 0.30, NB.strip(index), 0.105)
     for index in range(4):
         contact(drawing, NB, index, -1)
     dummy(drawing, NB_HIGH, +1)
-    island(drawing, NB_HIGH.strip(1))
-    vss_rail(drawing, NB_HIGH.strip(1), via=False)
+    vss_rail(drawing, NB_HIGH.strip(1), square=True)
 
     # ---- Series pull-ups, A | B B | A ---------------------------------------------------
     # Each A stack holds one pa and pb finger of dout with its own middle node,
     # and the B stack both fingers of dout_b around one vdd strip.
     dummy(drawing, P_LOW, +1)
-    to_vdd(drawing, P_LOW.strip(0), island=True)
+    to_vdd(drawing, P_LOW.strip(0), square=True)
     for stack, vdd, out in ((P_A_LOW, 0, 2), (P_A_HIGH, 2, 0)):
         place(drawing, stack)
-        to_vdd(drawing, stack.strip(vdd), island=True)
+        to_vdd(drawing, stack.strip(vdd), square=True)
         to_output(drawing, stack, out, DOUT_X)
     place(drawing, P_B)
-    to_vdd(drawing, P_B.strip(2), island=True)
+    to_vdd(drawing, P_B.strip(2), square=True)
     for index in (0, 4):
         to_output(drawing, P_B, index, DOUT_B_X)
 
@@ -400,8 +383,8 @@ def draw_outputs(drawing):
     for stack, index in ((P_A_LOW, 0), (P_B, 1), (P_B, 2), (P_A_HIGH, 1)):
         contact(drawing, stack, index, -1)
     metal1(drawing, HOLD_X, NB.gate(0), HOLD_X, HOLD_VIA_Y)
-    via1(drawing, HOLD_VIA_X, HOLD_VIA_Y)
-    box(drawing, "Metal2", HOLD_VIA_X - 0.145, HOLD_VIA_Y - 0.145, INNER_X + 0.10, HOLD_VIA_Y + 0.145)
+    via1(drawing, HOLD_X, HOLD_VIA_Y)
+    box(drawing, "Metal2", HOLD_X - 0.145, HOLD_VIA_Y - 0.145, INNER_X + 0.10, HOLD_VIA_Y + 0.145)
     for index in (0, 3):
         y = P_B.gate(index)
         x = LATCH_X + 0.11
@@ -415,11 +398,11 @@ def draw_outputs(drawing):
         contact(drawing, stack, index, +1)
         stub(drawing, stack, index, LATCH_B_X)
     dummy(drawing, P_HIGH, +1)
-    to_vdd(drawing, P_HIGH.strip(1), island=True)
+    to_vdd(drawing, P_HIGH.strip(1), square=True)
 
     # ---- Well tie ------------------------------------------------------------------------
     tie = tap(drawing, "ntap1", TIE_P, 0.52)
-    to_vdd(drawing, tie, island=True)
+    to_vdd(drawing, tie, square=True)
 
 
 def draw_latch(drawing):
@@ -442,13 +425,13 @@ def draw_latch(drawing):
         via1(drawing, CENTRE, LP.strip(index))
     outer = dummy(drawing, LP_HIGH, -1)
     box(drawing, "Metal1", outer, LP_HIGH.strip(0), outer + 0.26, TIE_HEAD + 0.26)
-    tie = tap(drawing, "ntap1", TIE_HEAD, 0.52)
+    tap(drawing, "ntap1", TIE_HEAD, 0.52)
 
     # ---- Header and inverter ------------------------------------------------------------
     place(drawing, HEAD)
     via1(drawing, CENTRE, HEAD.strip(0))
     track(drawing, CENTRE, LP.strip(1), HEAD.strip(0))
-    to_vdd(drawing, HEAD.strip(1), island=True)
+    to_vdd(drawing, HEAD.strip(1), square=True)
     x = HEAD.line_x(+1)
     reach(drawing, HEAD, 1, +1)
     metal1(drawing, x, TIE_HEAD + 0.26, x, HEAD.strip(1))
@@ -458,23 +441,21 @@ def draw_latch(drawing):
     place(drawing, TAIL)
     pad(drawing, "Metal1", INNER_X + 0.05, CENTRE, INV_N.strip(1), 0.105)
     box(drawing, "Metal1", INNER_X + 0.05, INV_N.strip(1), INV_N.left + 0.04, TAIL.strip(0))
-    island(drawing, INV_N.strip(1))
-    vss_rail(drawing, INV_N.strip(1), via=False)
+    vss_rail(drawing, INV_N.strip(1), square=True)
 
     # sae_b on the left: both inverter drains and the header gate
     x = HEAD.line_x(-1)
     contact(drawing, HEAD, 0, -1)
-    reach_y = (HEAD.top + INV_P.bottom) / 2
     metal1(drawing, HEAD.contact_x(-1), HEAD.gate(0), x, HEAD.gate(0))
     metal1(drawing, x, HEAD.gate(0), x, INV_N.strip(0))
     for stack, index in ((INV_P, 1), (INV_N, 0)):
         y = stack.strip(index)
         metal1(drawing, stack.left, y, x, y)
-    metal(drawing, "Metal1", x, reach_y, INNER_X, reach_y, 0.105)
-    via1(drawing, INNER_X, reach_y)
+    metal(drawing, "Metal1", x, HEAD_VIA_Y, INNER_X, HEAD_VIA_Y, 0.105)
+    via1(drawing, INNER_X, HEAD_VIA_Y)
     for track_x in (INNER_X, SPARE_X):
-        via2(drawing, track_x, reach_y)
-    metal3(drawing, INNER_X, reach_y, SPARE_X, reach_y)
+        via2(drawing, track_x, HEAD_VIA_Y)
+    metal3(drawing, INNER_X, HEAD_VIA_Y, SPARE_X, HEAD_VIA_Y)
 
     # sae on the right: inverter and tail gates, up to the rail
     x = TAIL.line_x(+1) + 0.10
@@ -515,29 +496,27 @@ def draw_latch(drawing):
     outer = dummy(drawing, LN_HIGH, -1)
     box(drawing, "Metal1", outer, LN_HIGH.strip(0), outer + 0.26, TIE_LATCH + 0.15)
     tie = tap(drawing, "ptap1", TIE_LATCH, 0.30)
-    island(drawing, tie)
-    vss_rail(drawing, tie, via=False)
+    vss_rail(drawing, tie, square=True)
 
 
 def draw_isolation(drawing):
     # ---- Isolation, A | B B | A ---------------------------------------------------------------
     dummy(drawing, ISO_LOW, +1)
-    to_vdd(drawing, ISO_LOW.strip(1), island=True)
+    to_vdd(drawing, ISO_LOW.strip(1), square=True)
     for stack, source, drain in ((ISO_A_LOW, 0, 1), (ISO_A_HIGH, 1, 0)):
         place(drawing, stack)
-        to_track(drawing, stack, source, LEFT_X)
+        to_track(drawing, stack, source, BL_X)
         to_track(drawing, stack, drain, LATCH_X)
     place(drawing, ISO_B)
-    to_track(drawing, ISO_B, 1, RIGHT_X)
+    to_track(drawing, ISO_B, 1, BLB_X)
     for index in (0, 2):
         to_track(drawing, ISO_B, index, LATCH_B_X)
     gates = [(ISO_A_LOW, 0), (ISO_B, 0), (ISO_B, 1), (ISO_A_HIGH, 0)]
     for stack, index in gates:
         contact(drawing, stack, index, -1)
     x = line(drawing, ISO_B, -1, ISO_A_LOW.gate(0), ISO_A_HIGH.gate(0))
-    for y in ((ISO_A_LOW.top + ISO_B.bottom) / 2,):
-        metal(drawing, "Metal1", x, y, INNER_X, y, 0.105)
-        via1(drawing, INNER_X, y)
+    metal(drawing, "Metal1", x, ISO_VIA_Y, INNER_X, ISO_VIA_Y, 0.105)
+    via1(drawing, INNER_X, ISO_VIA_Y)
     dummy(drawing, ISO_HIGH, +1)
     to_vdd(drawing, ISO_HIGH.strip(1))
     tie = tap(drawing, "ntap1", TIE_ISO, 0.52)
@@ -556,12 +535,12 @@ def draw_lines(drawing):
     track(drawing, LATCH_B_X, NA.gate(0), ISO_A_HIGH.strip(0))
     box(drawing, "Metal2", BITLINE_X[0], ISO_A_LOW.strip(0) - 0.145, BITLINE_X[1], HEIGHT)
     box(drawing, "Metal2", WIDTH - BITLINE_X[1], ISO_A_LOW.strip(0) - 0.145, WIDTH - BITLINE_X[0], HEIGHT)
-    track(drawing, INNER_X, HOLD_VIA_Y, (HEAD.top + INV_P.bottom) / 2)
+    track(drawing, INNER_X, HOLD_VIA_Y, HEAD_VIA_Y)
 
     # sae and sae_b pass the latch rows on the left, so each has a spur of the
     # same run on the right, to load latch and latch_b alike
-    track(drawing, SPARE_X, HOLD_VIA_Y, (HEAD.top + INV_P.bottom) / 2)
-    track(drawing, SPARE_X, RAIL_Y, ISO_LOW.strip(1) - 0.615)
+    track(drawing, SPARE_X, HOLD_VIA_Y, HEAD_VIA_Y)
+    track(drawing, SPARE_X, RAIL_Y, SPUR_TOP)
 
     # dout and dout_b leave on BITLINE_X and step in to their own tracks
     for x1, x2, track_x, top in ((BITLINE_X[0], BITLINE_X[1], DOUT_X, P_A_HIGH.strip(0)),
@@ -569,7 +548,7 @@ def draw_lines(drawing):
         box(drawing, "Metal2", x1, 0.0, x2, JOG_Y + 0.10)
         metal(drawing, "Metal2", (x1 + x2) / 2, JOG_Y, track_x, JOG_Y, 0.10)
         track(drawing, track_x, JOG_Y, top)
-    track(drawing, INNER_X, RAIL_Y, (ISO_A_LOW.top + ISO_B.bottom) / 2)
+    track(drawing, INNER_X, RAIL_Y, ISO_VIA_Y)
 
     # ---- Metal4 through lines ----------------------------------------------------------------
     for x1, x2 in (VSSA_LINE_X, (WIDTH + VSSA_LINE_X[0], WIDTH + VSSA_LINE_X[1]), VDD_LINE_X, DIN_LINE_X):
