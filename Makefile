@@ -17,7 +17,7 @@ LAYOUTS   := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py,$
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout column test signoff check crossings plots clean
+.PHONY: all netlist layout lef column test signoff check crossings bank plots clean
 
 all: netlist layout
 
@@ -38,8 +38,14 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
 
 build/gds/tile.gds: layout/bitcell.py layout/tap_row.py
-build/gds/tap_row.gds: layout/bitcell.py
+build/gds/tap_row.gds build/gds/precharge.gds build/gds/write_driver.gds build/gds/sense_amp.gds: layout/bitcell.py
 build/gds/array.gds: layout/bitcell.py layout/tap_row.py layout/wl_driver.py
+build/gds/column_drawn.gds: layout/bitcell.py layout/tap_row.py layout/wl_driver.py \
+  layout/precharge.py layout/write_driver.py layout/sense_amp.py
+
+# The LEF abstract is committed, and signoff checks it against the GDS.
+lef: build/gds/column_drawn.gds
+	$(PYTHON) tools/column_lef.py $< lef/column_drawn.lef
 
 # ---- Main job: the column at the typical corner ----------------------------
 # The column is simulated on the drawn blocks' extraction, so it needs the layout.
@@ -52,20 +58,25 @@ test:
 
 # Every configuration runs, so that one failure still leaves the others
 # reported. The array's testbench is one long transient at each temperature,
-# so its configuration runs beside the others, and its report follows theirs.
-BESIDE  := signoff/array.toml
+# and the drawn column is one long extraction, so those two configurations
+# run beside the others, and their reports follow theirs.
+BESIDE  := signoff/array.toml signoff/column_drawn.toml
 IN_TURN := $(filter-out $(BESIDE),$(CONFIGS))
 
 signoff: netlist layout
-	@mkdir -p build; status=0; \
-	signoff run $(BESIDE) > build/signoff_beside.log 2>&1 & beside=$$!; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(BESIDE); do \
+	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	for config in $(IN_TURN); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
-	wait $$beside || status=1; \
-	echo "==== signoff run $(BESIDE)"; \
-	cat build/signoff_beside.log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE); do \
+	  echo "==== signoff run $$config"; \
+	  cat build/signoff_$$(basename $$config .toml).log; \
+	done; \
 	exit $$status
 
 check: netlist test signoff
@@ -76,6 +87,19 @@ check: netlist test signoff
 # Shortest testbench of each block at the corner crossings
 crossings: netlist layout
 	signoff run crossings/crossings.toml
+
+# The bank table of the datasheet, from runs of the slice at the points it
+# names, scaled by the counts that tools/bank_table.py states
+BANK_RUNS := build/bank
+
+bank: netlist layout
+	signoff sim $(CONFIG) bank_active --corner tt --at vdd=1.2 --at temp=25 --out $(BANK_RUNS)/bank_active_tt
+	signoff sim $(CONFIG) bank_hold --corner tt --at vdd=1.2 --at temp=25 --out $(BANK_RUNS)/bank_hold_tt
+	signoff sim $(CONFIG) bank_hold --corner ff --at vdd=1.32 --at temp=105 --out $(BANK_RUNS)/bank_hold_ff
+	signoff sim signoff/column_drawn.toml pin_cap --corner tt --out $(BANK_RUNS)/pin_cap_tt
+	signoff sim $(CONFIG) sequencer_flow --corner tt --out $(BANK_RUNS)/sequencer_flow
+	$(PYTHON) tools/bank_table.py $(BANK_RUNS) \
+	  $(BANK_RUNS)/sequencer_flow/spec/sequencer_flow/tt/sequencer_orfs build/gds
 
 # Datasheet pictures, committed with their generators. Each picture's run
 # goes under build/plots, and the column's waveforms are simulated again there.

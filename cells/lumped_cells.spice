@@ -12,7 +12,7 @@
 * adds about 6% of the access drains' share to the bitlines and slows a read
 * slightly, the safe side. The wire capacitors below are not scaled.
 
-.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.32f wordline_wire=1.19f leak=1.06
+.subckt lumped_cells bl blb wl vdd vssa vss rows=255 bitline_wire=0.30f wordline_wire=1.19f leak=1.06
 
 * leak is the mean hold current of 50 sampled real cells over the nominal
 * cell's, 1.053 at ff, 1.32 V, 105 C (cell_leakage testbench), rounded up.
@@ -30,20 +30,19 @@ xup_left      q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows*leak} $ bi
 xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows*leak} $ bitcell size, rows copies at the mean leakage
 
 * wire load a cell pitch
-* Both wires are taken from the drawn 32 x 16 array with its two tap rows
-* (signoff extract signoff/array.toml array, read by tools/wordline_probe.py).
-* A bitline of an inner column there carries 0.338 fF (bl) and 0.347 fF (blb)
-* of wire a cell, to ground and to other nets; their mean is 0.342 fF. The
-* lumped devices, with no drawn junctions, hold 0.04 fF a cell more than the
-* drawn ones at tt, but their share moves differently over the corners, so the
-* wire here is 0.32 fF, the array's less half that excess: the block's bitline
-* load a cell is then within 7% of the tile's at tt, ss and ff (tile_cap), and
-* at most 0.02 fF over the array's at tt, the slow side. A wordline carries
-* 1.19 fF of wire a cell along its Metal3 strap, the cell's poly and its
-* coupling to the bitlines; its 107 Ohm over 32 columns is held by the
-* array's own row, wl_far_rise.
-xwire_bl      bl  vss cparasitic c={rows*bitline_wire}  $ bitline, extracted
-xwire_blb     blb vss cparasitic c={rows*bitline_wire}  $ bitline, extracted
-xwire_wl      wl  vss cparasitic c={rows*wordline_wire} $ wordline, extracted
+* Both wires are the extraction's, which does not scale with the corner, so
+* they are plain capacitors here: a cparasitic would move them by 10% at ss
+* and ff, which the drawn column does not show. A bitline of an inner column
+* of the drawn 32 x 16 array carries 0.342 fF of wire a cell, and of the drawn
+* 256-row column less, because its tap rows come one pair every 16 rows. The
+* wire here, 0.30 fF, puts the simulated column's bitline 5 to 6% over the
+* drawn column's at tt, ss and ff (column_cap), the slow side, and the block's
+* bitline load a cell 4% under the tile's (tile_cap), whose cells carry a
+* quarter of a tap row each. A wordline carries 1.19 fF of wire a cell along
+* its Metal3 strap, the cell's poly and its coupling to the bitlines; its
+* 107 Ohm over 32 columns is held by the array's own row, wl_far_rise.
+cwire_bl      bl  vss {rows*bitline_wire}  $ bitline, extracted
+cwire_blb     blb vss {rows*bitline_wire}  $ bitline, extracted
+cwire_wl      wl  vss {rows*wordline_wire} $ wordline, extracted
 
 .ends lumped_cells

@@ -132,6 +132,95 @@ The sequencer drives the column through the internal signals listed below.
    * - dout, dout_b
      - Sense outputs, each loaded by a kit flip-flop's D pin.
 
+2.1 Pin timing
+--------------
+
+The sequencer takes req, wr, din and sel at the falling clk edge inside P3 of the access before
+the one that they command, and registers dout_q at the rising clk edge that begins P3 of a read
+(the P3 edge).
+The following table gives each input's setup and hold at its pin against the clk edge at the clk
+pin that takes it, and clk to dout_q, from the routed sequencer's timing at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners on the flow's own parasitic extraction (run
+bank, `sequencer_flow`). The rows are held with clk at 400 MHz (2.5 ns phases, one access every
+10 ns). Setup is negative because the command registers are clocked through the clock gate and
+its tree, about 0.65 ns after the clk pin at the slow corner, so an input may still change shortly
+after the edge and must then hold until the hold time has passed. rst_n is asynchronous, and its
+rows give the recovery and removal of its rising edge at the registers clocked by each clk edge.
+Pin capacitance is the routed net's wire and pin load at the port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 16 16 16
+
+   * - Pin
+     - Against
+     - Setup, slow (ns)
+     - Hold, slow (ns)
+     - Setup, fast (ns)
+     - Hold, fast (ns)
+   * - req
+     - falling clk
+     - -0.269
+     - 0.643
+     - -0.055
+     - 0.292
+   * - wr
+     - falling clk
+     - -0.271
+     - 0.645
+     - -0.056
+     - 0.293
+   * - din
+     - falling clk
+     - -0.267
+     - 0.642
+     - -0.055
+     - 0.291
+   * - sel
+     - falling clk
+     - -0.277
+     - 0.651
+     - -0.058
+     - 0.295
+   * - rst_n (recovery, removal)
+     - rising clk
+     - 0.977
+     - -0.184
+     - 0.476
+     - -0.041
+   * - rst_n (recovery, removal)
+     - falling clk
+     - 0.000
+     - 0.288
+     - 0.056
+     - 0.152
+
+The output and the pin loads are given in the following table, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Slow, max
+     - Slow, min
+     - Fast, max
+     - Fast, min
+   * - clk rising (P3 edge of a read) to dout_q (ns)
+     - 0.787
+     - 0.704
+     - 0.331
+     - 0.296
+   * - Pin capacitance at the slow corner (fF)
+     - clk 7.9
+     - req 3.8, wr 4.7
+     - din 4.7, sel 4.2
+     - rst_n 5.1
+
+A read's data is therefore at dout_q 0.79 ns after its P3 edge, 3.5 periods (8.75 ns) after the
+falling edge that took its command, at the slow corner. The column's
+own pins, which the sequencer drives and a bank shares between columns, are given in section 7.4.
+
 3. Operating conditions
 =======================
 
@@ -221,7 +310,9 @@ drive the D pin of a kit flip-flop (sg13g2_dfrbpq_1).
 
 Each access takes four phases of the 400 MHz clock, as the following table shows. The command of
 the next access (req, wr, din and sel) is registered at the falling clk edge inside P3, so the
-inputs must be stable around that edge. The testbenches change them 0.5 ns after it.
+inputs must be stable around that edge (section 2.1). The testbenches change them 0.5 ns after it,
+on the synthesised sequencer, which has no clock tree. The routed sequencer needs them held up to
+0.65 ns after the edge at the slow corner, so a user changes them after the next rising clk edge.
 
 .. list-table::
    :header-rows: 1

@@ -25,6 +25,7 @@ LAYERS = {
     "Metal3":  (30, 0),
     "Via3":    (49, 0),
     "NWell":   (31, 0),
+    "nBuLay":  (32, 0),
     "Metal4":  (50, 0),
 }
 PIN_DATATYPE  = 2

@@ -8,9 +8,11 @@ from kit import Drawing
 from bitcell import BITLINE_X, NWELL_X, VDD_LINE_X, VSSA_LINE_X, WIDTH
 
 # ---- Pitch (um) --------------------------------------------------------------
-# The row meets the bottom edge of a cell row on each side, the lower one
-# mirrored, so every cell overhang (diffusion 0.15, Metal2 pads 0.19) lies
-# within the ties' spacing.
+# The row's top edge meets the bottom edge of a cell row, so every cell
+# overhang (diffusion 0.15, Metal2 pads 0.19) lies within the ties' spacing.
+# Its bottom edge holds the n-tie's buried layer 0.12 um inside, where a
+# cell's p+ overhang would form a pnpMPA, so it meets the periphery or the
+# bottom edge of another tap row, never a cell row.
 HEIGHT = 1.60
 
 # ---- Repeat ----------------------------------------------------------------------
@@ -18,10 +20,11 @@ HEIGHT = 1.60
 # of an n+ diffusion in the substrate, to a well or substrate tie. The ties sit
 # up to 0.92 um inside this row, so a cell row k rows away lies within
 # k x 1.38 + 0.92 um of one, and at most 27 cell rows fit between two tap rows
-# (13.5 rows each way, 19.6 um). A column repeats the tap row every 16 rows,
-# which divides the 256 rows evenly and keeps every cell within 8 rows
-# (12.0 um). The kit's deck judges a diffusion shape as a whole, and the cell
-# strips run unbroken between tap rows, so the deck alone would pass longer runs.
+# (13.5 rows each way, 19.6 um). The array and the column place 16 rows
+# between a tap row and its mirror, which divides the 256 rows evenly and
+# keeps every cell within 8 rows (12.0 um). The kit's deck judges a diffusion
+# shape as a whole, and the cell strips run unbroken between tap rows, so the
+# deck alone would pass longer runs.
 ROWS_BETWEEN = 16
 
 # ---- Ties (um) ------------------------------------------------------------------------

@@ -63,7 +63,7 @@ def test_comparison_sees_a_changed_width(tmp_path):
 
 # ---- No multiplier on the project's own subcircuits --------------------------
 
-OWN = ["bitcell", "lumped_cells", "precharge", "write_driver", "sense_amp", "wl_driver", "column"]
+OWN = ["bitcell", "lumped_cells", "precharge", "write_driver", "sense_amp", "wl_driver", "column", "column_drawn"]
 
 
 @pytest.mark.parametrize("name", OWN)
@@ -73,3 +73,33 @@ def test_no_m_on_own_subcircuits(name):
         plain = [word for word in words[1:] if "=" not in word]
         if words[0][0] in "xX" and plain and plain[-1] in OWN:
             assert not any(word.lower().startswith("m=") for word in words), line
+
+
+# ---- The drawn column's hand-written netlist ------------------------------------
+
+def ports_of_every_subcircuit():
+    found = {}
+    for path in CELLS.glob("*.spice"):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for header in re.findall(r"^\.subckt\s+(.*)$", text, re.MULTILINE | re.IGNORECASE):
+            words = [word for word in header.split() if "=" not in word]
+            found[words[0]] = words[1:]
+    return found
+
+
+@pytest.mark.parametrize("name", ["column_drawn", "column_group"])
+def test_column_drawn_instances_match_their_ports(name):
+    ports = ports_of_every_subcircuit()
+    lines = subcircuit(CELLS / "column_drawn.spice", name)[1]
+    instances = [line.split() for line in lines if line[0] in "xX"]
+    assert instances
+    for words in instances:
+        plain = [word for word in words[1:] if "=" not in word]
+        assert len(plain) - 1 == len(ports[plain[-1]]), " ".join(words)
+
+
+def test_column_drawn_names_every_wordline_once():
+    ports, lines = subcircuit(CELLS / "column_drawn.spice", "column_drawn")
+    wordlines = [word for line in lines if "column_group" in line for word in line.split() if re.fullmatch(r"wl\d*", word)]
+    assert sorted(wordlines) == sorted(["wl"] + [f"wl{row}" for row in range(1, 256)])
+    assert all(word in ports for word in wordlines)

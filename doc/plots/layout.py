@@ -1,5 +1,5 @@
 # ============================================================================
-# layout.py  Picture of the drawn tile, periphery and array
+# layout.py  Picture of the drawn column and array
 # ============================================================================
 # Generated picture: doc/plots/layout.png is written by this script from the
 # GDS files that `make layout` draws under build/gds/.
@@ -24,12 +24,6 @@ STYLE = [
     ("Cont",    (6, 0),  dict(facecolor="black", linewidth=0)),
 ]
 
-# ---- Floor plan (block, lower left corner in um) --------------------------------
-# The periphery sits under and over the tile as in the column, the wordline
-# driver on the tile's left.
-GAP = 1.0
-
-
 def read(path):
     layout = db.Layout()
     layout.read(path)
@@ -39,65 +33,83 @@ def read(path):
 def size(path):
     """Bounding box in um, copied out while its layout still exists."""
     layout, top = read(path)
-    return db.DBox(top.dbbox())
-
-
-def draw(axes, path, x, y, name):
-    layout, top = read(path)
     box = top.dbbox()
-    dx, dy = x - box.left, y - box.bottom
+    return db.DBox(box.left, box.bottom, box.right, box.top)
+
+
+def label_y(path, text):
+    """Height of the pin label text, here row 0's wordline."""
+    layout, top = read(path)
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text() and shape.text_string == text:
+                return shape.text.transformed(shapes.trans()).y * layout.dbu
+            shapes.next()
+    raise SystemExit(f"layout.py: no label {text} in {path}")
+
+
+def draw_window(axes, path, window, style_scale=1.0):
+    """The layout's shapes clipped to window (a DBox in um), at their own place."""
+    layout, top = read(path)
+    clip = db.Region(db.Box(window.left / layout.dbu, window.bottom / layout.dbu,
+                            window.right / layout.dbu, window.top / layout.dbu))
     for _, (number, datatype), style in STYLE:
         index = layout.find_layer(number, datatype)
         if index is None:
             continue
-        region = db.Region(top.begin_shapes_rec(index)).merged()
+        region = (db.Region(top.begin_shapes_rec(index)) & clip).merged()
         for polygon in region.each():
-            points = [(p.x * layout.dbu + dx, p.y * layout.dbu + dy) for p in polygon.to_simple_polygon().each_point()]
+            points = [(p.x * layout.dbu, p.y * layout.dbu) for p in polygon.to_simple_polygon().each_point()]
             axes.add_patch(Polygon(points, closed=True, **style))
-    axes.add_patch(Rectangle((x, y), box.width(), box.height(), facecolor="none",
-                             edgecolor="grey", linewidth=0.5, linestyle="--"))
-    axes.text(x + box.width() / 2, y + box.height() + 0.25, f"{name}\n{box.width():.2f} x {box.height():.2f} um",
-              ha="center", va="bottom", fontsize=6)
-    return box.width(), box.height()
+    axes.set_xlim(window.left, window.right)
+    axes.set_ylim(window.bottom, window.top)
+
+
+def frame(axes, title):
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)", fontsize=6)
+    axes.set_ylabel("y (um)", fontsize=6)
+    axes.tick_params(labelsize=5)
+    axes.set_title(title, fontsize=7)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Picture of the drawn column and array")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/plots/layout.png")
     arguments = parser.parse_args()
 
-    figure, (axes, array_axes) = plt.subplots(2, 1, figsize=(6.0, 9.5), dpi=150,
-                                              gridspec_kw=dict(height_ratios=[3.0, 1.2]))
-    sizes = {name: size(f"{arguments.gds}/{name}.gds") for name in
-             ("tile", "precharge", "write_driver", "sense_amp", "wl_driver")}
+    figure = plt.figure(figsize=(7.0, 9.5), dpi=150)
+    grid = figure.add_gridspec(2, 2, width_ratios=[1.0, 2.6], height_ratios=[3.0, 1.0])
+    column_axes = figure.add_subplot(grid[0, 0])
+    inset_axes = figure.add_subplot(grid[0, 1])
+    array_axes = figure.add_subplot(grid[1, :])
 
-    # tile in the middle, periphery stacked under and over its first column
-    tile = sizes["tile"]
-    left = sizes["wl_driver"].width() + GAP
-    column = left - tile.left + sizes["precharge"].left
-    draw(axes, f"{arguments.gds}/tile.gds", left, 0.0, "tile (4 x 4 bitcells)")
-    draw(axes, f"{arguments.gds}/precharge.gds", column, tile.height() + GAP + 1.5, "precharge")
-    bottom = 0.0
-    for name in ("write_driver", "sense_amp"):
-        bottom -= sizes[name].height() + GAP + 0.8
-        draw(axes, f"{arguments.gds}/{name}.gds", column, bottom, name.replace("_", " "))
-    draw(axes, f"{arguments.gds}/wl_driver.gds", 0.0, 0.0, "wl driver")
+    # whole column, 256 rows over the periphery
+    path = f"{arguments.gds}/column_drawn.gds"
+    whole = size(path)
+    draw_window(column_axes, path, whole)
+    inset = db.DBox(whole.left, -0.5, whole.right, label_y(path, "wl") + 12.0)
+    column_axes.add_patch(Rectangle((inset.left, inset.bottom), inset.width(), inset.height(),
+                                    facecolor="none", edgecolor="black", linewidth=0.8))
+    column_axes.set_aspect("auto")
+    frame(column_axes, f"column_drawn\n{whole.width():.2f} x {whole.height():.2f} um")
+    column_axes.set_aspect("auto")
 
+    # the periphery, the first tap row and row 0 with its driver
+    draw_window(inset_axes, path, inset)
+    frame(inset_axes, "inset: sense amplifier, write driver, precharge,\ntap row, first rows, row 0's wordline driver")
     handles = [Rectangle((0, 0), 1, 1, **style) for _, _, style in STYLE]
-    axes.legend(handles, [name for name, _, _ in STYLE], loc="lower left", fontsize=6, frameon=False)
-    axes.set_aspect("equal")
-    axes.autoscale_view()
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title("GableColumn drawn blocks (generated by doc/plots/layout.py)", fontsize=8)
+    inset_axes.legend(handles, [name for name, _, _ in STYLE], loc="upper left", fontsize=5, frameon=False)
 
     # the 32 x 16 array with its wordline drivers on both sides
-    draw(array_axes, f"{arguments.gds}/array.gds", 0.0, 0.0, "array (32 x 16 bitcells, tap rows, wordline drivers)")
-    array_axes.set_aspect("equal")
-    array_axes.autoscale_view()
-    array_axes.set_xlabel("x (um)")
-    array_axes.set_ylabel("y (um)")
+    array = size(f"{arguments.gds}/array.gds")
+    draw_window(array_axes, f"{arguments.gds}/array.gds", array)
+    frame(array_axes, f"array, 32 x 16 bitcells with tap rows and wordline drivers, {array.width():.2f} x {array.height():.2f} um")
+
+    figure.suptitle("GableColumn layout (generated by doc/plots/layout.py)", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.out)
 
