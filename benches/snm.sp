@@ -28,8 +28,11 @@ rsae    sae_src sae 500
 
 * ---- Column -----------------------------------------------------------------
 xcol pre_b wl_en sel we din sae dout dout_b bl blb wl vdd 0 column
-xload_dout   dout_q   0 dout   0 vdd 0 sg13g2_dfrbpq_1
-xload_dout_b dout_b_q 0 dout_b 0 vdd 0 sg13g2_dfrbpq_1
+
+* sae stays low, so the outputs hold low, and a kit inverter loads each one
+* in place of the sequencer's flip-flop, whose model slows each run by 20 to 35%
+xload_dout   dout_load   dout   vdd 0 sg13g2_inv_1
+xload_dout_b dout_b_load dout_b vdd 0 sg13g2_inv_1
 
 * ---- Node forcing ---------------------------------------------------------
 vforce_q  force_q  0 0
