@@ -19,12 +19,14 @@ in SystemVerilog and mapped to sg13g2_stdcell. A 400 MHz clock divides each 10 n
 2.65 ns at the slowest corner (CI run, extracted blocks).
 
 The cell is drawn wide and short, 3.22 x 1.38 um, with its pull-down sources on a net of their
-own (vssa) and its wordline strapped on Metal3. A column repeats a tap row every 16 rows, and a
-drawn array of 32 x 16 cells with its wordline drivers is signed off beside the slice (section 7).
+own (vssa) and its wordline strapped on Metal3. The precharge, write driver and sense amplifier
+are each one cell wide, so the whole column of 256 rows is drawn by abutment alone, 3.22 x
+472.21 um, and is handed over with a LEF abstract. A drawn array of 32 x 16 cells with its
+wordline drivers and the drawn column are signed off beside the slice (section 7).
 
 One cell is simulated as drawn and extracted. It shares its bitlines with one lumped equivalent of
 the other 255 cells, which holds the opposite value. The lumped cells carry the bitline and
-wordline wire a cell taken from the drawn array's extraction, and leak the mean current of
+wordline wire a cell taken from the drawn array's and column's extraction, and leak the mean current of
 mismatched cells rather than the nominal cell's, so bitline capacitance and unselected-cell
 leakage take their worst size and sign in every figure below.
 
@@ -997,6 +999,59 @@ against its total.
    * - Total
      - 487
 
+6.1 Bank of 256 x 32
+--------------------
+
+A bank of 256 rows by 32 columns is 32 columns side by side, one wordline driver for each row and
+one sequencer. Its figures are scaled from runs of the slice (run bank), whose testbenches
+bank_active and bank_hold place the column block by block, so that the two wordline drivers of
+the slice (row 0's and the one holding the lumped rows low) have a supply of their own. The
+counts are the following: the column's cells and periphery 32 times; in an access the one firing
+wordline driver once, as its wordline already carries 32 cells in the slice; in idle and hold the
+drivers 256 times, at half the current of the slice's two; and the sequencer once. The sequencer
+in a bank also drives the control pins of 31 more columns and the wl_en input of 255 more drivers,
+which the table counts from the pin capacitances of section 7.4, pre_b and wl_en once an access,
+we in a write and sae in a read. The 31 further data bits' registers and a row decoder are not
+part of the slice and are not counted. The bank's figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 36
+
+   * - Figure
+     - Bank
+   * - Active current, tt, 1.20 V, 25 C, 100 MHz, write and read alternating
+     - 859 uA
+   * - of which 32 columns of cells and periphery (20.71 uA each)
+     - 663 uA
+   * - of which one wordline driver firing an access
+     - 9.1 uA
+   * - of which the sequencer
+     - 48.9 uA
+   * - of which control pins of 31 more columns and wl_en of 255 more drivers
+     - 138.5 uA
+   * - Energy an access, mean of write and read
+     - 10.3 pJ
+   * - Energy a read (the columns' current in the read accesses, sae in every access)
+     - 9.4 pJ, against about 26 pJ for the kit's 256 x 32 macro
+   * - Idle current, clk running, req low, tt, 1.20 V, 25 C
+     - 42.6 uA, of which the sequencer 37.9 uA
+   * - Hold leakage, tt, 1.20 V, 25 C, clk stopped
+     - 184 nA
+   * - Leakage a bit, tt, 1.20 V, 25 C
+     - 26.9 pW, against 12.1 pW for the kit's 256 x 32 macro
+   * - Hold leakage, ff, 1.32 V, 105 C, clk stopped
+     - 16.9 uA
+   * - Leakage a bit, ff, 1.32 V, 105 C
+     - 2.72 nW
+   * - Area a bit (section 7.2)
+     - 7.85 um2, against 6.04 um2
+
+The column's hold current in the slice is 4.75 nA at tt, 1.20 V, 25 C and 0.423 uA at ff,
+1.32 V, 105 C, and each wordline driver's 0.11 nA and 11.7 nA. The cells make most of it, so the
+bank leaks twice the kit's macro a bit at the typical corner. In idle the sequencer's phase
+counter, which sees every clk edge, draws nearly all of the current.
+
 7. Layout
 =========
 
@@ -1004,8 +1059,11 @@ Each block is drawn from the PDK's PCells under ordinary logic rules, checked by
 simulated on its extraction. The bitcell is drawn wide and short, so the column pitch is its width
 of 3.22 um and the row pitch its height of 1.38 um. The following table gives each block's size
 against that pitch, with the kit SRAM macro's cell pitch for comparison. In the CI run every block
-configuration, the array's among them, ended in SIGNOFF PASS with no DRC error and an LVS match.
-The tap row has no configuration of its own and is checked within the tile and the array.
+configuration, the array's and the drawn column's among them, ended in SIGNOFF PASS with no DRC
+error and an LVS match. The tap row has no configuration of its own and is checked within the
+tile, the array and the drawn column. The sizes on the pitch leave out shapes that overhang into
+the neighbour, such as the vss lines on the column edges, which the area that signoff reports
+for each block counts.
 
 .. list-table::
    :header-rows: 1
@@ -1048,17 +1106,25 @@ The tap row has no configuration of its own and is checked within the tile and t
      - 21.16
      - on the row side, two row pitches
    * - precharge
-     - 2.50 x 6.60
-     - 16.50
-     - 1 of the first 2.50 um pitch
+     - 3.22 x 5.52
+     - 17.77
+     - 1
    * - write_driver
-     - 2.50 x 21.90
-     - 54.75
-     - 1 of the first 2.50 um pitch
+     - 3.22 x 11.88
+     - 38.25
+     - 1
    * - sense_amp
-     - 7.85 x 21.60
-     - 169.56
-     - 3.14 of the first 2.50 um pitch
+     - 3.22 x 50.33
+     - 162.06
+     - 1
+   * - column_drawn, 256 rows, 32 tap rows, periphery, on the pitch
+     - 3.22 x 472.21
+     - 1,520.5
+     - 1
+   * - column_drawn with row 0's wordline driver and overhanging shapes
+     - 15.81 x 472.21
+     - 7,465.6
+     - 
 
 7.1 Bitcell, tap row and tile
 -----------------------------
@@ -1070,8 +1136,10 @@ on Metal3 segments at the row edges and on Metal4 lines along the column. The si
 adds a test frame around the core that the tile and the array abut.
 
 The tap row holds the substrate and n-well ties of one column and a metal tie of vssa to vss, and
-carries bl and blb through. A column repeats it every 16 rows, where the latch-up rules LU.a and
-LU.b allow up to 27. A column of 256 cells with its tap rows is therefore about 380 um tall. The
+carries bl and blb through. Its top edge meets a cell row's bottom edge. Its bottom edge holds the
+n-tie's buried layer 0.12 um inside, where a cell's p+ overhang would form a pnpMPA, so it meets
+only the periphery or another tap row's bottom edge. The array and the column therefore place 16
+rows between a tap row and its mirror, where the latch-up rules LU.a and LU.b allow up to 27. The
 tile is 4 x 4 cells over one tap row, and its size on the pitch includes the tap row.
 
 7.2 Array
@@ -1082,9 +1150,9 @@ over row 15. Each wordline is the cell's Metal3 strap across the row. The wordli
 placed at two row pitches on alternate sides, so the even rows are driven from the left and the
 odd rows from the right. The array's configuration runs DRC with LU.a and LU.b, LVS, and the row
 wl_far_rise on the extraction with wire resistance (section 5.2). The area a bit is compared with
-the kit's 256 x 32 macro in the following table, from the drawn sizes. The bank figures come
-before the precharge, write driver, sense amplifier and sequencer, which the kit's figure
-includes.
+the kit's 256 x 32 macro in the following table, from the drawn sizes. The bank is 32 drawn
+columns side by side, 256 wordline drivers on both sides as the array places them, and the
+routed sequencer's core.
 
 .. list-table::
    :header-rows: 1
@@ -1096,12 +1164,18 @@ includes.
      - 7.04
    * - Array, cells and tap rows alone
      - 5.09
-   * - 256 x 32 bank with a tap row every 16 rows, cells and tap rows
-     - 4.77
-   * - 256 x 32 bank with a tap row every 16 rows, with the wordline drivers
-     - about 5.9
+   * - 256 x 32 bank, 32 drawn columns with their periphery, 256 wordline drivers (127.26 x
+       472.21 um) and the sequencer's core (4,226 um2)
+     - 7.85
+   * - The same bank without the sequencer
+     - 7.34
    * - Kit 256 x 32 macro, with all its periphery
      - 6.04
+
+The bank's extra area against the kit's macro comes from the cell, which is 4.44 um2 against the
+kit's 3.01 um2 pitch, from the tap-row pairs, which take 51.2 um of the column's 472.21 um, and
+from the sequencer's core, which the platform's power grid holds at 4,226 um2 for 44 cells. The
+periphery takes 67.73 um of the column's height, 14%.
 
 7.3 Wordline driver and periphery
 ---------------------------------
@@ -1112,21 +1186,128 @@ has 2.76 um of height on its side of the array for its own 1.905 um. Its inverte
 strapped wordline carries 1.19 fF of wire a cell, three times the 0.4 fF estimate that the first
 drawing was sized for.
 
-The precharge, write driver and sense amplifier keep their first drawings, made on the first
-cell's 2.50 um pitch, and are not yet drawn on the present pitch (section 10). The precharge and
-write driver are narrower than the present pitch. The sense amplifier is 7.85 um wide, 2.44 of the
-present pitches, so a bank with one sense amplifier per column needs it folded or shared through a
-column multiplexer. Together the three add 50.1 um to the column's height.
+The precharge, write driver and sense amplifier are each drawn one column pitch wide, with bl
+and blb on Metal2 at the cell's x, vdd on the Metal4 centre line and vss on the Metal4 lines of
+the column edges at every edge that meets another block, so the column is drawn by abutment
+alone. Their control lines (pre_b, we and sae) run on Metal3 across the whole pitch, so the 32
+columns of a bank join them by abutment too, and din comes up from the column's bottom edge on a
+Metal4 line through the sense amplifier. The precharge draws its three PMOS as one five-finger
+strip. The write driver puts its eight pull-down devices in one strip with the bl and blb drains
+in the middle, and the two NOR gates share one NMOS and one PMOS strip. In the sense amplifier
+every matched pair (latch NMOS, latch PMOS, bitline isolation and the output gates) is
+common-centroid as A B B A, each half has one finger with its source under its drain and one
+over it, a dummy ends each matched row, and substrate ties run on both sides of the latch NMOS
+rows. Its latch nodes carry 11.10 and 10.82 fF of wire in the extraction. The output gates
+were split into two fingers each for their common centroid, with the same total width and length.
 
 The sequencer maps to 19 standard cells of 437.3 um2 (Yosys cell area). Through the stock
 OpenROAD flow it is placed and routed on a core of 4,226 um2 (65.8 x 66.2 um, the smallest that
 the platform's power grid takes), with 44 cells in all and no DRC or routing violation (CI run).
 
+7.4 Drawn column and LEF
+------------------------
+
+The drawn column (``layout/column_drawn.py``, ``signoff/column_drawn.toml``) stacks, from its
+bottom edge, the sense amplifier, the write driver, the precharge and sixteen groups of sixteen
+cell rows, each group between a tap row and its mirror. Row 0 is the row next to the precharge,
+and its wordline driver stands 1.00 um to the left of the column as an even row's driver stands
+in the array, with its vss on row 0's vssa pad and its vdd on the lower tap row's vdd stack. Where
+two groups meet, the buried layers of the two tap rows' n-ties are bridged, because they would
+otherwise end 0.24 um apart against NBL.b's 1.5 um. Its schematic ``cells/column_drawn.spice`` is
+a hand-written netlist of groups, periphery and driver. The heights are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part
+     - Height (um)
+     - Rows
+   * - sense amplifier
+     - 50.33
+     -
+   * - write driver
+     - 11.88
+     -
+   * - precharge
+     - 5.52
+     -
+   * - 16 groups of a tap row, 16 cell rows and a mirrored tap row
+     - 404.48
+     - 256
+   * - Column
+     - 472.21
+     - 256
+
+The configuration runs DRC with the latch-up rules, LVS of the flattened layout against the
+netlist, the extraction, a check of the LEF abstract against the layout, and the row
+column_cap: the bitline capacitance of the simulated column (one cell and lumped_cells, on the
+other blocks' extractions) within 10% of the drawn column's extraction, both pulled from vdd to
+half supply through 2 kOhm in one testbench. The following table gives the row's figures (CI
+run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drawn column (fF)
+     - Simulated column (fF)
+     - Difference
+   * - tt, 1.20 V, 25 C
+     - 156.5
+     - 164.7
+     - 5.2 %
+   * - ss, 1.08 V, -40 C
+     - 148.9
+     - 157.3
+     - 5.7 %
+   * - ff, 1.32 V, 105 C
+     - 162.4
+     - 170.3
+     - 4.9 %
+
+The simulated column is the heavier one at every corner, so the column testbenches read on the
+slow side. The planted fault column_write_driver_track draws the write driver's bl track one
+Metal2 track towards the column edge, where it meets neither the sense amplifier's nor the
+precharge's, and LVS of the drawn column must find bl split.
+
+The LEF abstract ``lef/column_drawn.lef`` is written from the GDS by ``tools/column_lef.py``
+(``make lef``) and committed with it. It gives the macro as a block of 15.81 x 472.21 um, the
+layout's whole extent with row 0's driver, with a pin at each port label: din, dout, dout_b, vdd
+and vss at the bottom edge, pre_b, we and sae on Metal3 at both side edges, bl and blb at the top
+edge, every row's wordline at the right edge, and sel and wl_en at the driver. Metal1 to Metal4
+are obstructed over the whole block except around each pin. The input capacitance of the
+column's own pins is given in the following table, from the drawn column's extraction (run bank,
+``pin_cap`` at tt, 1.20 V, 25 C), each pin swung once through 500 Ohm. A bank shares pre_b, we
+and sae between its 32 columns and wl_en between its 256 drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Capacitance (fF)
+   * - din
+     - 15.07
+   * - we
+     - 13.12
+   * - sae
+     - 12.81
+   * - pre_b
+     - 4.22
+   * - wl_en
+     - 2.44
+   * - wordline of another row (wl1)
+     - 2.01
+   * - sel
+     - 1.63
+
 .. figure:: plots/layout.png
    :width: 60%
 
-   Drawn tile, periphery and 32 x 16 array (generated by ``doc/plots/layout.py`` from the GDS
-   files that ``make layout`` draws).
+   Drawn column with an inset of its periphery, first rows and row 0's wordline driver, and the
+   32 x 16 array (generated by ``doc/plots/layout.py`` from the GDS files that ``make layout``
+   draws).
 
 8. Model and agreement
 ======================
@@ -1298,7 +1479,7 @@ hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbench.
 
 Every figure in this datasheet comes from one of the runs in the following table. The CI run is
 ``.ci/run`` on a clean clone, which runs ``signoff run`` on every configuration of the slice, of
-the drawn blocks and of the array. The other runs are made by ``make plots``, ``make crossings``
+the drawn blocks, of the array and of the drawn column. The other runs are made by ``make plots``, ``make crossings``
 or by hand, from the project's root. Runs snm_ff105, column_ss105, sa_offset_ff105 and crossings
 were made on the earlier design, with the 2.50 x 3.04 um cell, the first wordline driver and the
 earlier lumped_cells, and have not been repeated on the present design. Only the pictures of
@@ -1315,6 +1496,10 @@ sections 4.2 and 5.3 and the crossings of section 9.4 come from them, as those s
    * - idle_settle
      - ``signoff sim signoff/gablecolumn.toml idle_settle --corner ff --at vdd=1.32 --at temp=105
        --out build/runs/idle_settle``
+   * - bank
+     - ``make bank``: bank_active at tt, 1.20 V, 25 C, bank_hold at tt, 1.20 V, 25 C and at ff,
+       1.32 V, 105 C, pin_cap of the drawn column at tt and the sequencer's flow, each by
+       ``signoff sim`` into ``build/bank``, then ``tools/bank_table.py``
    * - snm_ff105
      - ``signoff sim signoff/gablecolumn.toml snm --corner ff --at vdd=1.08 --at temp=105
        --samples 50 --out build/plots/snm_ff105``, earlier design
@@ -1403,6 +1588,19 @@ in the CI run, on eight cores.
        by the rest of its column and the precharge
      - 2
      - 330
+   * - column_cap
+     - transient ramp of bl through 2 kOhm on the drawn column and on the simulated column
+     - 3
+     - about 30
+   * - pin_cap
+     - transient, each input of the drawn column swung once through 500 Ohm
+     - 0, no row
+     - not timed
+   * - bank_active, bank_hold
+     - transients of the slice with the wordline drivers on a rail of their own, active and
+       idle, and hold after reset
+     - 0, no row
+     - not timed
 
 The other block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
 sa_resolve and wl_rise) take 1 to 4 s of wall time for all the runs of their row. The array's
@@ -1450,8 +1648,8 @@ Every one of them was caught in the CI run.
      - the write driver's bl pin is left unconnected in the column assembly
      - function_typical, 5 wrong values
    * - sense_amp_open_tail
-     - the tail device's drain strip is drawn without its Metal1 run and via
-     - LVS of the sense amplifier, 15 nets in the layout against 14 in the schematic
+     - the via from the tail device's drain strip to its centre Metal2 track is left out
+     - LVS of the sense amplifier, 17 nets in the layout against 16 in the schematic
    * - lumped_pulldown_width
      - one pull-down of lumped_cells typed 3.0 um wide in place of 0.30 um
      - hold_leakage, 4.01 uA against 0.6 uA at ff, 1.32 V, 105 C
@@ -1466,6 +1664,10 @@ Every one of them was caught in the CI run.
      - the array drawn without its top tap row, so the top rows lie more than 20 um from a well
        tie
      - DRC of the array, 96 LU.a errors
+   * - column_write_driver_track
+     - the write driver's bl track drawn one Metal2 track towards the column edge, where it
+       meets neither of its neighbours' tracks
+     - LVS of the drawn column, 803 nets in the layout against 801, bl split
 
 The static noise margin tool is covered by pytest tests with butterflies of known answer, unequal
 lobes in both orders, monostable cells and broken or truncated sweeps, which must fail. A second
@@ -1477,14 +1679,17 @@ and missing, garbled or wrong-signed figures, which must fail) and the model its
 and read access must follow the equations of section 8.1 in an Icarus run with a strong row
 leakage and a read current that falls with the bitline. A fourth checks the wordline probe of the
 array's testbench on small ladders, including a cut wordline and one without a pull-up, which
-must fail. All 73 tests passed in the CI run.
+must fail. The netlist tests also check that every instance of the drawn column's hand-written
+netlist has as many nodes as its subcircuit has ports, and that it names each of the 256 wordlines
+once. All 77 tests passed in the CI run.
 
 10. Open items
 ==============
 
 Every row not met and every part not built stands in the project's list of open items, which CI
 prints after each run. No row of the specification or of the project stands there as failed, and
-the CI run ended in SIGNOFF PASS on the slice, on each drawn block and on the array. The stretch
+the CI run ended in SIGNOFF PASS on the slice, on each drawn block, on the array and on the drawn
+column. The stretch
 row bitline_cell is missed (section 5.2) and gates nothing, and stands in the list under its own
 key. The parts of the plan that are not built yet are listed in the following table, with the finding of the GableColumn design review
 (section 2) that asks for each.
@@ -1496,13 +1701,6 @@ key. The parts of the plan that are not built yet are listed in the following ta
    * - Item
      - Open item
      - Finding
-   * - periphery_pitch
-     - The precharge, write driver and sense amplifier keep their first drawings, and are not yet
-       one column pitch of the wide-short cell.
-     - 24
-   * - column_drawn
-     - The column is not drawn whole by abutment, and has no LEF abstract or pin timing yet.
-     - 24
    * - footer
      - The tap rows hold no footer fingers yet, and vssa is joined to vss by metal.
      - 26
@@ -1517,7 +1715,7 @@ key. The parts of the plan that are not built yet are listed in the following ta
      - 29
    * - bitline_cell
      - The tile's stretch row, 0.525 fF a cell against 0.50 fF. The tile counts a quarter of its
-       tap row in each cell; the array and a column count less.
+       tap row in each cell, and the array and the drawn column an eighth.
      - 24
 
 Later work would add read and write assist by wordline underdrive.

@@ -229,14 +229,19 @@ The table lists each finding with its fix and the run or test that covers it.
        errors, the cell was 7.60 um2, the wordline was 0.13 um poly that no testbench saw, no
        block's rails met the next block's, and the sense amplifier was 3.14 pitches wide.
      - Serious
-     - A wide-short cell of 3.22 x 1.38 um with the wordline strapped on Metal3, a tap row every
-       16 rows, and a 32 x 16 array with its wordline drivers on alternate sides. The periphery
-       on the new pitch and the column drawn whole come next.
+     - A wide-short cell of 3.22 x 1.38 um with the wordline strapped on Metal3, 16 rows between
+       a tap row and its mirror, a 32 x 16 array with its wordline drivers on alternate sides, the
+       precharge, write driver and sense amplifier each one pitch wide with rails and bitlines
+       that meet at every edge (the sense amplifier's pairs common-centroid, with dummies and
+       substrate ties on both sides of the latch rows), and the column of 256 rows drawn whole by
+       abutment with its LEF abstract.
      - Array configuration: DRC with LU.a and LU.b, LVS, and row wl_far_rise on the extraction
-       with wire resistance. The planted fault array_one_tap_row must fail DRC. Not built yet:
-       the periphery on the new pitch and the column drawn whole (signoff/pending, rows
-       periphery_pitch and column_drawn). The tile's stretch row bitline_cell, 0.525 fF a cell
-       against 0.50 fF, is not yet met (row bitline_cell).
+       with wire resistance; the planted fault array_one_tap_row must fail DRC. Drawn column
+       configuration: DRC with the latch-up rules, LVS, the LEF check, and row column_cap; the
+       planted fault column_write_driver_track must fail LVS. The precharge, write driver and
+       sense amplifier keep their own configurations and rows, and the column's rows run on
+       their new extraction. The tile's stretch row bitline_cell, 0.525 fF a cell against
+       0.50 fF, is not yet met (row bitline_cell).
    * - 25
      - A cell whose pull-down sources share vss with the substrate forces a redraw of every block
        and the LEF when sleep comes.

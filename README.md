@@ -56,11 +56,12 @@ dout and dout_b stay low outside P2 and the first half of P3 of a read, whatever
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone, which runs
-`signoff run signoff/gablecolumn.toml` and the configurations of the drawn blocks and the array.
+`signoff run signoff/gablecolumn.toml` and the configurations of the drawn blocks, the array and
+the drawn column.
 The bitcell, precharge, write driver, sense amplifier and wordline driver are simulated on their
 extracted netlists (Magic, with wiring capacitance). lumped_cells is never drawn and carries the
-drawn array's per-cell wiring, 0.32 fF on each bitline and 1.19 fF on the wordline, and the mean
-leakage of the mismatched cell. The sequencer is the kit's transistor netlists of its standard
+per-cell wiring of the drawn column and array, 0.30 fF on each bitline and 1.19 fF on the
+wordline, as plain capacitors like the extraction's, and the mean leakage of the mismatched cell. The sequencer is the kit's transistor netlists of its standard
 cells. Because those cells have no layout, the sign-off table labels every row "met on the
 schematic". Rows held at 1.08 V run every corner at -40 and 105 C, and mismatch rows take 50
 fixed-seed samples at each point.
@@ -185,12 +186,10 @@ bitline, vdd and vssa contacts. `make layout`
 writes `build/gds/CELL.gds`, and no GDS is committed. Each block has its own configuration
 `signoff/CELL.toml` of kind analog, with DRC in the kit's KLayout deck, LVS by Magic and netgen,
 and one row simulated on its extraction at tt, ss and ff, at -40 and 105 C. The column pitch is the
-bitcell's width, 3.22 um for the wide-short cell. The precharge, write driver and sense amplifier
-keep their first drawings on the first cell's 2.50 um pitch until the next step redraws them on
-the new pitch, and their widths are given in that pitch. The
-table gives each block's size and its row from the same CI run, where every block configuration
-and the array's ended in SIGNOFF PASS with no DRC error and an LVS match, and the figure of the
-previous landing. The kit's own SRAM cell is given beside the bitcell for comparison. The
+bitcell's width, 3.22 um, and every block of the column is one pitch wide. The
+table gives each block's size on the pitch and its row from the same CI run, where every block
+configuration, the array's and the drawn column's ended in SIGNOFF PASS with no DRC error and an
+LVS match, and the figure of the previous landing. The kit's own SRAM cell is given beside the bitcell for comparison. The
 precharge, write driver and sense amplifier load their bitlines with lumped_cells, so their
 figures moved with its lighter wire.
 
@@ -215,14 +214,25 @@ Metal4 carries vssa on the column's edges and vdd on its centre line. Its signed
 test frame with a substrate tie under the core and a well tie over it, 3.74 x 4.07 um (15.22 um2)
 with the shapes that overhang the core's edges, and its core is the one the tile abuts. The
 tile's size is given on the pitch and includes its tap row; with the overhanging shapes it is
-13.84 x 7.58 um (104.91 um2). A column repeats the tap row every 16 rows, which the latch-up rules
-LU.a and LU.b allow up to 27. The tile counts a quarter of its tap row in each cell's bitline
-load, so its 0.525 fF misses the cell's 0.50 fF budget. In a column, with a tap row every 16
-rows, the load is 0.47 to 0.48 fF a cell (scratch extractions of 4-row and 8-row tiles). The
-precharge and write driver are one column pitch wide. The sense amplifier is 3.14 pitches wide,
-so a bank with one sense amplifier per column needs it folded or shared through a column
-multiplexer. The wordline driver sits on the row's side, 1.91 um tall against the first cell's
-3.04 um row pitch and the wide-short cell's 1.38 um.
+13.84 x 7.58 um (104.91 um2). The tap row's top edge meets a cell row, but its bottom edge holds
+the n-tie's buried layer 0.12 um inside, where a cell's p+ overhang forms a pnpMPA, so the array
+and the column place 16 rows between a tap row and its mirror, which the latch-up rules LU.a and
+LU.b allow up to 27. The tile counts a quarter of its tap row in each cell's bitline load, so its
+0.525 fF misses the cell's 0.50 fF budget, while the drawn column carries an eighth. The
+wordline driver sits on the row's side, 1.91 um tall against the wide-short cell's 1.38 um row
+pitch, at two row pitches.
+
+The precharge, write driver and sense amplifier carry bl and blb on Metal2 at the cell's x, vdd
+on the Metal4 centre line and vss on the Metal4 lines of the column edges through every edge that
+meets another block, their control lines (pre_b, we and sae) on Metal3 across the whole pitch,
+and din on a Metal4 line up through the sense amplifier. The precharge's three PMOS share one
+five-finger strip, and the write driver's eight pull-downs one strip with the bl and blb drains
+in the middle. In the sense amplifier each matched pair (latch NMOS, latch PMOS, isolation and
+output gates) is common-centroid as A B B A, each half has one finger with its source under its
+drain and one over it, a dummy ends each matched row, and substrate ties run on both sides of the
+latch NMOS rows. The planted fault `sense_amp_open_tail` is a patch to `layout/sense_amp.py` that
+leaves out the via from the tail device's drain strip to its Metal2 track, so the latch sources
+are cut off from the tail. LVS catches it in `signoff/sense_amp.toml`.
 
 The array (`layout/array.py`, `signoff/array.toml`) is 32 columns by 16 rows of the wide-short
 cell between two tap rows, one under row 0 and one, mirrored, over row 15, so that no cell lies
@@ -246,17 +256,34 @@ tap row, so the top rows lie more than 20 um from a well tie, and DRC must repor
 
 The array takes 3,605 um2 for its 512 bits, 7.04 um2 a bit with its drivers, straps and two tap
 rows, against 6.04 um2 a bit for the kit's 256 x 32 macro with all its periphery. Its cells and
-tap rows alone take 5.09 um2 a bit. In a 256 x 32 bank with one tap row every 16 rows the cells
-and tap rows come to 4.77 um2 a bit, and the drivers on both sides add 23% to the width, about
-5.9 um2 a bit before the precharge, write driver, sense amplifier and sequencer, which are not yet
-drawn on this pitch. LU.a ran on the array at line 239 of `build/signoff/array/drc/extra.log`
+tap rows alone take 5.09 um2 a bit. LU.a ran on the array at line 239 of `build/signoff/array/drc/extra.log`
 ("Rule LU.a: 0 error(s)") and LU.b at line 414 of `build/signoff/array/drc/front.log`, as on
 every block.
 
-In the sense amplifier the latch pairs and the isolation pair are each interdigitated (A B A B)
-with a dummy at each end of the row. The planted fault `sense_amp_open_tail` is a patch to
-`layout/sense_amp.py` that draws the tail device's drain strip without its Metal1 run and via, so
-the latch sources are cut off from the tail. LVS catches it in `signoff/sense_amp.toml`.
+The drawn column (`layout/column_drawn.py`, `signoff/column_drawn.toml`) stacks, from its
+bottom edge, the sense amplifier (50.33 um), the write driver (11.88 um), the precharge
+(5.52 um) and sixteen groups of a tap row, sixteen cell rows and a mirrored tap row (25.28 um
+each), all by abutment. Row 0 is the row next to the precharge, and its wordline driver stands
+1.00 um to its left as in the array. Where two groups meet, the buried layers of their tap rows'
+n-ties are bridged, because they end 0.24 um apart against NBL.b's 1.5 um. The column is
+3.22 um wide and 472.21 um tall on the pitch (1,520.5 um2), and 15.81 um wide with row 0's
+driver and the shapes that overhang its edges. Its schematic `cells/column_drawn.spice` is a
+hand-written netlist of groups, periphery and driver. The configuration runs DRC with the
+latch-up rules, LVS, the extraction and one row, column_cap: the bitline capacitance of the
+simulated column (one cell and lumped_cells) within 10% of the drawn column's, both taken by one
+testbench that pulls bl from vdd to half supply through 2 kOhm. It also checks the LEF abstract
+`lef/column_drawn.lef` against the layout (size, each pin on its own net's metal, every metal
+under a pin or an obstruction). The LEF is written from the GDS by `tools/column_lef.py`
+(`make lef`) and committed with it. The planted fault `column_write_driver_track` draws the write
+driver's bl track one Metal2 track towards the column edge, where it meets neither neighbour's,
+and LVS of the drawn column must find bl split.
+
+A bank of 256 x 32 is 32 such columns side by side with 256 wordline drivers on both sides as the
+array places them, 127.26 x 472.21 um, and the routed sequencer's core of 4,226 um2: 64,319 um2,
+7.85 um2 a bit (7.34 um2 a bit without the sequencer), against 6.04 um2 a bit for the kit's
+256 x 32 macro. The cell's 4.44 um2 against the kit's 3.01 um2 pitch and the tap-row pairs
+(51.2 um of the height) make most of the difference. The bank's currents, leakage and energy an
+access are given in the datasheet (section 6.1), scaled from runs of the slice by `make bank`.
 
 The latch-up rule LU.b and the wide-line spacing rules M1.e, M2.e to M5.e and TM2.bR are in the
 kit's KLayout deck that signoff runs, and every one of them ran on every block. The DRC logs under
@@ -272,7 +299,7 @@ kit's KLayout deck that signoff runs, and every one of them ran on every block. 
 | M5.e | back.log, line 379 |
 | TM2.bR | back.log, line 428 |
 
-![Drawn tile, periphery and array](doc/plots/layout.png)
+![Drawn column with its periphery inset, and the array](doc/plots/layout.png)
 
 The picture is generated by `doc/plots/layout.py` from the GDS files (`make plots`).
 
@@ -297,15 +324,18 @@ table lists them.
 | `cells/sense_amp.spice` | latch over an NMOS tail, PMOS isolation, NOR outputs | bl blb sae dout dout_b vdd vss |
 | `cells/wl_driver.spice` | NAND2 and inverter | sel wl_en wl vdd vss |
 | `cells/array.spice` | 32 x 16 bitcells between two tap rows, a wordline driver a row; the drawn array's schematic | bl0 to bl31, blb0 to blb31, sel0 to sel15, wl_en, vdd, vss |
+| `cells/column_drawn.spice` | 256 rows in sixteen tap-row groups, periphery and row 0's driver; the drawn column's schematic | as `cells/column.spice`, with wl1 to wl255 after wl |
 | `cells/column.spice` | assembly of the blocks | pre_b wl_en sel we din sae dout dout_b bl blb wl vdd vss |
 | `rtl/sequencer.sv` | phase counter and decode | clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q |
 | `model/column.sv` | real-number model of the column | as `cells/column.spice`, with real bl, blb, wl, vdd, vss |
 | `model/slice.sv` | the sequencer driving the model, for the Icarus testbenches | clk rst_n req wr din sel, the control signals, dout_q |
 
 The blocks abut in the column, so their extractions carry all of the bitline and wordline wiring,
-and lumped_cells carries the wiring of the 255 unselected rows, taken from the drawn array's
-extraction: 0.32 fF of bitline wire and 1.19 fF of wordline wire a cell (section 3).
-`benches/array_state.ic`, the initial state of the array's cells in its far-end testbench, is
+and lumped_cells carries the wiring of the 255 unselected rows: 0.30 fF of bitline wire a cell,
+which puts the simulated column 5 to 6% over the drawn column and 4% under the tile, and
+1.19 fF of wordline wire a cell from the drawn array. They are plain capacitors, because the
+extraction does not scale with the corner. `benches/array_state.ic` and
+`benches/column_state.ic`, the initial states of the array's and the drawn column's cells, are
 written by `tools/array_state.py`.
 
 ## 5. Use
@@ -334,7 +364,9 @@ make check
 ```
 
 `.ci/run` checks and installs what it uses, then calls `make check`. Outside CI, `make crossings`
-runs the corner crossings, and `make plots` runs the read butterfly, column and offset simulations
+runs the corner crossings, `make lef` writes the drawn column's LEF abstract again from its GDS,
+`make bank` runs the slice at the points of the datasheet's bank table under `build/bank` and
+prints the table, and `make plots` runs the read butterfly, column and offset simulations
 under `build/plots` and redraws the four pictures of the datasheet, `doc/datasheet.rst`. The flow
 needs OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default) with its ihp-sg13g2
 platform.
@@ -380,11 +412,9 @@ then run on one core each beside the rest.
 
 Every row not met and every part not built yet is listed in `signoff/pending`, which CI prints.
 At this landing every row of the specification and of the project is met, so the list holds no
-row with a colon. It holds six parts of the plan that are not built yet, each under a key of its
-own: the precharge, write driver and sense amplifier on the new pitch (periphery_pitch), the
-column drawn whole with its LEF and pin timing (column_drawn), and the sleep mode's footer,
-sequencer input, clock gate and bias block (footer, sleep_mode, sequencer_clock_gate and
-sleep_bias). It also holds the tile's stretch row bitline_cell, 0.525 fF a cell against 0.50 fF,
-which gates nothing but is not yet met (bitline_cell). The design review lists the finding behind
+row with a colon. It holds four parts of the plan that are not built yet, each under a key of its
+own: the sleep mode's footer, sequencer input, clock gate and bias block (footer, sleep_mode,
+sequencer_clock_gate and sleep_bias). It also holds the tile's stretch row bitline_cell, 0.525 fF
+a cell against 0.50 fF, which gates nothing but is not yet met (bitline_cell). The design review lists the finding behind
 each. Design failures met on the way are described in `doc/failures/`, the
 review of the plan is in `doc/design_review.rst`, and the datasheet is `doc/datasheet.rst`.
