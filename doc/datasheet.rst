@@ -391,87 +391,87 @@ as an error.
    * - tt
      - 1.08
      - -40
-     - 2.602
-     - 474.3
-     - 0.52
-     - 8.0
+     - 2.596
+     - 501.4
+     - 0.48
+     - 3.2
    * - tt
      - 1.08
      - 105
-     - 2.596
-     - 439.9
-     - 0.54
-     - 8.3
+     - 2.592
+     - 462.9
+     - 0.50
+     - 3.7
    * - ss
      - 1.08
      - -40
-     - 2.648
-     - 337.9
-     - 0.72
-     - 73.6
+     - 2.646
+     - 376.1
+     - 0.64
+     - 8.5
    * - ss
      - 1.08
      - 105
-     - 2.641
-     - 325.2
-     - 0.73
-     - 25.5
+     - 2.645
+     - 361.2
+     - 0.66
+     - 8.4
    * - ff
      - 1.08
      - -40
-     - 2.573
-     - 627.1
+     - 2.561
+     - 632.5
      - 0.37
-     - 9.5
+     - 3.9
    * - ff
      - 1.08
      - 105
-     - 2.568
-     - 545.8
+     - 2.558
+     - 550.1
      - 0.40
-     - 9.8
+     - 4.5
    * - sf
      - 1.08
      - -40
-     - 2.610
-     - 416.9
-     - 0.58
-     - 10.1
+     - 2.602
+     - 441.0
+     - 0.55
+     - 4.0
    * - sf
      - 1.08
      - 105
-     - 2.603
-     - 394.0
-     - 0.60
-     - 10.9
+     - 2.598
+     - 414.7
+     - 0.56
+     - 4.6
    * - fs
      - 1.08
      - -40
-     - 2.597
-     - 538.3
-     - 0.46
-     - 6.2
-   * - fs
-     - 1.08
-     - 105
      - 2.593
-     - 483.2
-     - 0.49
-     - 6.3
+     - 569.6
+     - 0.43
+     - 2.7
+   * - fs
+     - 1.08
+     - 105
+     - 2.590
+     - 509.3
+     - 0.46
+     - 3.0
    * - tt
      - 1.20
      - 25
-     - 2.573
-     - 648.0
-     - 0.37
-     - 9.0
+     - 2.566
+     - 684.1
+     - 0.35
+     - 3.9
    * - ff
      - 1.32
      - 105
-     - 2.546
-     - 860.6
+     - 2.536
+     - 869.7
      - 0.24
-     - 11.9
+     - 5.9
 
 4.4 Read capture
 ----------------
@@ -499,76 +499,76 @@ release after the P3 edge (CI run, extracted blocks). The row capture_margin hol
      - -40
      - 1.83
      - 0.76
-     - 2.13
+     - 2.08
    * - tt
      - 1.08
      - 105
      - 1.84
-     - 0.76
-     - 2.09
+     - 0.75
+     - 2.05
    * - ss
      - 1.08
      - -40
-     - 1.64
-     - 0.97
-     - 2.38
-   * - ss
-     - 1.08
-     - 105
-     - 1.64
+     - 1.65
      - 0.96
-     - 2.33
+     - 2.31
+   * - ss
+     - 1.08
+     - 105
+     - 1.65
+     - 0.96
+     - 2.28
    * - ff
      - 1.08
      - -40
-     - 1.98
-     - 0.60
-     - 1.93
+     - 1.99
+     - 0.59
+     - 1.89
    * - ff
      - 1.08
      - 105
-     - 1.98
-     - 0.60
-     - 1.91
+     - 1.99
+     - 0.59
+     - 1.87
    * - sf
      - 1.08
      - -40
      - 1.84
-     - 0.76
-     - 2.10
+     - 0.75
+     - 2.06
    * - sf
      - 1.08
      - 105
      - 1.85
-     - 0.75
-     - 2.07
+     - 0.74
+     - 2.03
    * - fs
      - 1.08
      - -40
      - 1.82
      - 0.77
-     - 2.16
+     - 2.10
    * - fs
      - 1.08
      - 105
      - 1.82
-     - 0.77
-     - 2.12
+     - 0.76
+     - 2.07
    * - tt
      - 1.20
      - 25
-     - 1.98
-     - 0.60
-     - 1.93
+     - 1.99
+     - 0.59
+     - 1.89
    * - ff
      - 1.32
      - 105
-     - 2.13
-     - 0.43
-     - 1.71
+     - 2.14
+     - 0.42
+     - 1.69
 
 The sequencer's timing constraints take dout to arrive 1.18 ns after clk, which is the worst
-arrival in this table (0.97 ns at ss, 1.08 V, -40 C) with more than 0.2 ns added. The routed
+arrival in this table (0.96 ns at ss, 1.08 V, -40 C) with more than 0.2 ns added. The routed
 sequencer meets setup on the path from dout to dout_q with 0.389 ns of slack at the slow corner
 (CI run).
 
@@ -632,35 +632,35 @@ The sign-off command therefore prints these rows as met on the schematic.
      - CI
    * - sa_offset (sa_offset), sigma
      - at most 15 mV
-     - 4.94 mV
+     - 5.94 mV
      - met
      - ff, 1.08 V, 105 C
      - extracted
      - CI
    * - bitline_split (column)
      - at least 100 mV
-     - 325.2 mV
+     - 361.2 mV
      - met
      - ss, 1.08 V, 105 C
      - extracted
      - CI
    * - hold_leakage (leakage)
      - at most 0.6 uA
-     - 0.445 uA
+     - 0.446 uA
      - met
      - ff, 1.32 V, 105 C
      - extracted
      - CI
    * - supply_current (supply)
      - at most 80 uA
-     - 79.57 uA
+     - 78.65 uA
      - met
      - tt
      - extracted
      - CI
    * - model_read_access (model)
      - at most 15 %
-     - 3.73 %
+     - 3.43 %
      - met
      - tt
      - model against extracted
@@ -742,7 +742,7 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - precharge_restore (slice)
      - lower bitline below vdd 2.5 ns after precharge, from a full write
      - at most 10 mV
-     - 0.365 mV
+     - 0.254 mV
      - ss, 105 C
      - extracted
      - CI
@@ -777,21 +777,21 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - capture_margin (slice)
      - dout_q's clock at half supply after the later of dout and dout_b at half supply, 1.08 V
      - at least 1.0 ns
-     - 1.64 ns
+     - 1.65 ns
      - ss, -40 C
      - extracted
      - CI
    * - model_split (slice)
      - model's split at sae against the transistors', largest difference of the four reads
      - at most 10 %
-     - 5.09 %
+     - 4.04 %
      - tt
      - model against extracted
      - CI
    * - model_split_slow (slice)
      - the same at ss, 1.08 V, 105 C
      - at most 10 %
-     - 0.60 %
+     - 1.79 %
      - ss, 1.08 V, 105 C
      - model against extracted
      - CI
@@ -812,7 +812,7 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - tile_cap (tile)
      - per-cell bitline capacitance of lumped_cells against the tile, magnitude
      - at most 10 %
-     - 6.77 %
+     - 4.45 %
      - ff
      - extracted
      - CI
@@ -833,35 +833,35 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - write_fall (write_driver)
      - we to bitline at 10 % of vdd on the column's bitline load, worse data value
      - at most 1.25 ns
-     - 0.887 ns
+     - 0.777 ns
      - ss, 105 C
      - extracted
      - CI
    * - sa_resolve (sense_amp)
      - sae to the rising output at half supply, 100 mV split, worse polarity
      - at most 0.5 ns
-     - 0.440 ns
+     - 0.461 ns
      - ss, 105 C
      - extracted
      - CI
    * - wl_rise (wl_driver)
      - wordline 10-90 % rise with 32 columns of access gates and wire
      - at most 300 ps
-     - 254.6 ps
+     - 241.2 ps
      - ss, 105 C
      - extracted
      - CI
    * - wl_far_rise (array)
      - far-end wordline 10-90 % rise of row 7, 1.08 V
      - at most 300 ps
-     - 238.0 ps
+     - 236.8 ps
      - ss, 105 C
      - extracted with wire resistance
      - CI
 
-tile_cap reads 0.35 % at tt, 5.98 % at ss and 6.77 % at ff. The tile counts a quarter of its tap
-row in each cell's bitline load, where a column with a tap row every 16 rows counts a sixteenth,
-so bitline_cell gives more than a cell of the column carries. The storage nodes' capacitances match
+tile_cap reads 4.19 % at tt, 3.92 % at ss and 4.45 % at ff. The tile counts a quarter of its tap
+row in each cell's bitline load, where the drawn column, with a pair of tap rows every 16 rows,
+counts an eighth, so bitline_cell gives more than a cell of the column carries. The storage nodes' capacitances match
 within 0.08 % at every corner.
 
 wl_rise drives the driver's own row with lumped_cells as its load and no wire resistance.
@@ -877,17 +877,17 @@ table (CI run, extraction with wire resistance).
      - -40 C
      - 105 C
    * - Far-end 10-90 % rise of row 7 (row wl_far_rise)
-     - 211.9 ps
-     - 238.0 ps
+     - 210.6 ps
+     - 236.8 ps
    * - Near-end 10-90 % rise, at the driver's output
-     - 211.8 ps
-     - 238.1 ps
+     - 210.5 ps
+     - 236.9 ps
    * - Far end after the near end, at half supply
      - 2.1 ps
      - 2.1 ps
    * - Peak at the far end of the unselected neighbour row 6
-     - 5.5 mV
-     - 5.9 mV
+     - 5.8 mV
+     - 6.1 mV
 
 The wordline's resistance between the driver and the far access gate is 106.8 Ohm, and its wire
 carries 1.20 fF a cell. lumped_cells carries 1.19 fF a cell, taken from the array's extraction.
@@ -897,7 +897,7 @@ carries 1.20 fF a cell. lumped_cells carries 1.19 fF a cell, taken from the arra
 
 The read SNM of the 50 mismatch samples at the row's worst point (ff, 1.08 V, 105 C) has a mean of
 97.0 mV and a sigma of 12.20 mV, so mean minus 3 sigma is 60.4 mV. The lowest sample gives
-68.6 mV and the highest 117.5 mV (CI run, extracted bitcell). The butterfly is taken on the column
+68.6 mV and the highest 117.4 mV (CI run, extracted bitcell). The butterfly is taken on the column
 with the wordline up through its driver, and the bitlines are held by the precharge devices
 against the lumped cells' leakage rather than by ideal sources.
 
@@ -909,17 +909,18 @@ against the lumped cells' leakage rather than by ideal sources.
    run was made on the earlier 2.50 x 3.04 um cell and has not been repeated, so the picture does
    not show the present cell.
 
-The sense amplifier's raw offset at its worst point (ff, 1.08 V, 105 C) has a mean of +0.66 mV and
-a sigma of 4.94 mV over 50 samples, from -10.75 to +11.25 mV (CI run). The search resolves the
-offset to 0.5 mV. No trim is provided. The same samples resolve a 100 mV split in 0.25 to
-0.27 ns.
+The sense amplifier's raw offset at its worst point (ff, 1.08 V, 105 C) has a mean of -2.56 mV and
+a sigma of 5.94 mV over 50 samples, from -15.25 to +20.25 mV (CI run). The search resolves the
+offset to 0.5 mV. No trim is provided. The same samples resolve a 100 mV split in 0.27 to
+0.29 ns.
 
 .. figure:: plots/sa_offset.png
    :width: 100%
 
    Sense amplifier offset at ff, 1.08 V, 105 C, 50 samples (generated by
-   ``doc/plots/sa_offset.py`` from run sa_offset_ff105). The sense amplifier has not changed
-   since that run, and the CI run gives the same mean, sigma and range.
+   ``doc/plots/sa_offset.py`` from run sa_offset_ff105). The run was made on the earlier design,
+   before the sense amplifier was redrawn one column pitch wide, and has not been repeated, so the
+   picture does not show the present offset, which the text above gives.
 
 5.4 Rows that do not apply
 --------------------------
@@ -942,13 +943,13 @@ extracted blocks).
    * - Rail
      - Average current (uA)
    * - vdd (column)
-     - 30.66
+     - 29.85
    * - vdd_seq (sequencer)
-     - 48.91
+     - 48.80
    * - Total, row supply_current (limit 80 uA)
-     - 79.57
+     - 78.65
 
-The total corresponds to 0.95 pJ an access at 1.20 V, and the row holds with 0.43 uA to spare. The
+The total corresponds to 0.94 pJ an access at 1.20 V, and the row holds with 1.35 uA to spare. The
 sequencer draws most of it, because its phase counter sees every 400 MHz edge.
 
 Hold leakage is the average vdd current of the idle column at ff, 1.32 V, 105 C, with the
@@ -965,7 +966,7 @@ extracted blocks.
      - Current (uA)
      - Run
    * - Idle, precharge off (row hold_leakage, limit 0.6 uA)
-     - 0.445
+     - 0.446
      - CI
    * - Bitlines held precharged
      - 0.654
@@ -980,7 +981,7 @@ edge, at most one 10 ns access later. The vdd current is within 10 % of its idle
 after pre_b rises, and the bitline that the lumped rows discharge floats down to 10 % of vdd in
 1.47 us (run idle_settle).
 
-The leakage budget of the column is given in the following table. The column draws 0.445 uA
+The leakage budget of the column is given in the following table. The column draws 0.446 uA
 against its total.
 
 .. list-table::
@@ -1376,13 +1377,13 @@ parameters in the following table.
      - cell
    * - C_BL
      - one bitline with every block on it
-     - 168.5 fF
-     - 178.8 fF
+     - 160.7 fF
+     - 162.7 fF
      - bitline
    * - T_WRITE, TAU_WRITE
      - write driver dead time and fall constant
-     - 0.311, 0.098 ns
-     - 0.515, 0.159 ns
+     - 0.265, 0.092 ns
+     - 0.432, 0.143 ns
      - bitline
    * - V_TRIP
      - bitline level that flips the cell
@@ -1392,22 +1393,22 @@ parameters in the following table.
    * - T_WL_ON, T_WL_OFF
      - wordline gate input to wl at half supply
      - 0.220, 0.264 ns
-     - 0.353, 0.428 ns
+     - 0.346, 0.418 ns
      - wordline
    * - C_WL
      - wordline charge over vdd, 32 columns
      - 64.9 fF
-     - 67.9 fF
+     - 64.1 fF
      - wordline
    * - T_SENSE, TAU_SENSE
      - sense delay and regeneration constant, from 50 and 300 mV splits
-     - 0.177, 0.035 ns
-     - 0.296, 0.061 ns
+     - 0.176, 0.041 ns
+     - 0.293, 0.073 ns
      - sense
    * - E_SENSE
      - energy of one sense
-     - 57.7 fJ
-     - 41.8 fJ
+     - 60.0 fJ
+     - 44.3 fJ
      - sense
 
 8.3 Agreement
@@ -1428,46 +1429,46 @@ read by read, so the difference given for the split is the largest of the four r
      - Limit
      - Run
    * - Read access at tt, worst read
-     - 2.477 ns
-     - 2.573 ns
-     - 3.73 %
+     - 2.478 ns
+     - 2.566 ns
+     - 3.43 %
      - at most 15 %
      - CI
    * - Split at sae at tt
-     - 681.1 mV
-     - 648.0 to 654.1 mV
-     - 5.09 %
+     - 711.7 mV
+     - 684.1 to 692.1 mV
+     - 4.04 %
      - at most 10 %
      - CI
    * - Read access at ss, 1.08 V, 105 C, worst read
-     - 2.516 ns
-     - 2.641 ns
-     - 4.75 %
+     - 2.527 ns
+     - 2.645 ns
+     - 4.47 %
      -
      - CI
    * - Split at sae at ss, 1.08 V, 105 C
-     - 327.2 mV
-     - 325.2 to 327.4 mV
-     - 0.60 %
+     - 359.4 mV
+     - 361.2 to 365.9 mV
+     - 1.79 %
      - at most 10 %
      - CI
 
 Read access is set mostly by the sequencer's phases (2.5 ns from the P1 edge to the P2 edge),
 so the split is where a wrong model shows. The model's read current falls with its bitline by
-G_READ, and its split is within 5.1 % of the transistors'. With the bitline capacitance doubled,
-the planted fault model_bitline_pair, the model's split at tt falls to 352.6 mV and model_split
-reads 46.1 %, while its read access still agrees within 2.84 % (CI run). A model whose read
+G_READ, and its split is within 4.1 % of the transistors'. With the bitline capacitance doubled,
+the planted fault model_bitline_pair, the model's split at tt falls to 369.1 mV and model_split
+reads 46.7 %, while its read access still agrees within 2.38 % (CI run). A model whose read
 current stays at its value for the bitline at vdd was compared only on the earlier design, in its
 CI run, and that comparison has not been repeated.
 
-The model is 0.10 to 0.13 ns fast, because the RTL's gates have no delay. The model raises sae at
+The model is 0.09 to 0.12 ns fast, because the RTL's gates have no delay. The model raises sae at
 the P2 edge and starts T_WL_ON at the P1 edge. In the transistors, sae follows the P2 edge through
 a flip-flop and two NAND gates, and wl_en reaches the wordline gate through a flip-flop and a NAND
 gate. In run column_ss105, on the earlier design, the longer sense path made most of the
 difference. The edge delays have not been measured again on the present design.
 
-At tt the model gives 360 fJ an access, averaged over the column testbench's reads and writes,
-against 368 fJ from the column's own rail in the supply testbench (30.66 uA for 10 ns at 1.20 V,
+At tt the model gives 352 fJ an access, averaged over the column testbench's reads and writes,
+against 358 fJ from the column's own rail in the supply testbench (29.85 uA for 10 ns at 1.20 V,
 CI run). Its hold current of the 256 cells is 5.4 nA at tt with the bitlines at vdd, while the
 hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbench.
 
@@ -1533,27 +1534,27 @@ in the CI run, on eight cores.
      - transient of the whole slice with the sequencer, two passes of read, write, opposite write
        to another row and read
      - 15
-     - 45.0
+     - 67.2
    * - snm
      - DC butterfly, read or hold, then the static noise margin tool
      - 1,000
-     - 1.9
+     - 1.7
    * - write_margin
      - slow transient ramp of each bitline with the wordline at supply
      - 500
-     - 4.3
+     - 3.6
    * - sa_offset
      - transient bracket and bisection of the input to 0.5 mV
      - 500
-     - 1.6
+     - 2.1
    * - cell_leakage
      - two sampled real cells against nominal lumped rows, hold current with the bitlines at vdd
      - 50
-     - 0.3
+     - 0.4
    * - leakage
      - transient hold, average vdd current after settling
      - 1
-     - 1.7
+     - 2.1
    * - idle_settle
      - transient hold from the precharged column through pre_b rising to the floated bitlines
      - 0, no row
@@ -1561,16 +1562,16 @@ in the CI run, on eight cores.
    * - supply
      - transient, alternating write and read, vdd and vdd_seq
      - 1
-     - 28.6
+     - 40.5
    * - precharge
      - transient restore from a full write
      - 2
-     - 1.7
+     - 2.2
    * - model
      - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
        at tt and at ss, 1.08 V, 105 C
      - 2
-     - 57
+     - 83
    * - sequencer_bench
      - 1,200 seeded accesses of the RTL with the model, each read checked against a reference
        memory, dout_q held through writes and idle accesses, and the phase rules on every access.
@@ -1582,16 +1583,16 @@ in the CI run, on eight cores.
      - the PDK's stock OpenROAD flow, then OpenSTA on the routed design with its extracted
        parasitics, one corner's Liberty at a time, with a 5 % derate
      - 1
-     - 45
+     - 60
    * - wl_far_rise
      - transient of the extracted array with wire resistance, row 7 selected, each bitline loaded
        by the rest of its column and the precharge
      - 2
-     - 330
+     - 319
    * - column_cap
      - transient ramp of bl through 2 kOhm on the drawn column and on the simulated column
      - 3
-     - about 30
+     - 39.6
    * - pin_cap
      - transient, each input of the drawn column swung once through 500 Ohm
      - 0, no row
@@ -1602,10 +1603,10 @@ in the CI run, on eight cores.
      - 0, no row
      - not timed
 
-The other block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
-sa_resolve and wl_rise) take 1 to 4 s of wall time for all the runs of their row. The array's
-testbench runs beside the other configurations. The whole CI run took 14.4 minutes of wall time
-and 99.6 CPU minutes on 8 cores.
+The other block testbenches are short. For all the runs of their row, bitcell_read, node_cap,
+tile_cap, precharge_restore and wl_rise take 0.9 to 3.5 s of wall time, and write_fall and
+sa_resolve take 11.3 and 12.3 s. The array's testbench runs beside the other configurations.
+The whole CI run took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores.
 
 9.3 Corners and mismatch
 ------------------------
@@ -1628,8 +1629,9 @@ They are slow and cold devices with worst-case and with best-case passives, fast
 at 1.08 V, and fast and hot devices at 1.32 V with worst-case passives. The crossings were last
 run on the earlier design (run crossings), where every row held at every crossing (GableColumn
 corner crossings, section 4). They have not been repeated for the wide-short cell, its tile, the
-redrawn wordline driver or the array. The sense amplifier's resolve time, whose block and
-testbench have not changed since, was 0.42 ns against 0.5 ns with slow and cold devices.
+redrawn wordline driver, the precharge, write driver and sense amplifier as redrawn one column
+pitch wide, or the array. On its earlier drawing, the sense amplifier resolved in 0.42 ns against
+0.5 ns with slow and cold devices.
 
 9.5 Planted faults and tests
 ----------------------------
@@ -1659,7 +1661,7 @@ Every one of them was caught in the CI run.
      - sequencer_bench, 2,328 failed checks
    * - model_bitline_pair
      - the model's bitline capacitance doubled, as if taken for both lines of the pair
-     - model_split, 46.1 % at tt, while model_read_access reads 2.84 %
+     - model_split, 46.7 % at tt, while model_read_access reads 2.38 %
    * - array_one_tap_row
      - the array drawn without its top tap row, so the top rows lie more than 20 um from a well
        tie

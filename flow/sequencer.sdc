@@ -50,8 +50,8 @@ set_output_delay {*}$outside -min 0.00 $outputs
 # clk in the column testbench, 0.983 ns at ss, 1.08 V, -40 C, plus 0.2 ns:
 #   signoff sim signoff/gablecolumn.toml column --corner tt,ss,ff,sf,fs
 #       --at vdd=1.08 --at temp=-40,105 -j 2
-# With the wide-short cell and the array's wordline load the CI run gives
-# 0.972 ns at the same corner, so the constraint keeps 11 ps in hand.
+# With the periphery on the column pitch the CI run gives
+# 0.964 ns at the same corner, so the constraint keeps 19 ps in hand.
 set_input_delay {*}$outside -max 1.18 [get_ports dout]
 
 # pre_b drives the precharge devices alone, so it has no setup to meet. It

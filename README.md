@@ -70,58 +70,61 @@ The table lists every row of the specification and the project's own rows, with 
 over the corners, where it occurred and the netlist it comes from. The sequencer's rows are
 judged by command testbenches that no process corner reaches: the testbench and reset test run
 in Icarus, and the flow times its own slow and fast corners. The last column gives the figure of
-the previous landing, with the first cell (2.50 x 3.04 um), the first wordline driver and the
-read capture inside P2.
+the previous landing, with the wide-short cell but the precharge, write driver and sense
+amplifier of their first drawings and 0.32 fF of lumped bitline wire a cell.
 
 | Row (testbench) | Limit | Figure | Where | Netlist | Before |
 |---|---|---|---|---|---|
 | function_typical (column) | 0 errors | 0 | tt | extracted | 0 |
 | function (column) | 0 errors | 0 | every corner | extracted | 0 |
-| read_snm (snm) | at least 50 mV | 60.42 mV | ff, 105 C, 1.08 V | extracted | 59.2 mV |
-| write_margin (write_margin) | at least 150 mV | 278.97 mV | ss, -40 C, 1.08 V | extracted | 282.0 mV |
-| read_access (column) | at most 5 ns | 2.648 ns | ss, -40 C, 1.08 V | extracted | 2.65 ns |
-| sa_offset (sa_offset) | at most 15 mV | 4.94 mV | ff, 105 C, 1.08 V | extracted | 4.94 mV |
-| bitline_split (column) | at least 100 mV | 325.2 mV | ss, 105 C, 1.08 V | extracted | 251.8 mV |
-| hold_leakage (leakage) | at most 0.6 uA | 0.445 uA | ff, 105 C, 1.32 V | extracted | 0.412 uA |
-| supply_current (supply) | at most 80 uA | 79.57 uA | tt | extracted | 78.4 uA |
-| model_read_access (model) | at most 15 % | 3.73 % | tt | model against extracted | 3.28 % |
-| hold_snm_retention, stretch (snm) | at least 50 mV | 256.5 mV | ff, 105 C, 0.8 V | extracted | 253.9 mV |
+| read_snm (snm) | at least 50 mV | 60.42 mV | ff, 105 C, 1.08 V | extracted | 60.42 mV |
+| write_margin (write_margin) | at least 150 mV | 278.97 mV | ss, -40 C, 1.08 V | extracted | 278.97 mV |
+| read_access (column) | at most 5 ns | 2.646 ns | ss, -40 C, 1.08 V | extracted | 2.648 ns |
+| sa_offset (sa_offset) | at most 15 mV | 5.94 mV | ff, 105 C, 1.08 V | extracted | 4.94 mV |
+| bitline_split (column) | at least 100 mV | 361.2 mV | ss, 105 C, 1.08 V | extracted | 325.2 mV |
+| hold_leakage (leakage) | at most 0.6 uA | 0.446 uA | ff, 105 C, 1.32 V | extracted | 0.445 uA |
+| supply_current (supply) | at most 80 uA | 78.65 uA | tt | extracted | 79.57 uA |
+| model_read_access (model) | at most 15 % | 3.43 % | tt | model against extracted | 3.73 % |
+| hold_snm_retention, stretch (snm) | at least 50 mV | 256.5 mV | ff, 105 C, 0.8 V | extracted | 256.5 mV |
 | sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model | 0 |
 | sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 | no corner | mapped netlist | 0 |
 | sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed | 0 |
-| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.084 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed | 0.229 ns |
-| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.052 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed | 0.058 ns |
+| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.084 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed | 0.084 ns |
+| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.052 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed | 0.052 ns |
 | sequencer_constrained (sequencer_flow) | 0 endpoints | 0 | slow and fast | routed | 0 |
-| precharge_restore (precharge) | at most 10 mV | 0.365 mV | ss, 105 C | extracted | 1.11 mV |
-| precharge_equal (precharge) | at most 10 mV | 0.003 mV | ss, 105 C | extracted | 0.05 mV |
-| capture_margin (column) | at least 1.0 ns | 1.637 ns | ss, -40 C, 1.08 V | extracted | new |
-| model_split (model) | at most 10 % | 5.09 % | tt | model against extracted | new |
-| model_split_slow (model) | at most 10 % | 0.60 % | ss, 105 C, 1.08 V | model against extracted | new |
-| lumped_leakage (cell_leakage) | at most 1.0 | 0.983 | ff, 105 C, 1.32 V, mean of 50 samples | extracted cell | new |
-| sequencer_reset_idle (sequencer_bench) | 0 samples with pre_b low | 0 | no corner | mapped netlist | new |
+| precharge_restore (precharge) | at most 10 mV | 0.254 mV | ss, 105 C | extracted | 0.365 mV |
+| precharge_equal (precharge) | at most 10 mV | 0.003 mV | ss, 105 C | extracted | 0.003 mV |
+| capture_margin (column) | at least 1.0 ns | 1.645 ns | ss, -40 C, 1.08 V | extracted | 1.637 ns |
+| model_split (model) | at most 10 % | 4.04 % | tt | model against extracted | 5.09 % |
+| model_split_slow (model) | at most 10 % | 1.79 % | ss, 105 C, 1.08 V | model against extracted | 0.60 % |
+| lumped_leakage (cell_leakage) | at most 1.0 | 0.983 | ff, 105 C, 1.32 V, mean of 50 samples | extracted cell | 0.983 |
+| sequencer_reset_idle (sequencer_bench) | 0 samples with pre_b low | 0 | no corner | mapped netlist | 0 |
 
-The CI run ended in SIGNOFF PASS on the slice, on every drawn block and on the array. It took
-14.4 minutes of wall time and 99.6 CPU minutes on 8 cores (section 6). The planted faults were
-caught: `write_driver_open_bl`, which opens the write driver's bl pin in the column assembly, by
-function_typical with 5 wrong values; `lumped_pulldown_width`, which types one pull-down of
-lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 4.01 uA;
+The CI run ended in SIGNOFF PASS on the slice, on every drawn block, on the array and on the
+drawn column. It took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores (section 6). The
+planted faults were caught: `write_driver_open_bl`, which opens the write driver's bl pin in the
+column assembly, by function_typical with 5 wrong values; `lumped_pulldown_width`, which types one
+pull-down of lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 4.01 uA;
 `sequencer_sense_read_term`, which builds the sense gate without its read term, by
 sequencer_bench with 2,328 failed checks; `model_bitline_pair`, which doubles the model's bitline
-capacitance, by model_split with 46.1 % while model_read_access stays met; `sense_amp_open_tail`
-by the sense amplifier's LVS; and `array_one_tap_row` by the array's DRC, with 96 LU.a errors.
+capacitance, by model_split with 46.7 % while model_read_access stays met; `sense_amp_open_tail`
+by the sense amplifier's LVS (17 nets against 16); `array_one_tap_row` by the array's DRC, with
+96 LU.a errors; and `column_write_driver_track` by the drawn column's LVS (803 nets against 801,
+bl split).
 
-The bitline split at ss, 105 C rose by 73 mV because the wide-short cell's bitline carries
-0.32 fF of wire and its share of a tap row, against 0.53 fF of the first cell. The new row
+The bitline split at ss, 105 C rose by 36 mV and supply_current fell by 0.92 uA, because
+lumped_cells now carries 0.30 fF of bitline wire a cell as a plain capacitor, which is 5 to 6%
+over the drawn column's bitline, where it carried 0.32 fF as a cparasitic that the slow corner
+raised by 10% (`doc/failures/column_bitline_cap.md`). The sense amplifier's offset sigma rose from
+4.94 to 5.94 mV with its pitch-wide drawing, whose latch nodes carry 11.10 and 10.82 fF of wire,
+and whose residual systematic offset is about -4 mV at tt (`doc/failures/sense_amp_pitch_resolve.md`).
 lumped_leakage holds lumped_cells to the mean hold current of 50 sampled cells at ff, 1.32 V,
 105 C, which is 1.053 times the nominal cell's (cell_leakage testbench), and lumped_cells scales
-its devices by 1.06 for it. With the wide-short cell and that scaling, hold_leakage was 0.433 uA
-and supply_current 76.76 uA (`signoff sim signoff/gablecolumn.toml supply leakage`, with the
-first wordline driver and the 0.4 fF a cell wordline estimate). The array's wordline wire of
-1.19 fF a cell, three times the estimate, costs about 2.9 uA of supply current at 100 MHz, and
-the wordline driver was resized to rise it with the least gate charge, which added 12 nA of hold
-leakage (`doc/failures/array_wordline.md`). The row now stands 0.43 uA under its limit. The
-precharge rows moved with the lighter bitlines. capture_margin's worst read is at ss, -40 C, where dout reaches
-half supply 0.972 ns after the P2 edge.
+its devices by 1.06 for it. The array's wordline wire of 1.19 fF a cell costs about 2.9 uA of
+supply current at 100 MHz, and the wordline driver was resized to rise it with the least gate
+charge (`doc/failures/array_wordline.md`). supply_current now stands 1.35 uA under its limit,
+29.85 uA of it on the column's vdd and 48.80 uA on the sequencer's. capture_margin's worst read
+is at ss, -40 C, where dout reaches half supply 0.964 ns after the P2 edge.
 
 The enables of the sequencer's two clock gates are timed by data checks against the gates' clk
 pins, which OpenSTA does not infer (`doc/failures/sequencer_clock_gate_checks.md`). The worst
@@ -189,9 +192,7 @@ and one row simulated on its extraction at tt, ss and ff, at -40 and 105 C. The 
 bitcell's width, 3.22 um, and every block of the column is one pitch wide. The
 table gives each block's size on the pitch and its row from the same CI run, where every block
 configuration, the array's and the drawn column's ended in SIGNOFF PASS with no DRC error and an
-LVS match, and the figure of the previous landing. The kit's own SRAM cell is given beside the bitcell for comparison. The
-precharge, write driver and sense amplifier load their bitlines with lumped_cells, so their
-figures moved with its lighter wire.
+LVS match, and the figure of the previous landing. The kit's own SRAM cell is given beside the bitcell for comparison.
 
 | Block | Size (um) | Area (um2) | Width in column pitches | Row | Limit | Figure (extracted) | Before |
 |---|---|---|---|---|---|---|---|
@@ -199,13 +200,14 @@ figures moved with its lighter wire.
 | | | | | q against qb capacitance | within 3 % | 0.08 %, ss | new |
 | kit SRAM macro's cell pitch | 2.81 x 1.07 | 3.01 | | | | | |
 | tap_row | 3.22 x 1.60 | 5.15 | 1 | checked in the tile and the array | | | |
-| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.12 | 91.71 | 4 | bitline capacitance against lumped_cells | within 10 % | 6.77 %, ff | 8.74 %, 12.18 x 13.74 um |
+| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.12 | 91.71 | 4 | bitline capacitance against lumped_cells | within 10 % | 4.45 %, ff | 6.77 %, ff |
 | | | | | bitline load a cell, a quarter of the tap row in each (stretch) | at most 0.50 fF | 0.525 fF, ss, missed | new |
-| precharge | 2.50 x 6.60 | 16.50 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.13 mV, ff, 105 C | 0.26 mV |
-| write_driver | 2.50 x 21.90 | 54.75 | 1 | bitline fall | at most 1.25 ns | 0.89 ns, ss, 105 C | 1.04 ns |
-| sense_amp | 7.85 x 21.60 | 169.56 | 3.14 | resolve time, 100 mV split | at most 0.5 ns | 0.44 ns, ss, 105 C | 0.44 ns |
-| wl_driver | 11.11 x 1.91 | 21.17 | on the row side, two row pitches | wl rise with 32 columns of the array's wordline wire | at most 300 ps | 254.6 ps, ss, 105 C | 229 ps with the 0.4 fF estimate |
-| array (32 x 16 bitcells, two tap rows, 16 wordline drivers) | 127.26 x 28.33 | 3,605 | 32 | far-end wordline rise, wire resistance extracted | at most 300 ps | 238.0 ps, ss, 105 C | new |
+| precharge | 3.22 x 5.52 | 17.77 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.13 mV, ff, 105 C | 0.13 mV, 2.50 x 6.60 um |
+| write_driver | 3.22 x 11.88 | 38.25 | 1 | bitline fall | at most 1.25 ns | 0.78 ns, ss, 105 C | 0.89 ns, 2.50 x 21.90 um |
+| sense_amp | 3.22 x 50.33 | 162.06 | 1 | resolve time, 100 mV split | at most 0.5 ns | 0.46 ns, ss, 105 C | 0.44 ns, 7.85 x 21.60 um |
+| wl_driver | 11.11 x 1.91 | 21.17 | on the row side, two row pitches | wl rise with 32 columns of the array's wordline wire | at most 300 ps | 241.2 ps, ss, 105 C | 254.6 ps |
+| array (32 x 16 bitcells, two tap rows, 16 wordline drivers) | 127.26 x 28.33 | 3,605 | 32 | far-end wordline rise, wire resistance extracted | at most 300 ps | 236.8 ps, ss, 105 C | 238.0 ps |
+| column_drawn (256 rows, 32 tap rows, periphery) | 3.22 x 472.21 | 1,520.5 | 1 | bitline capacitance of the simulated column against the drawn one | within 10 % | 5.66 %, ss | new |
 
 The bitcell is point-symmetric, so q and qb see the same wiring, and it abuts mirrored in x and in
 y. Metal2 holds its bitlines and via pads alone. The wordline runs along the row on Metal3 through
@@ -247,11 +249,9 @@ resistance. The row holds the far-end 10-90% rise of row 7 at ss, 1.08 V, -40 an
 rest of each 256-row column on its bitlines. The testbench finds the driver's output and the far access gate
 among the extracted wordline's pieces (`tools/wordline_probe.py`), and prints the near-end rise,
 the wordline's resistance between them (107 Ohm over the 32 columns) and its wire capacitance a
-cell (1.20 fF). In the CI run the far end rose in 211.9 ps at -40 C and 238.0 ps at 105 C, the
-near end in 211.8 and 238.1 ps, the far end passed half supply 2.1 ps after the near end, and the
-far end of row 6, driven low from the other side, rose by at most 5.9 mV. The figure at 105 C
-came out between 235.5 and 238.2 ps in four runs of the same drawing, because each extraction
-splits the nets into pieces of its own. The planted fault `array_one_tap_row` draws the array without its top
+cell (1.20 fF). In the CI run the far end rose in 210.6 ps at -40 C and 236.8 ps at 105 C. The
+figure at 105 C came out between 235.5 and 238.2 ps in earlier runs of the same drawing, because
+each extraction splits the nets into pieces of its own. The planted fault `array_one_tap_row` draws the array without its top
 tap row, so the top rows lie more than 20 um from a well tie, and DRC must report LU.a.
 
 The array takes 3,605 um2 for its 512 bits, 7.04 um2 a bit with its drivers, straps and two tap
@@ -350,7 +350,7 @@ Debian's Python refuses a pip install, and the Makefile runs the tests on Debian
 
 The main job draws the layout, maps the sequencer and runs the column testbench at the typical
 corner on the extracted blocks, printing its figures. On a clean clone with an empty HOME and only
-the system folders on PATH it took 53 s:
+the system folders on PATH it took 65 s:
 
 ```
 make column
@@ -383,30 +383,35 @@ is close to its CPU time.
 
 | Testbench | Method | Runs in CI | Time a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 45.0 | 11.2 |
-| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 1.9 | 32.2 |
-| write_margin | slow transient ramp of each bitline | 500 | 4.3 | 35.6 |
-| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 1.6 | 13.1 |
-| cell_leakage | transient hold of two sampled cells and the lumped rows | 50 | 0.3 | 0.2 |
-| leakage | transient hold, average vdd current | 1 | 1.7 | 0.03 |
-| supply | transient, alternating write and read, vdd plus vdd_seq | 1 | 28.6 | 0.5 |
-| precharge | transient restore from a full write | 2 | 1.7 | 0.06 |
-| model | command: four block decks, the model in Icarus and the column testbench, at tt and at ss, 105 C | 2 | 57 | 1.9 |
+| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 67.2 | 16.8 |
+| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 1.7 | 28.2 |
+| write_margin | slow transient ramp of each bitline | 500 | 3.6 | 29.7 |
+| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 2.1 | 17.3 |
+| cell_leakage | transient hold of two sampled cells and the lumped rows | 50 | 0.4 | 0.4 |
+| leakage | transient hold, average vdd current | 1 | 2.1 | 0.04 |
+| supply | transient, alternating write and read, vdd plus vdd_seq | 1 | 40.5 | 0.7 |
+| precharge | transient restore from a full write | 2 | 2.3 | 0.08 |
+| model | command: four block decks, the model in Icarus and the column testbench, at tt and at ss, 105 C | 2 | 83 | 2.8 |
 | sequencer_bench | command: 1,200 accesses of the RTL with the model, and the reset tests of the mapped netlist, in Icarus | 1 | under 1 | 0.01 |
-| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners | 1 | 45 | 0.9 |
-| wl_far_rise (array) | transient of the extracted array with wire resistance, 32 columns loaded | 2 | 330 | 11.0 |
+| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners, with the pin timing | 1 | 60 | 1.0 |
+| wl_far_rise (array) | transient of the extracted array with wire resistance, 32 columns loaded | 2 | 319 | 10.6 |
+| column_cap (drawn column) | transient ramp of bl on the drawn column and the simulated column | 3 | 39.6 | 2.0 |
 
 The block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
 sa_resolve and wl_rise) take under 15 s of wall time for all the runs of their row, and DRC takes
-5 to 7 s a block and 14 s on the array. The planted faults of the slice took 59 s together. The
-array's configuration runs beside the others, because its two long transients would otherwise add 5.4 minutes to the
-run. idle_settle has no row and is not run in CI.
+5 to 7 s a block and 14 s on the array. The planted faults of the slice took 79 s together. The
+array's and the drawn column's configurations run beside the others, because the array's two long
+transients would otherwise add 5.4 minutes to the run. idle_settle, pin_cap, bank_active and
+bank_hold have no row and are not run in CI. The read SNM and write margin testbenches load the
+sense outputs, which stay low there, with kit inverters in place of the flip-flop's model, which
+gave the same figures at 20 to 35% less time a run.
 
 The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
-took 14.4 minutes of wall time and 99.6 CPU minutes on 8 cores, within the 20 minutes and 130
-CPU minutes that CI is held to. A run's time varies by about 15% on this machine. From its CPU
-time, a machine with 2 cores would take about 51 minutes, and the array's two transients would
-then run on one core each beside the rest.
+took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores, within the 20 minutes and 130
+CPU minutes that CI is held to. A run's time varies by 15 to 30% on this machine: the same
+configurations took 19.3 minutes and 130 CPU minutes in one working-tree run before the two
+testbenches above were lightened. From its CPU time, a machine with 2 cores would take about
+53 minutes.
 
 ## 7. Open items
 
