@@ -1048,6 +1048,11 @@ part of the slice and are not counted. The bank's figures are given in the follo
    * - Area a bit (section 7.2)
      - 7.85 um2, against 6.04 um2
 
+The control-pin term above comes from ``make bank``, which takes the pin capacitances of
+signoff's own pin_cap deck, where the drawn column's transistors do not conduct (section 10). With
+the pin capacitances of section 7.4 it is 144.0 uA, the active current 865 uA, and the energy
+10.4 pJ an access and 9.5 pJ a read.
+
 The column's hold current in the slice is 4.75 nA at tt, 1.20 V, 25 C and 0.423 uA at ff,
 1.32 V, 105 C, and each wordline driver's 0.11 nA and 11.7 nA. The cells make most of it, so the
 bank leaks twice the kit's macro a bit at the typical corner. In idle the sequencer's phase
@@ -1269,7 +1274,10 @@ run).
      - 4.9 %
 
 The simulated column is the heavier one at every corner, so the column testbenches read on the
-slow side. The planted fault column_write_driver_track draws the write driver's bl track one
+slow side. In signoff's decks ngspice simulates the drawn column's transistors as if they did not
+conduct, because of a top-level parameter line that signoff adds (section 10). The same decks
+without that line, run by hand (run column_cap_hand), give 4.25, 4.63 and 3.92 % (drawn column
+158.0, 150.4 and 163.9 fF), so the row holds either way. The planted fault column_write_driver_track draws the write driver's bl track one
 Metal2 track towards the column edge, where it meets neither the sense amplifier's nor the
 precharge's, and LVS of the drawn column must find bl split.
 
@@ -1279,8 +1287,10 @@ layout's whole extent with row 0's driver, with a pin at each port label: din, d
 and vss at the bottom edge, pre_b, we and sae on Metal3 at both side edges, bl and blb at the top
 edge, every row's wordline at the right edge, and sel and wl_en at the driver. Metal1 to Metal4
 are obstructed over the whole block except around each pin. The input capacitance of the
-column's own pins is given in the following table, from the drawn column's extraction (run bank,
-``pin_cap`` at tt, 1.20 V, 25 C), each pin swung once through 500 Ohm. A bank shares pre_b, we
+column's own pins is given in the following table, from the drawn column's extraction at tt,
+1.20 V, 25 C, each pin swung once through 500 Ohm (run pin_cap_hand: the deck of ``pin_cap``
+without signoff's spare-parameter line, because with it the column's transistors do not conduct,
+section 10). A bank shares pre_b, we
 and sae between its 32 columns and wl_en between its 256 drivers.
 
 .. list-table::
@@ -1289,19 +1299,19 @@ and sae between its 32 columns and wl_en between its 256 drivers.
    * - Pin
      - Capacitance (fF)
    * - din
-     - 15.07
+     - 15.12
    * - we
-     - 13.12
+     - 13.09
    * - sae
-     - 12.81
+     - 12.72
    * - pre_b
-     - 4.22
+     - 5.75
    * - wl_en
      - 2.44
    * - wordline of another row (wl1)
-     - 2.01
+     - 1.90
    * - sel
-     - 1.63
+     - 1.54
 
 .. figure:: plots/layout.png
    :width: 60%
@@ -1501,6 +1511,14 @@ sections 4.2 and 5.3 and the crossings of section 9.4 come from them, as those s
      - ``make bank``: bank_active at tt, 1.20 V, 25 C, bank_hold at tt, 1.20 V, 25 C and at ff,
        1.32 V, 105 C, pin_cap of the drawn column at tt and the sequencer's flow, each by
        ``signoff sim`` into ``build/bank``, then ``tools/bank_table.py``
+   * - pin_cap_hand
+     - the deck ``build/bank/pin_cap_tt/spec/pin_cap/tt/run.sp`` of run bank with its line
+       ``.param signoff_spare0=0 ...`` removed, run by ``ngspice -b`` in that folder with the kit's
+       OSDI models (``osdi`` lines for ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi``
+       in ``.spiceinit``)
+   * - column_cap_hand
+     - the same for the CI run's decks ``build/signoff/column_drawn/spec/column_cap/CORNER/run.sp``
+       at tt, ss and ff
    * - snm_ff105
      - ``signoff sim signoff/gablecolumn.toml snm --corner ff --at vdd=1.08 --at temp=105
        --samples 50 --out build/plots/snm_ff105``, earlier design
@@ -1691,10 +1709,11 @@ once. All 77 tests passed in the CI run.
 Every row not met and every part not built stands in the project's list of open items, which CI
 prints after each run. No row of the specification or of the project stands there as failed, and
 the CI run ended in SIGNOFF PASS on the slice, on each drawn block, on the array and on the drawn
-column. The stretch
-row bitline_cell is missed (section 5.2) and gates nothing, and stands in the list under its own
-key. The parts of the plan that are not built yet are listed in the following table, with the finding of the GableColumn design review
-(section 2) that asks for each.
+column. The stretch row bitline_cell is missed (section 5.2) and gates nothing, and stands in
+the list under its own key, as does a fault of the sign-off run's simulation of the drawn column
+(column_drawn_sim), whose own check stands in. The parts of the plan that are not built yet and
+these two items are listed in the following table, with the finding of the GableColumn design
+review (section 2) that asks for each.
 
 .. list-table::
    :header-rows: 1
@@ -1718,6 +1737,14 @@ key. The parts of the plan that are not built yet are listed in the following ta
    * - bitline_cell
      - The tile's stretch row, 0.525 fF a cell against 0.50 fF. The tile counts a quarter of its
        tap row in each cell, and the array and the drawn column an eighth.
+     - 24
+   * - column_drawn_sim
+     - A fault of the sign-off run: with the top-level parameter line that signoff adds to every
+       deck, ngspice 45 simulates the drawn column's flat extraction as if its transistors did not
+       conduct (sae_b of the sense amplifier stays at 1.16 V with sae low, and the column draws
+       no current from vdd in idle). The column testbench at tt and the array's at ss, -40 C
+       gave the same figures with and without the line. column_cap holds in both, and the pin capacitances
+       come from decks without the line (runs column_cap_hand and pin_cap_hand).
      - 24
 
 Later work would add read and write assist by wordline underdrive.

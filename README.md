@@ -420,6 +420,12 @@ At this landing every row of the specification and of the project is met, so the
 row with a colon. It holds four parts of the plan that are not built yet, each under a key of its
 own: the sleep mode's footer, sequencer input, clock gate and bias block (footer, sleep_mode,
 sequencer_clock_gate and sleep_bias). It also holds the tile's stretch row bitline_cell, 0.525 fF
-a cell against 0.50 fF, which gates nothing but is not yet met (bitline_cell). The design review lists the finding behind
+a cell against 0.50 fF, which gates nothing but is not yet met (bitline_cell), and one fault of
+the sign-off run itself (column_drawn_sim): with the top-level parameter line that signoff adds
+to every deck, ngspice simulates the drawn column's flat extraction as if its transistors did not
+conduct. column_cap holds in signoff's run (5.66 %) and in the same decks without that line, run
+by hand (4.63 % at worst), and the datasheet's pin capacitances of the column come from decks
+without it (`doc/failures/column_drawn_ngspice_param.md`). The column testbench at tt and the
+array's at ss, -40 C gave the same figures with and without the line. The design review lists the finding behind
 each. Design failures met on the way are described in `doc/failures/`, the
 review of the plan is in `doc/design_review.rst`, and the datasheet is `doc/datasheet.rst`.
