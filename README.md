@@ -408,7 +408,8 @@ gave the same figures at 20 to 35% less time a run.
 
 The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
 took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores, within the 20 minutes and 130
-CPU minutes that CI is held to. A run's time varies by 15 to 30% on this machine: the same
+CPU minutes that CI is held to. A second run, on the commit that adds the open item
+column_drawn_sim and the documents' figures, passed in 16.4 minutes and 105.4 CPU minutes. A run's time varies by 15 to 30% on this machine: the same
 configurations took 19.3 minutes and 130 CPU minutes in one working-tree run before the two
 testbenches above were lightened. From its CPU time, a machine with 2 cores would take about
 53 minutes.
