@@ -74,7 +74,7 @@ let column_current    = -i(vsupply)
 let driver_current    = -i(vsupply_wl)
 let sequencer_current = -i(vsupply_sq)
 
-* the last access reads row 0, and the slice is idle after it
+* the access at 68.8 ns writes 0, req is low at the next command edge, and the slice idles
 meas tran level        find v(vdd)  at=1n
 meas tran wl_idle_peak max v(wl)    from=80n to=128.8n
 meas tran pre_b_idle   min v(pre_b) from=80n to=128.8n

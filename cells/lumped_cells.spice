@@ -33,12 +33,12 @@ xup_right     qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.60u ng=1 m={rows*leak} $ bi
 * Both wires are the extraction's, which does not scale with the corner, so
 * they are plain capacitors here: a cparasitic would move them by 10% at ss
 * and ff, which the drawn column does not show. A bitline of an inner column
-* of the drawn 32 x 16 array carries 0.342 fF of wire a cell, and of the drawn
-* 256-row column less, because its tap rows come one pair every 16 rows. The
-* wire here, 0.30 fF, puts the simulated column's bitline 5 to 6% over the
-* drawn column's at tt, ss and ff (column_cap), the slow side, and the block's
-* bitline load a cell 4% under the tile's (tile_cap), whose cells carry a
-* quarter of a tap row each. A wordline carries 1.19 fF of wire a cell along
+* of the drawn 32 x 16 array carries 0.342 fF of wire a cell. The lumped
+* devices, with no drawn junctions, hold about 0.04 fF a cell more than the
+* drawn ones, so the wire here is 0.30 fF. That puts the simulated column's
+* bitline 5 to 6% over the drawn column's at tt, ss and ff (column_cap), the
+* slow side, and the block's bitline load a cell 4% under the tile's
+* (tile_cap), whose cells carry a quarter of a tap row each. A wordline carries 1.19 fF of wire a cell along
 * its Metal3 strap, the cell's poly and its coupling to the bitlines; its
 * 107 Ohm over 32 columns is held by the array's own row, wl_far_rise.
 cwire_bl      bl  vss {rows*bitline_wire}  $ bitline, extracted

@@ -28,7 +28,7 @@ xsae_inv_p       sae_b     sae     vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=
 * its own middle node, so pa and pb are written as two devices of half width.
 xdout_nor_pa1    dout_mid1 sae_b   vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half of 1.0 um, minimum length for the drawn output rise; in hold it leaks only while pb is on
 xdout_nor_pa2    dout_mid2 sae_b   vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ other half, on the far end of the common-centroid row
-xdout_nor_pb1    dout      latch_b dout_mid1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half of 1.0 um, sets the output rise, 0.42 ns from sae to 90% at ss, 105 C
+xdout_nor_pb1    dout      latch_b dout_mid1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half of 1.0 um, sets the output rise, which sa_resolve holds under 0.5 ns
 xdout_nor_pb2    dout      latch_b dout_mid2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ other half
 xdout_nor_na     dout      latch_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=2 $ two fingers for the common-centroid row; low trip point, so the dip of the winning node moves the other output by under a quarter of supply
 xdout_nor_nb     dout      sae_b   vss       vss sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two fingers for the common-centroid row; holds the output low while the latch follows the bitlines

@@ -25,7 +25,7 @@ xblb_nor_pa blb_nor_mid din_b vdd         vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 
 xblb_nor_pb gate_blb    we_b  blb_nor_mid vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 $ same as bl side
 
 * bl falls to write 0, two stacks of 1.75 um in parallel on a shared bl drain
-xdata_bl_low   bl          gate_bl  mid_bl_low   vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ 3.5 um a path discharges the 256 fF extracted bitline in P1 at ss
+xdata_bl_low   bl          gate_bl  mid_bl_low   vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ 3.5 um a path discharges the column's bitline in P1 at ss (write_fall, 0.78 ns)
 xwe_bl_low     mid_bl_low  we       vss          vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ equal to the data device
 xdata_bl_high  bl          gate_bl  mid_bl_high  vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as the lower stack
 xwe_bl_high    mid_bl_high we       vss          vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ same as the lower stack

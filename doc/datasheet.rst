@@ -1022,7 +1022,7 @@ part of the slice and are not counted. The bank's figures are given in the follo
    * - Figure
      - Bank
    * - Active current, tt, 1.20 V, 25 C, 100 MHz, write and read alternating
-     - 859 uA
+     - 867 uA
    * - of which 32 columns of cells and periphery (20.71 uA each)
      - 663 uA
    * - of which one wordline driver firing an access
@@ -1030,11 +1030,11 @@ part of the slice and are not counted. The bank's figures are given in the follo
    * - of which the sequencer
      - 48.9 uA
    * - of which control pins of 31 more columns and wl_en of 255 more drivers
-     - 138.5 uA
+     - 145.8 uA
    * - Energy an access, mean of write and read
-     - 10.3 pJ
+     - 10.4 pJ
    * - Energy a read (the columns' current in the read accesses, sae in every access)
-     - 9.4 pJ, against about 26 pJ for the kit's 256 x 32 macro
+     - 9.5 pJ, against about 26 pJ for the kit's 256 x 32 macro
    * - Idle current, clk running, req low, tt, 1.20 V, 25 C
      - 42.6 uA, of which the sequencer 37.9 uA
    * - Hold leakage, tt, 1.20 V, 25 C, clk stopped
@@ -1050,7 +1050,7 @@ part of the slice and are not counted. The bank's figures are given in the follo
 
 The control-pin term above comes from ``make bank``, which takes the pin capacitances of
 signoff's own pin_cap deck, where the drawn column's transistors do not conduct (section 10). With
-the pin capacitances of section 7.4 it is 144.0 uA, the active current 865 uA, and the energy
+the pin capacitances of section 7.4 it is 149.0 uA, the active current 870 uA, and the energy
 10.4 pJ an access and 9.5 pJ a read.
 
 The column's hold current in the slice is 4.75 nA at tt, 1.20 V, 25 C and 0.423 uA at ff,
@@ -1305,11 +1305,11 @@ and sae between its 32 columns and wl_en between its 256 drivers.
    * - sae
      - 12.72
    * - pre_b
-     - 5.75
+     - 7.09
    * - wl_en
      - 2.44
    * - wordline of another row (wl1)
-     - 1.90
+     - 1.87
    * - sel
      - 1.54
 

@@ -26,7 +26,7 @@ line to 841 characters, changed nothing. The array's testbench (wl_far_rise at s
 The row column_cap holds either way. signoff's run gives 5.21, 5.66 and 4.90 % at tt, ss and ff.
 The same decks without the spare-parameter line, run by hand with ngspice and the kit's OSDI
 models, give 4.25, 4.63 and 3.92 % (drawn column 158.0, 150.4 and 163.9 fF). The pin
-capacitances move by up to 36 % (pre_b 4.22 fF in signoff's deck, 5.75 fF without the line),
+capacitances move by up to 15 % (pre_b 6.18 fF in signoff's deck, 7.09 fF without the line),
 so the datasheet gives the figures of the deck without the line. The item stays open in the
 project's list of open items, because signoff's own run of the drawn column does not simulate
 its transistors.
