@@ -1625,7 +1625,8 @@ The other block testbenches are short. For all the runs of their row, bitcell_re
 tile_cap, precharge_restore and wl_rise take 0.9 to 3.5 s of wall time, and write_fall and
 sa_resolve take 11.3 and 12.3 s. The array's testbench runs beside the other configurations.
 The whole CI run took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores. A second run on
-the commit that adds the open item column_drawn_sim passed in 16.4 minutes and 105.4 CPU minutes.
+the commit that adds the open item column_drawn_sim passed in 16.4 minutes and 105.4 CPU minutes,
+and the last, after the review's mends, in 15.4 minutes and 102.8 CPU minutes.
 
 9.3 Corners and mismatch
 ------------------------

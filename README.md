@@ -350,7 +350,7 @@ Debian's Python refuses a pip install, and the Makefile runs the tests on Debian
 
 The main job draws the layout, maps the sequencer and runs the column testbench at the typical
 corner on the extracted blocks, printing its figures. On a clean clone with an empty HOME and only
-the system folders on PATH it took 65 s:
+the system folders on PATH it took 74 s:
 
 ```
 make column
@@ -409,7 +409,10 @@ gave the same figures at 20 to 35% less time a run.
 The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
 took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores, within the 20 minutes and 130
 CPU minutes that CI is held to. A second run, on the commit that adds the open item
-column_drawn_sim and the documents' figures, passed in 16.4 minutes and 105.4 CPU minutes. A run's time varies by 15 to 30% on this machine: the same
+column_drawn_sim and the documents' figures, passed in 16.4 minutes and 105.4 CPU minutes, and
+the last, on the commit with the review's mends (pin capacitance testbench and size reasons), in
+15.4 minutes of wall time and 102.8 CPU minutes, with 77 tests and every configuration in
+SIGNOFF PASS. A run's time varies by 15 to 30% on this machine: the same
 configurations took 19.3 minutes and 130 CPU minutes in one working-tree run before the two
 testbenches above were lightened. From its CPU time, a machine with 2 cores would take about
 53 minutes.
