@@ -11,15 +11,17 @@ CONFIGS  := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER := build/sequencer/sequencer.spice
+ROUTED    := build/sequencer/sequencer_routed.spice
+FINAL     := build/flow/sequencer_orfs/results/ihp-sg13g2/sequencer/base
 PYTHON_EXE ?= /opt/eda/bin/python3
 PLOT_PYTHON ?= /usr/bin/python3
 LAYOUTS   := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout lef column test signoff check crossings bank plots clean
+.PHONY: all netlist routed layout lef column test signoff check crossings bank plots clean
 
-all: netlist layout
+all: netlist routed layout
 
 # ---- Sequencer mapped to sg13g2_stdcell ------------------------------------
 netlist: $(SEQUENCER)
@@ -30,6 +32,24 @@ build/sequencer/sequencer.json: rtl/sequencer.sv flow/synth.ys
 
 $(SEQUENCER): build/sequencer/sequencer.json tools/yosys_to_spice.py
 	$(PYTHON) tools/yosys_to_spice.py $< $(STDCELL) $@
+
+# ---- Routed sequencer ---------------------------------------------------------
+# The stock flow places and routes the sequencer, and its final netlist is
+# written as SPICE with the decap cells it placed and the wire capacitance of
+# its own extraction on every net.
+routed: $(ROUTED)
+
+$(FINAL)/6_final.v: rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+	mkdir -p build/sequencer
+	$(PYTHON) flow/sequencer_flow.py > build/sequencer/flow.txt
+
+build/sequencer/sequencer_routed.json: $(FINAL)/6_final.v $(SEQUENCER)
+	yosys -q -p "read_liberty -lib build/sequencer/stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  read_verilog $<; hierarchy -check -top sequencer; write_json $@"
+
+$(ROUTED): build/sequencer/sequencer_routed.json tools/yosys_to_spice.py
+	$(PYTHON) tools/yosys_to_spice.py $< $(STDCELL) $@ --name sequencer_routed \
+	  --ports-like build/sequencer/sequencer.json --spef $(FINAL)/6_final.spef --def $(FINAL)/6_final.def
 
 # ---- Layout drawn from the kit's PCells ----------------------------------------
 layout: $(LAYOUTS)
@@ -63,7 +83,7 @@ test:
 BESIDE  := signoff/array.toml signoff/column_drawn.toml
 IN_TURN := $(filter-out $(BESIDE),$(CONFIGS))
 
-signoff: netlist layout
+signoff: netlist routed layout
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(BESIDE); do \
 	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -79,7 +99,7 @@ signoff: netlist layout
 	done; \
 	exit $$status
 
-check: netlist test signoff
+check: netlist routed test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -92,7 +112,7 @@ crossings: netlist layout
 # names, scaled by the counts that tools/bank_table.py states
 BANK_RUNS := build/bank
 
-bank: netlist layout
+bank: netlist routed layout
 	signoff sim $(CONFIG) bank_active --corner tt --at vdd=1.2 --at temp=25 --out $(BANK_RUNS)/bank_active_tt
 	signoff sim $(CONFIG) bank_hold --corner tt --at vdd=1.2 --at temp=25 --out $(BANK_RUNS)/bank_hold_tt
 	signoff sim $(CONFIG) bank_hold --corner ff --at vdd=1.32 --at temp=105 --out $(BANK_RUNS)/bank_hold_ff

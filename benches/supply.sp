@@ -4,10 +4,12 @@ GableColumn supply current at 100 MHz, alternating write and read
 * ============================================================================
 * Accesses alternate write 1, read, write 0, read, from 8.8 ns on. The average
 * is taken over four whole accesses after two accesses of settling. Inputs
-* change 0.5 ns after the falling clk edge in P3 that takes them.
+* change 0.5 ns after the falling clk edge in P3 that takes them. The
+* sequencer is the routed one, with the wire capacitance of the flow's
+* extraction and the decap cells that the flow placed.
 
 .include ../cells/column.spice
-.include ../build/sequencer/sequencer.spice
+.include ../build/sequencer/sequencer_routed.spice
 
 .param vdd=1.2
 
@@ -32,7 +34,7 @@ vsel   sel_src 0 {vdd}
 rsel   sel_src sel 500
 
 * ---- Slice ------------------------------------------------------------------
-xseq clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q vdd_seq 0 sequencer
+xseq clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q vdd_seq 0 sequencer_routed
 xcol pre_b wl_en sel_q we din_q sae dout dout_b bl blb wl vdd 0 column
 xother rail rail wl vdd_rows 0 0 lumped_cells rows=31
 rrail  rail vdd_rows 10

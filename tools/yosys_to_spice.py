@@ -73,6 +73,83 @@ def read_design(path):
     return design
 
 
+# ---- Routed layout ---------------------------------------------------------
+
+SPEF_UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6}
+
+
+def spef_name(word):
+    return re.sub(r"\\(.)", r"\1", word)
+
+
+def read_spef(path):
+    """{net: total capacitance in farads} of every D_NET, coupling included."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read SPEF {path}: {error.strerror}")
+
+    unit = None
+    names = {}
+    totals = {}
+    in_map = False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            in_map = False
+            continue
+        if words[0] == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_UNITS:
+                raise NetlistError(f"{path}:{number}: unreadable *C_UNIT")
+            try:
+                unit = float(words[1]) * SPEF_UNITS[words[2].upper()]
+            except ValueError:
+                raise NetlistError(f"{path}:{number}: unreadable *C_UNIT")
+        elif words[0] == "*NAME_MAP":
+            in_map = True
+        elif in_map and words[0].startswith("*") and words[0][1:].isdigit():
+            if len(words) != 2:
+                raise NetlistError(f"{path}:{number}: unreadable name map entry")
+            names[words[0]] = spef_name(words[1])
+        elif words[0] == "*D_NET":
+            in_map = False
+            if len(words) != 3:
+                raise NetlistError(f"{path}:{number}: unreadable *D_NET line")
+            if unit is None:
+                raise NetlistError(f"{path}: *D_NET before *C_UNIT")
+            net = names.get(words[1], spef_name(words[1]))
+            try:
+                farads = float(words[2]) * unit
+            except ValueError:
+                raise NetlistError(f"{path}:{number}: capacitance {words[2]} is no number")
+            if farads < 0 or net in totals:
+                raise NetlistError(f"{path}:{number}: net {net} is negative or given twice")
+            totals[net] = farads
+        else:
+            in_map = False
+
+    if not totals:
+        raise NetlistError(f"{path} holds no *D_NET")
+    return totals
+
+
+def read_def_cells(path, pattern):
+    """[(instance, cell)] of the DEF's components whose cell matches pattern."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read DEF {path}: {error.strerror}")
+    section = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, re.MULTILINE | re.DOTALL)
+    if not section:
+        raise NetlistError(f"{path} has no COMPONENTS section")
+    components = re.findall(r"^\s*-\s+(\S+)\s+(\S+)", section.group(2), re.MULTILINE)
+    if len(components) != int(section.group(1)):
+        raise NetlistError(f"{path} declares {section.group(1)} components and lists {len(components)}")
+    return [(spef_name(name), cell) for name, cell in components if re.fullmatch(pattern, cell)]
+
+
 def is_set(attributes, name):
     value = attributes.get(name)
     if value is None:
@@ -297,7 +374,52 @@ def convert(design, top, subcircuits, supply, ground):
         instances.append((names.claim("X" + label), nodes, kind))
         counts[kind] = counts.get(kind, 0) + 1
 
-    return module, net_names, instances, counts
+    return module, net_names, instances, counts, names
+
+
+def reorder_ports(module, reference):
+    """The module with its ports in the reference module's order, which must name the same ports."""
+    order = list(reference.get("ports", {}))
+    if sorted(order) != sorted(module["ports"]):
+        raise NetlistError(f"the ports {sorted(module['ports'])} differ from the reference's {sorted(order)}")
+    for port in order:
+        if len(reference["ports"][port]["bits"]) != len(module["ports"][port]["bits"]):
+            raise NetlistError(f"port {port} differs in width from the reference's")
+    return dict(module, ports={port: module["ports"][port] for port in order})
+
+
+def wire_loads(module, net_names, totals):
+    """[(node, farads)]: the SPEF's capacitance on each net that a port or a cell pin uses."""
+    used = {bit for body in module["ports"].values() for bit in body["bits"] if isinstance(bit, int)}
+    used |= {bit for cell in module["cells"].values() for bits in cell.get("connections", {}).values()
+             for bit in bits if isinstance(bit, int)}
+
+    loads = {}
+    for net, farads in totals.items():
+        body = module["netnames"].get(net)
+        if body is None or len(body.get("bits", [])) != 1 or body["bits"][0] not in used:
+            raise NetlistError(f"SPEF net {net} is no single-bit net of the netlist")
+        loads[body["bits"][0]] = farads
+
+    missing = sorted(net_names[bit] for bit in used - set(loads))
+    if missing:
+        raise NetlistError(f"no SPEF capacitance on net {', '.join(missing[:5])}")
+    return sorted((net_names[bit], farads) for bit, farads in loads.items())
+
+
+def physical_instances(cells, subcircuits, names, supply, ground, counts):
+    """Instances of cells with supply pins alone, such as decaps, placed by the router."""
+    instances = []
+    for name, kind in cells:
+        pins = subcircuits.get(kind)
+        if pins is None:
+            raise NetlistError(f"DEF cell {name} of type {kind} has no kit SPICE definition")
+        if set(pins) - SUPPLY_PINS - GROUND_PINS:
+            raise NetlistError(f"DEF cell {name} of type {kind} has signal pins")
+        nodes = [supply if pin in SUPPLY_PINS else ground for pin in pins]
+        instances.append((names.claim("X" + name), nodes, kind))
+        counts[kind] = counts.get(kind, 0) + 1
+    return instances
 
 
 # ---- Output ----------------------------------------------------------------
@@ -320,7 +442,8 @@ def source_of(module):
     return source.split(":")[0] if source else ""
 
 
-def render(top, module, net_names, instances, counts, json_path, output_path, supply, ground):
+def render(top, module, net_names, instances, counts, json_path, output_path, supply, ground,
+           name=None, loads=(), sources=()):
     script = os.path.relpath(os.path.abspath(__file__))
     origin = json_path
     rtl = source_of(module)
@@ -333,15 +456,24 @@ def render(top, module, net_names, instances, counts, json_path, output_path, su
     out = []
     out.append(f"* {os.path.basename(output_path)}  generated by {script}, do not edit")
     out.append(f"* source: {origin}")
+    for source in sources:
+        out.append(f"* source: {source}")
     out.append("* cells:")
     for kind in sorted(counts):
         out.append(f"*   {kind:<{width}}  {counts[kind]:>4}")
     out.append(f"*   {'total':<{width}}  {sum(counts.values()):>4}")
     out.append("")
-    out.extend(wrap([".subckt", top] + ports + [supply, ground]))
-    for name, nodes, kind in instances:
-        out.extend(wrap([name] + nodes + [kind]))
-    out.append(f".ends {top}")
+    subckt = name or top
+    out.extend(wrap([".subckt", subckt] + ports + [supply, ground]))
+    for label, nodes, kind in instances:
+        out.extend(wrap([label] + nodes + [kind]))
+    if loads:
+        out.append("")
+        out.append(f"* wire capacitance, {sum(farads for _, farads in loads) * 1e15:.2f} fF in all")
+        width = max(len(node) for node, _ in loads)
+        for node, farads in loads:
+            out.append(f"Cwire_{node:<{width}} {node:<{width}} {ground} {farads * 1e15:.4f}f")
+    out.append(f".ends {subckt}")
     return "\n".join(out) + "\n"
 
 
@@ -353,15 +485,31 @@ def main():
     parser.add_argument("--top", help="module to write (default: the top module)")
     parser.add_argument("--supply", default="vdd_seq", help="node for VDD pins")
     parser.add_argument("--ground", default="vss", help="node for VSS pins")
+    parser.add_argument("--name", help="name of the subcircuit (default: the module's)")
+    parser.add_argument("--ports-like", help="Yosys JSON netlist whose top module gives the port order")
+    parser.add_argument("--spef", help="routed parasitics: a capacitor to ground on each net, of its total")
+    parser.add_argument("--def", dest="def_file", help="routed layout: its decap cells are added on the supply")
     args = parser.parse_args()
 
     try:
         subcircuits = read_subcircuits(args.kit_spice)
         design = read_design(args.netlist)
         top = pick_top(design, args.top)
-        module, net_names, instances, counts = convert(design, top, subcircuits, args.supply, args.ground)
+        module, net_names, instances, counts, names = convert(design, top, subcircuits, args.supply, args.ground)
+        if args.ports_like:
+            reference = read_design(args.ports_like)
+            module = reorder_ports(module, reference["modules"][pick_top(reference, top)])
+        sources = []
+        if args.def_file:
+            decaps = read_def_cells(args.def_file, r"sg13g2_decap_\d+")
+            instances += physical_instances(decaps, subcircuits, names, args.supply, args.ground, counts)
+            sources.append(f"{args.def_file} (decap cells)")
+        loads = []
+        if args.spef:
+            loads = wire_loads(module, net_names, read_spef(args.spef))
+            sources.append(f"{args.spef} (wire capacitance)")
         text = render(top, module, net_names, instances, counts, args.netlist, args.output,
-                      args.supply, args.ground)
+                      args.supply, args.ground, args.name, loads, sources)
     except NetlistError as error:
         print(f"yosys_to_spice: error: {error}", file=sys.stderr)
         return 1
