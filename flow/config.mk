@@ -13,7 +13,7 @@ export VERILOG_FILES      = $(SEQUENCER_ROOT)/rtl/sequencer.sv
 export SDC_FILE           = $(SEQUENCER_FLOW)/sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The flow unsets SDC_FILE after synthesis, so the post-tree step reads this.
+# The flow unsets SDC_FILE after synthesis, so the post-CTS step reads this.
 export SEQUENCER_SDC      = $(SDC_FILE)
 
 # ---- Corners ----------------------------------------------------------------
@@ -30,21 +30,26 @@ export MAKE_TRACKS        = $(SEQUENCER_FLOW)/make_tracks.tcl
 # ---- Placement --------------------------------------------------------------
 export PLACE_DENSITY      = 0.60
 
+# The column's pins are driven by the decode gates and flip-flops themselves.
+# Port buffers would switch with every access on the sequencer's rail.
+export DONT_BUFFER_PORTS  = 1
+
 # Timing-driven placement aborts in OpenSTA's required-time search
 # (RequiredCmp::requiredsSave under Rebuffer::fullyRebuffer) on this netlist.
 export GPL_TIMING_DRIVEN  = 0
 
 # ---- Clock tree and repair --------------------------------------------------
-# Liberty caps fanout at 8, clock nets included. TritonCTS crashes (signal
-# 11) while it balances the latency of command_clk, which also drives the
-# inverter clear_invert, so the stock arguments are given with
-# -no_insertion_delay.
-export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets \
-                                -distance_between_buffers 100 -sink_clustering_size 8 \
-                                -no_insertion_delay
+# No clock tree is built. clk reaches four pins and command_clk five, which
+# the nets drive with a skew of a few ps, while a tree's buffers switching at
+# 400 MHz would draw more than half of the slice's supply current. The clocks
+# are set aside while the tree step runs and read again after it.
+export PRE_CTS_TCL            = $(SEQUENCER_FLOW)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SEQUENCER_FLOW)/post_cts.tcl
-export HOLD_SLACK_MARGIN      = 0.05
+# Hold is repaired to the SDC's own uncertainty and clock-gate margins. A
+# repair margin beyond them put delay cells on the counter's outputs, which
+# switch every access.
+export HOLD_SLACK_MARGIN      = 0.0
 export SETUP_SLACK_MARGIN     = 0.02
 
 # ---- Routing ----------------------------------------------------------------

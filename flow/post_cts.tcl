@@ -1,9 +1,10 @@
 # ============================================================================
-# post_cts.tcl  Port budgets on the built tree, then timing repair
+# post_cts.tcl  Clocks read again and propagated, then timing repair
 # ============================================================================
 
-# The SDC is read again so that its port delays count from the built tree.
-set ::clock_tree_built 1
+# The clocks were set aside for the tree step. Once read again, the SDC's
+# port delays count from the propagated clocks.
+set ::clocks_propagated 1
 source $::env(SEQUENCER_SDC)
 estimate_parasitics -placement
 

@@ -24,7 +24,7 @@ create_generated_clock -name read_clk -source [get_ports clk] -edges {1 8 9} \
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+if {[info exists ::clocks_propagated] && $::clocks_propagated} {
     set_propagated_clock [all_clocks]
 }
 
@@ -37,8 +37,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.010 $outputs
 
 # ---- Port budgets -----------------------------------------------------------
-# Delays count from the mean clock arrival at the registers once the tree is
-# built, and from the clock port before it.
+# Delays count from the mean clock arrival at the registers once the clocks
+# are propagated after the tree step, and from the clock port before it.
 set outside [at_mean_arrival clk]
 set_input_delay  {*}$outside -max 0.50 $inputs
 set_input_delay  {*}$outside -min 0.10 $inputs
@@ -53,6 +53,10 @@ set_output_delay {*}$outside -min 0.00 $outputs
 # With the periphery on the column pitch the CI run gives
 # 0.964 ns at the same corner, so the constraint keeps 19 ps in hand.
 set_input_delay {*}$outside -max 1.18 [get_ports dout]
+
+# dout is held until sae falls at the falling clk edge inside P3, so it
+# changes no sooner than 1.25 ns after the P3 edge that captures it.
+set_input_delay {*}$outside -min 1.25 [get_ports dout]
 
 # pre_b drives the precharge devices alone, so it has no setup to meet. It
 # must fall by the P0 edge, which leaves precharge all of P0 when the column

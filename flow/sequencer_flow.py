@@ -29,7 +29,7 @@ STA_SCRIPT = """\
 read_liberty {liberty}
 read_db {results}/6_final.odb
 read_spef {results}/6_final.spef
-set ::clock_tree_built 1
+set ::clocks_propagated 1
 read_sdc {sdc}
 read_spef {results}/6_final.spef
 report_units
@@ -146,9 +146,8 @@ def corner_timing(work, results, corner, liberty):
 
     # check_setup prints nothing when every endpoint is constrained, and
     # leaves out the enables of the clock gates, so every endpoint is also
-    # asked for its slack. An unloaded cell output, such as a clock tree's
-    # dummy load, and a pin that carries a clock, such as a gate's clk input,
-    # end no data path and are not counted.
+    # asked for its slack. An unloaded cell output and a pin that carries a
+    # clock, such as a gate's clk input, end no data path and are not counted.
     match = re.search(r"There (?:is|are) (\d+) unconstrained endpoints?", text)
     unconstrained = int(match.group(1)) if match else 0
     untimed = int(last_number(text, r"^untimed endpoints (\d+)", f"untimed endpoint count at {corner}"))

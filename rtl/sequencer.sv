@@ -110,8 +110,7 @@ module sequencer (
         .B (hold_b)
     );
 
-    // The clear passes an inverter, at which the clock tree tool stops, so
-    // that it does not follow the command clock round the pair.
+    // Cleared while the command clock is high
     sg13g2_inv_1 clear_invert (
         .Y (clear_b),
         .A (command_clk)

@@ -86,7 +86,7 @@ amplifier of their first drawings and 0.32 fF of lumped bitline wire a cell.
 | sa_offset (sa_offset) | at most 15 mV | 5.94 mV | ff, 105 C, 1.08 V | extracted | 4.94 mV |
 | bitline_split (column) | at least 100 mV | 361.2 mV | ss, 105 C, 1.08 V | extracted | 325.2 mV |
 | hold_leakage (leakage) | at most 0.6 uA | 0.446 uA | ff, 105 C, 1.32 V | extracted | 0.445 uA |
-| supply_current (supply) | at most 80 uA | 149.33 uA, missed | tt | extracted, routed sequencer | 79.57 uA |
+| supply_current (supply) | at most 80 uA | 86.42 uA, missed | tt | extracted, routed sequencer | 79.57 uA |
 | model_read_access (model) | at most 15 % | 3.43 % | tt | model against extracted | 3.73 % |
 | hold_snm_retention, stretch (snm) | at least 50 mV | 256.5 mV | ff, 105 C, 0.8 V | extracted | 256.5 mV |
 | sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model | 0 |
@@ -125,9 +125,8 @@ lumped_leakage holds lumped_cells to the mean hold current of 50 sampled cells a
 105 C, which is 1.053 times the nominal cell's (cell_leakage testbench), and lumped_cells scales
 its devices by 1.06 for it. The array's wordline wire of 1.19 fF a cell costs about 2.9 uA of
 supply current at 100 MHz, and the wordline driver was resized to rise it with the least gate
-charge (`doc/failures/array_wordline.md`). supply_current is missed with 149.33 uA, 29.85 uA
-of it on the column's vdd and 119.48 uA on the routed sequencer's, whose clock trees, hold and
-port buffers switch on the sequencer's rail. capture_margin's worst read
+charge (`doc/failures/array_wordline.md`). supply_current is missed with 86.42 uA, 29.92 uA
+of it on the column's vdd and 56.51 uA on the routed sequencer's. capture_margin's worst read
 is at ss, -40 C, where dout reaches half supply 0.964 ns after the P2 edge.
 
 The enables of the sequencer's two clock gates are timed by data checks against the gates' clk
