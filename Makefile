@@ -35,8 +35,8 @@ $(SEQUENCER): build/sequencer/sequencer.json tools/yosys_to_spice.py
 
 # ---- Routed sequencer ---------------------------------------------------------
 # The stock flow places and routes the sequencer, and its final netlist is
-# written as SPICE with the decap cells it placed and the wire capacitance of
-# its own extraction on every net.
+# written as SPICE with the wire capacitance of its own extraction on every
+# net, and with any decap cell that it placed.
 routed: $(ROUTED)
 
 $(FINAL)/6_final.v: rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)

@@ -7,7 +7,8 @@ GableColumn slice currents for the bank table, active and idle
 * cells and periphery 32 times and the drivers 256 times, but fires one
 * driver an access. Accesses alternate write 0, read, write 1, read from
 * 28.8 ns, as in the supply testbench. req then falls, and the slice idles
-* with clk running from 78.8 ns on.
+* with clk running from 78.8 ns on. The sequencer is the routed one, as in
+* the supply testbench.
 
 .include ../cells/bitcell.spice
 .include ../cells/lumped_cells.spice
@@ -15,7 +16,7 @@ GableColumn slice currents for the bank table, active and idle
 .include ../cells/write_driver.spice
 .include ../cells/sense_amp.spice
 .include ../cells/wl_driver.spice
-.include ../build/sequencer/sequencer.spice
+.include ../build/sequencer/sequencer_routed.spice
 
 .param vdd=1.2
 
@@ -41,7 +42,7 @@ vsel   sel_src 0 {vdd}
 rsel   sel_src sel 500
 
 * ---- Sequencer --------------------------------------------------------------
-xseq clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q vdd_seq 0 sequencer
+xseq clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q vdd_seq 0 sequencer_routed
 
 * ---- Column, cells and periphery on vdd ----------------------------------------
 xcell      bl blb wl      vdd 0 0 bitcell

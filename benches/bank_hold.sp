@@ -7,6 +7,7 @@ GableColumn slice hold currents for the bank table
 * that its two wordline drivers (row 0's and the one holding the lumped rows
 * low) have a supply of their own. As in the leakage testbench, the
 * operating point starts the floating bitlines where their leakage balances.
+* The sequencer is the routed one, as in the supply testbench.
 
 .include ../cells/bitcell.spice
 .include ../cells/lumped_cells.spice
@@ -14,7 +15,7 @@ GableColumn slice hold currents for the bank table
 .include ../cells/write_driver.spice
 .include ../cells/sense_amp.spice
 .include ../cells/wl_driver.spice
-.include ../build/sequencer/sequencer.spice
+.include ../build/sequencer/sequencer_routed.spice
 
 .param vdd=1.2
 
@@ -40,7 +41,7 @@ vsel   sel_src 0 0
 rsel   sel_src sel 500
 
 * ---- Sequencer --------------------------------------------------------------
-xseq clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q vdd_seq 0 sequencer
+xseq clk rst_n req wr din sel dout pre_b wl_en we din_q sel_q sae dout_q vdd_seq 0 sequencer_routed
 
 * ---- Column, cells and periphery on vdd ----------------------------------------
 xcell      bl blb wl      vdd 0 0 bitcell

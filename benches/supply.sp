@@ -6,7 +6,7 @@ GableColumn supply current at 100 MHz, alternating write and read
 * is taken over four whole accesses after two accesses of settling. Inputs
 * change 0.5 ns after the falling clk edge in P3 that takes them. The
 * sequencer is the routed one, with the wire capacitance of the flow's
-* extraction and the decap cells that the flow placed.
+* extraction on every net.
 
 .include ../cells/column.spice
 .include ../build/sequencer/sequencer_routed.spice

@@ -15,8 +15,9 @@ only the requirements and the plan. Each fault below was shown with a failing ca
 are serious, because a row of the specification or the check would fail. Faults 11 to 13 come from
 a second reading of the plan, and faults 14 to 18 from a review of the first whole slice, its
 clean-clone CI run and its column waveforms. Faults 19 to 24 come from a review of the signed-off
-slice set beside the kit's own SRAM macros, and faults 25 to 29 from a review of the plan for the
-bank-ready column and its sleep mode. The state column gives the state of this landing; a part
+slice set beside the kit's own SRAM macros, faults 25 to 29 from a review of the plan for the
+bank-ready column and its sleep mode, and fault 30 from the supply testbench run on the routed
+sequencer. The state column gives the state of this landing; a part
 that is not built yet names its row in signoff/pending.
 
 2. Findings
@@ -40,8 +41,8 @@ The table lists each finding with its fix and the run or test that covers it.
      - Only the 2-bit Johnson counter sees every edge. The command, data, select and output
        registers are clocked once an access through kit clock gates. The sequencer's share is
        45 uA.
-     - Supply testbench, row supply_current. Estimate and results in section 3. Met at tt with
-       78.4 uA (drawn blocks extracted, sequencer as kit transistor netlists).
+     - Supply testbench, row supply_current. Estimate and results in section 3. Unmet at tt with
+       86.23 uA on the routed sequencer (finding 30).
    * - 2
      - With dout taken from one latch node, one of the two reads gives no output crossing, so the
        access measure fails and the run is void.
@@ -273,6 +274,13 @@ The table lists each finding with its fix and the run or test that covers it.
      - The precharge, write driver and sense amplifier lose their supply in sleep; the target
        is 0.15 uA with a table of its parts.
      - Not built yet (signoff/pending, row sleep_bias).
+   * - 30
+     - The supply testbench ran the mapped sequencer on schematic cells with no wire; the routed
+       sequencer drew 149 uA.
+     - Serious
+     - Routed netlist with its extracted wire and cell layouts; no clock trees, port buffers,
+       delay or decap cells.
+     - supply_current, 86.23 uA: unmet (signoff/pending).
 
 3. Figures behind findings 1 and 5
 ==================================

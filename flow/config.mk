@@ -54,3 +54,8 @@ export SETUP_SLACK_MARGIN     = 0.02
 
 # ---- Routing ----------------------------------------------------------------
 export FASTROUTE_TCL      = $(SEQUENCER_FLOW)/fastroute.tcl
+
+# ---- Fill -------------------------------------------------------------------
+# Plain fill only. The platform's decap cells would fill most of the core and
+# leak 0.18 uA at tt, as much as the rest of a bank's hold current.
+export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
