@@ -106,7 +106,8 @@ from its own rail vdd_seq.
    * - vdd_seq
      - supply
      -
-     - Sequencer supply, kept apart from vdd so that hold leakage is measured on the column alone.
+     - Sequencer supply, never below vdd. Both are normally one supply, on separate pins only so
+       that hold leakage can be measured on the column alone.
    * - vss
      - ground
      -
@@ -242,6 +243,11 @@ Every figure in this datasheet is held over the conditions in the following tabl
      - 1.20
      - 1.32
      - V
+   * - vdd_seq above vdd
+     - 0
+     - 0
+     -
+     - V
    * - Retention supply, hold only (stretch row)
      -
      - 0.80
@@ -262,6 +268,10 @@ Every figure in this datasheet is held over the conditions in the following tabl
      - 100
      -
      - MHz
+
+vdd_seq sets the high level of pre_b. With vdd_seq below vdd, that level leaves the precharge
+PMOS partly on in idle, and the column leaks about as it does with its bitlines held precharged,
+0.654 uA at ff, 1.32 V, 105 C (section 6), over the hold_leakage limit of 0.6 uA.
 
 The corners are listed in the next table. Rows held at 1.08 V run every corner at that supply and
 at both -40 and 105 C, in addition to the corner's own point.
@@ -1009,11 +1019,13 @@ bank_active and bank_hold place the column block by block, so that the two wordl
 the slice (row 0's and the one holding the lumped rows low) have a supply of their own. The
 counts are the following: the column's cells and periphery 32 times; in an access the one firing
 wordline driver once, as its wordline already carries 32 cells in the slice; in idle and hold the
-drivers 256 times, at half the current of the slice's two; and the sequencer once. The sequencer
-in a bank also drives the control pins of 31 more columns and the wl_en input of 255 more drivers,
-which the table counts from the pin capacitances of section 7.4, pre_b and wl_en once an access,
-we in a write and sae in a read. The 31 further data bits' registers and a row decoder are not
-part of the slice and are not counted. The bank's figures are given in the following table.
+drivers 256 times, at half the current of the slice's two; and the sequencer once. The
+sequencer's output gates are kit _1 cells sized for one column, so a bank buffers pre_b, wl_en,
+we and sae to the control pins of its 32 columns and the wl_en inputs of its 256 drivers. The
+buffers are not part of the slice, and the table does not count them. It counts the charge of the
+pins they drive, from the pin capacitances of section 7.4, pre_b and wl_en once an access, we in
+a write and sae in a read. The 31 further data bits' registers and a row decoder are not part of
+the slice and are not counted either. The bank's figures are given in the following table.
 
 .. list-table::
    :header-rows: 1

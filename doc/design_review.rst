@@ -16,8 +16,8 @@ are serious, because a row of the specification or the check would fail. Faults 
 a second reading of the plan, and faults 14 to 18 from a review of the first whole slice, its
 clean-clone CI run and its column waveforms. Faults 19 to 24 come from a review of the signed-off
 slice set beside the kit's own SRAM macros, faults 25 to 29 from a review of the plan for the
-bank-ready column and its sleep mode, and fault 30 from the supply testbench run on the routed
-sequencer. The state column gives the state of this landing; a part
+bank-ready column and its sleep mode, fault 30 from the supply testbench run on the routed
+sequencer, and fault 31 from a reading of the datasheet. The state column gives the state of this landing; a part
 that is not built yet names its row in signoff/pending.
 
 2. Findings
@@ -281,6 +281,12 @@ The table lists each finding with its fix and the run or test that covers it.
      - Routed netlist with its extracted wire and cell layouts; no clock trees, port buffers,
        delay or decap cells.
      - supply_current, 86.23 uA: unmet (signoff/pending).
+   * - 31
+     - The datasheet allowed vdd_seq below vdd, which fails hold_leakage, and let the sequencer's
+       _1 gates drive a bank's control lines.
+     - Serious
+     - vdd_seq is never below vdd; a bank buffers pre_b, wl_en, we and sae.
+     - Datasheet sections 3 and 6.1.
 
 3. Figures behind findings 1 and 5
 ==================================
