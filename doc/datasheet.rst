@@ -145,11 +145,12 @@ The following table gives each input's setup and hold at its pin against the clk
 pin that takes it, and clk to dout_q, from the routed sequencer's timing at the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty corners on the flow's own parasitic extraction (run
 bank, `sequencer_flow`). The rows are held with clk at 400 MHz (2.5 ns phases, one access every
-10 ns). Setup is negative because the command registers are clocked through the clock gate and
-its tree, about 0.65 ns after the clk pin at the slow corner, so an input may still change shortly
+10 ns). Setup is negative at the slow corner because the command registers are clocked through
+the clock gate, which delays the edge behind the clk pin, so an input may still change shortly
 after the edge and must then hold until the hold time has passed. rst_n is asynchronous, and its
 rows give the recovery and removal of its rising edge at the registers clocked by each clk edge.
-Pin capacitance is the routed net's wire and pin load at the port.
+Pin capacitance is the routed net's wire and pin load at the port. No pin is buffered, so rst_n
+carries the reset pins of all seven flip-flops, and clk the four pins that it clocks.
 
 .. list-table::
    :header-rows: 1
@@ -163,40 +164,40 @@ Pin capacitance is the routed net's wire and pin load at the port.
      - Hold, fast (ns)
    * - req
      - falling clk
-     - -0.269
-     - 0.643
-     - -0.055
-     - 0.292
+     - -0.088
+     - 0.451
+     - 0.021
+     - 0.204
    * - wr
      - falling clk
-     - -0.271
-     - 0.645
-     - -0.056
-     - 0.293
+     - -0.090
+     - 0.449
+     - 0.023
+     - 0.204
    * - din
      - falling clk
-     - -0.267
-     - 0.642
-     - -0.055
-     - 0.291
+     - -0.090
+     - 0.449
+     - 0.023
+     - 0.204
    * - sel
      - falling clk
-     - -0.277
-     - 0.651
-     - -0.058
-     - 0.295
+     - -0.090
+     - 0.449
+     - 0.023
+     - 0.204
    * - rst_n (recovery, removal)
      - rising clk
-     - 0.977
-     - -0.184
-     - 0.476
-     - -0.041
+     - 0.325
+     - -0.022
+     - 0.186
+     - 0.027
    * - rst_n (recovery, removal)
      - falling clk
-     - 0.000
-     - 0.288
-     - 0.056
-     - 0.152
+     - -0.055
+     - 0.266
+     - 0.034
+     - 0.142
 
 The output and the pin loads are given in the following table, from the same run.
 
@@ -210,17 +211,17 @@ The output and the pin loads are given in the following table, from the same run
      - Fast, max
      - Fast, min
    * - clk rising (P3 edge of a read) to dout_q (ns)
-     - 0.787
-     - 0.704
-     - 0.331
-     - 0.296
+     - 0.444
+     - 0.394
+     - 0.185
+     - 0.164
    * - Pin capacitance at the slow corner (fF)
-     - clk 7.9
-     - req 3.8, wr 4.7
-     - din 4.7, sel 4.2
-     - rst_n 5.1
+     - clk 16.8
+     - req 5.0, wr 4.6
+     - din 5.5, sel 4.8
+     - rst_n 45.1
 
-A read's data is therefore at dout_q 0.79 ns after its P3 edge, 3.5 periods (8.75 ns) after the
+A read's data is therefore at dout_q 0.44 ns after its P3 edge, 3.5 periods (8.75 ns) after the
 falling edge that took its command, at the slow corner. The column's
 own pins, which the sequencer drives and a bank shares between columns, are given in section 7.4.
 
@@ -322,9 +323,8 @@ drive the D pin of a kit flip-flop (sg13g2_dfrbpq_1).
 
 Each access takes four phases of the 400 MHz clock, as the following table shows. The command of
 the next access (req, wr, din and sel) is registered at the falling clk edge inside P3, so the
-inputs must be stable around that edge (section 2.1). The testbenches change them 0.5 ns after it,
-on the synthesised sequencer, which has no clock tree. The routed sequencer needs them held up to
-0.65 ns after the edge at the slow corner, so a user changes them after the next rising clk edge.
+inputs must be stable around that edge (section 2.1). The testbenches change them 0.5 ns after it.
+The routed sequencer needs them held 0.45 ns after the edge at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -507,80 +507,80 @@ release after the P3 edge (CI run, extracted blocks). The row capture_margin hol
    * - tt
      - 1.08
      - -40
-     - 1.83
-     - 0.76
-     - 2.08
+     - 1.86
+     - 0.73
+     - 2.03
    * - tt
      - 1.08
      - 105
-     - 1.84
-     - 0.75
-     - 2.05
+     - 1.86
+     - 0.72
+     - 2.00
    * - ss
      - 1.08
      - -40
-     - 1.65
-     - 0.96
-     - 2.31
+     - 1.67
+     - 0.93
+     - 2.26
    * - ss
      - 1.08
      - 105
-     - 1.65
-     - 0.96
-     - 2.28
+     - 1.67
+     - 0.93
+     - 2.22
    * - ff
      - 1.08
      - -40
-     - 1.99
-     - 0.59
-     - 1.89
+     - 2.01
+     - 0.57
+     - 1.85
    * - ff
      - 1.08
      - 105
-     - 1.99
-     - 0.59
+     - 2.01
+     - 0.57
+     - 1.83
+   * - sf
+     - 1.08
+     - -40
+     - 1.86
+     - 0.72
+     - 2.01
+   * - sf
+     - 1.08
+     - 105
      - 1.87
-   * - sf
+     - 0.72
+     - 1.98
+   * - fs
      - 1.08
      - -40
-     - 1.84
-     - 0.75
-     - 2.06
-   * - sf
+     - 1.85
+     - 0.74
+     - 2.05
+   * - fs
      - 1.08
      - 105
      - 1.85
      - 0.74
-     - 2.03
-   * - fs
-     - 1.08
-     - -40
-     - 1.82
-     - 0.77
-     - 2.10
-   * - fs
-     - 1.08
-     - 105
-     - 1.82
-     - 0.76
-     - 2.07
+     - 2.02
    * - tt
      - 1.20
      - 25
-     - 1.99
-     - 0.59
-     - 1.89
+     - 2.00
+     - 0.57
+     - 1.85
    * - ff
      - 1.32
      - 105
-     - 2.14
-     - 0.42
-     - 1.69
+     - 2.15
+     - 0.40
+     - 1.66
 
 The sequencer's timing constraints take dout to arrive 1.18 ns after clk, which is the worst
-arrival in this table (0.96 ns at ss, 1.08 V, -40 C) with more than 0.2 ns added. The routed
-sequencer meets setup on the path from dout to dout_q with 0.389 ns of slack at the slow corner
-(CI run).
+arrival in this table (0.93 ns at ss, 1.08 V, -40 C) with more than 0.2 ns added, and to change
+no sooner than 1.25 ns after the P3 edge, where sae releases it. The routed sequencer meets setup
+on the path from dout to dout_q with 1.124 ns of slack at the slow corner (CI run).
 
 5. Electrical characteristics
 =============================
@@ -591,8 +591,9 @@ sequencer meets setup on the path from dout to dout_q with 0.389 ns of slack at 
 The following table lists every row of the specification with its limit, the worst figure over
 its corners and where it occurred, all from the CI run. "Extracted" means that the bitcell,
 precharge, write driver, sense amplifier and wordline driver are simulated on their extracted
-netlists, while lumped_cells and the sequencer's kit cells, which have no layout, stay netlists.
-The sign-off command therefore prints these rows as met on the schematic.
+netlists, and the sequencer's kit cells on Magic's extraction of the kit's cell layouts, while
+lumped_cells, which has no layout, stays a netlist. The sign-off command therefore prints these
+rows as met or missed on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -649,7 +650,7 @@ The sign-off command therefore prints these rows as met on the schematic.
      - CI
    * - bitline_split (column)
      - at least 100 mV
-     - 361.2 mV
+     - 361.9 mV
      - met
      - ss, 1.08 V, 105 C
      - extracted
@@ -663,10 +664,10 @@ The sign-off command therefore prints these rows as met on the schematic.
      - CI
    * - supply_current (supply)
      - at most 80 uA
-     - 78.65 uA
-     - met
+     - 86.23 uA
+     - missed
      - tt
-     - extracted
+     - extracted, routed sequencer
      - CI
    * - model_read_access (model)
      - at most 15 %
@@ -705,20 +706,21 @@ The sign-off command therefore prints these rows as met on the schematic.
      - CI
    * - sequencer_slack_slow (sequencer_flow)
      - at least 0 ns
-     - 0.084 ns (setup)
+     - 0.174 ns (removal)
      - met
      - slow, 1.08 V, 125 C, 5 % derate
      - routed layout
      - CI
    * - sequencer_slack_fast (sequencer_flow)
      - at least 0 ns
-     - 0.052 ns (hold)
+     - 0.027 ns (hold)
      - met
      - fast, 1.32 V, -40 C, 5 % derate
      - routed layout
      - CI
 
-The slow corner's worst hold slack is 0.259 ns and the fast corner's worst setup slack 0.584 ns.
+The slow corner's worst setup slack is 0.186 ns and the fast corner's worst setup slack 0.683 ns.
+supply_current is missed and stands in the open items (section 10).
 
 5.2 Rows of the project
 -----------------------
@@ -752,14 +754,14 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - precharge_restore (slice)
      - lower bitline below vdd 2.5 ns after precharge, from a full write
      - at most 10 mV
-     - 0.254 mV
+     - 0.255 mV
      - ss, 105 C
      - extracted
      - CI
    * - precharge_equal (slice)
      - bitline difference 2.5 ns after precharge, from a full write
      - at most 10 mV
-     - 0.003 mV
+     - 0.004 mV
      - ss, 105 C
      - extracted
      - CI
@@ -787,7 +789,7 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - capture_margin (slice)
      - dout_q's clock at half supply after the later of dout and dout_b at half supply, 1.08 V
      - at least 1.0 ns
-     - 1.65 ns
+     - 1.67 ns
      - ss, -40 C
      - extracted
      - CI
@@ -864,7 +866,7 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - wl_far_rise (array)
      - far-end wordline 10-90 % rise of row 7, 1.08 V
      - at most 300 ps
-     - 236.8 ps
+     - 238.4 ps
      - ss, 105 C
      - extracted with wire resistance
      - CI
@@ -887,17 +889,17 @@ table (CI run, extraction with wire resistance).
      - -40 C
      - 105 C
    * - Far-end 10-90 % rise of row 7 (row wl_far_rise)
-     - 210.6 ps
-     - 236.8 ps
+     - 212.2 ps
+     - 238.4 ps
    * - Near-end 10-90 % rise, at the driver's output
-     - 210.5 ps
-     - 236.9 ps
+     - 212.1 ps
+     - 238.5 ps
    * - Far end after the near end, at half supply
      - 2.1 ps
      - 2.1 ps
    * - Peak at the far end of the unselected neighbour row 6
-     - 5.8 mV
-     - 6.1 mV
+     - 5.3 mV
+     - 5.7 mV
 
 The wordline's resistance between the driver and the far access gate is 106.8 Ohm, and its wire
 carries 1.20 fF a cell. lumped_cells carries 1.19 fF a cell, taken from the array's extraction.
@@ -944,8 +946,10 @@ no noise figure.
 =====================
 
 Supply current is taken at tt, 1.20 V, 25 C with alternating write and read at 100 MHz, and
-counts both rails. The split between the rails is given in the following table (CI run,
-extracted blocks).
+counts both rails. The sequencer is the routed one, with the wire capacitance of the flow's own
+extraction on every net, and each of its kit cells is simulated on the extraction of the kit's
+cell layout. The split between the rails is given in the following table (CI run, extracted
+blocks).
 
 .. list-table::
    :header-rows: 1
@@ -953,14 +957,37 @@ extracted blocks).
    * - Rail
      - Average current (uA)
    * - vdd (column)
-     - 29.85
+     - 29.92
    * - vdd_seq (sequencer)
-     - 48.80
+     - 56.32
    * - Total, row supply_current (limit 80 uA)
-     - 78.65
+     - 86.23, missed
 
-The total corresponds to 0.94 pJ an access at 1.20 V, and the row holds with 1.35 uA to spare. The
-sequencer draws most of it, because its phase counter sees every 400 MHz edge.
+The slice does not meet the supply_current row. It draws 6.23 uA over the limit, 1.03 pJ an
+access at 1.20 V, and three recorded attempts on the sequencer left the row missed. The
+sequencer draws most of the current, as the following table shows (run supply_split).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Cells of the sequencer
+     - Current (uA)
+   * - Phase counter flip-flops q0 and q1, which see every 400 MHz edge
+     - 27.4
+   * - Command, data and read data flip-flops, clocked once an access
+     - 14.0
+   * - Command clock gate, which also sees every edge
+     - 3.2
+   * - Gates that drive pre_b, wl_en, sae and we to the column
+     - 6.7
+   * - Other decode gates
+     - 5.1
+
+The mapped netlist alone, on the same extracted cells with no wire, draws 82.59 uA (run
+supply_mapped), so the miss comes from the counter and the registers themselves, and no
+placement or route can mend it. The column's 29.92 uA is mostly the precharge restoring the
+written and read bitlines and row 0's wordline driver charging the wordline of 32 columns.
 
 Hold leakage is the average vdd current of the idle column at ff, 1.32 V, 105 C, with the
 sequencer's rail excluded. The following table gives it beside the current of the same column
@@ -1016,7 +1043,8 @@ against its total.
 A bank of 256 rows by 32 columns is 32 columns side by side, one wordline driver for each row and
 one sequencer. Its figures are scaled from runs of the slice (run bank), whose testbenches
 bank_active and bank_hold place the column block by block, so that the two wordline drivers of
-the slice (row 0's and the one holding the lumped rows low) have a supply of their own. The
+the slice (row 0's and the one holding the lumped rows low) have a supply of their own, and run
+the routed sequencer, as the supply testbench does. The
 counts are the following: the column's cells and periphery 32 times; in an access the one firing
 wordline driver once, as its wordline already carries 32 cells in the slice; in idle and hold the
 drivers 256 times, at half the current of the slice's two; and the sequencer once. The
@@ -1034,23 +1062,23 @@ the slice and are not counted either. The bank's figures are given in the follow
    * - Figure
      - Bank
    * - Active current, tt, 1.20 V, 25 C, 100 MHz, write and read alternating
-     - 867 uA
-   * - of which 32 columns of cells and periphery (20.71 uA each)
-     - 663 uA
+     - 877 uA
+   * - of which 32 columns of cells and periphery (20.79 uA each)
+     - 665 uA
    * - of which one wordline driver firing an access
      - 9.1 uA
    * - of which the sequencer
-     - 48.9 uA
+     - 56.4 uA
    * - of which control pins of 31 more columns and wl_en of 255 more drivers
      - 145.8 uA
    * - Energy an access, mean of write and read
-     - 10.4 pJ
+     - 10.5 pJ
    * - Energy a read (the columns' current in the read accesses, sae in every access)
-     - 9.5 pJ, against about 26 pJ for the kit's 256 x 32 macro
+     - 9.7 pJ, against about 26 pJ for the kit's 256 x 32 macro
    * - Idle current, clk running, req low, tt, 1.20 V, 25 C
-     - 42.6 uA, of which the sequencer 37.9 uA
+     - 48.4 uA, of which the sequencer 43.8 uA
    * - Hold leakage, tt, 1.20 V, 25 C, clk stopped
-     - 184 nA
+     - 183 nA
    * - Leakage a bit, tt, 1.20 V, 25 C
      - 26.9 pW, against 12.1 pW for the kit's 256 x 32 macro
    * - Hold leakage, ff, 1.32 V, 105 C, clk stopped
@@ -1062,8 +1090,8 @@ the slice and are not counted either. The bank's figures are given in the follow
 
 The control-pin term above comes from ``make bank``, which takes the pin capacitances of
 signoff's own pin_cap deck, where the drawn column's transistors do not conduct (section 10). With
-the pin capacitances of section 7.4 it is 149.0 uA, the active current 870 uA, and the energy
-10.4 pJ an access and 9.5 pJ a read.
+the pin capacitances of section 7.4 it is 149.0 uA, the active current 880 uA, and the energy
+10.6 pJ an access and 9.7 pJ a read.
 
 The column's hold current in the slice is 4.75 nA at tt, 1.20 V, 25 C and 0.423 uA at ff,
 1.32 V, 105 C, and each wordline driver's 0.11 nA and 11.7 nA. The cells make most of it, so the
@@ -1192,7 +1220,7 @@ routed sequencer's core.
 
 The bank's extra area against the kit's macro comes from the cell, which is 4.44 um2 against the
 kit's 3.01 um2 pitch, from the tap-row pairs, which take 51.2 um of the column's 472.21 um, and
-from the sequencer's core, which the platform's power grid holds at 4,226 um2 for 44 cells. The
+from the sequencer's core, which the platform's power grid holds at 4,226 um2 for 19 cells. The
 periphery takes 67.73 um of the column's height, 14%.
 
 7.3 Wordline driver and periphery
@@ -1220,7 +1248,10 @@ were split into two fingers each for their common centroid, with the same total 
 
 The sequencer maps to 19 standard cells of 437.3 um2 (Yosys cell area). Through the stock
 OpenROAD flow it is placed and routed on a core of 4,226 um2 (65.8 x 66.2 um, the smallest that
-the platform's power grid takes), with 44 cells in all and no DRC or routing violation (CI run).
+the platform's power grid takes), with those 19 cells (req_q sized up to sg13g2_dfrbpq_2 for the
+setup of pre_b), plain fill and no DRC or routing violation (CI run). No clock tree is built, no
+port is buffered and no delay cell is placed, because each of them switched on vdd_seq with
+every access or clock edge. The routed nets carry 80.4 fF of wire in the flow's extraction.
 
 7.4 Drawn column and LEF
 ------------------------
@@ -1364,8 +1395,9 @@ every time counted from the sequencer's clock edges.
 
 The model testbench ``model`` (``model/run.py``) simulates four block decks at the corner of the
 run through the sign-off command's corner header and extracted netlists, derives the parameters,
-runs the model, and runs the column testbench on the same netlists. It writes no cache and reads
-no other testbench's results. The CI run takes it at tt and at ss, 1.08 V, 105 C, and gives the
+runs the model, and runs the column testbench on the same netlists. Its column run takes the
+sequencer's kit cells from the kit's schematic netlists, not from their layouts. It writes no
+cache and reads no other testbench's results. The CI run takes it at tt and at ss, 1.08 V, 105 C, and gives the
 parameters in the following table.
 
 .. list-table::
@@ -1490,7 +1522,7 @@ gate. In run column_ss105, on the earlier design, the longer sense path made mos
 difference. The edge delays have not been measured again on the present design.
 
 At tt the model gives 352 fJ an access, averaged over the column testbench's reads and writes,
-against 358 fJ from the column's own rail in the supply testbench (29.85 uA for 10 ns at 1.20 V,
+against 359 fJ from the column's own rail in the supply testbench (29.92 uA for 10 ns at 1.20 V,
 CI run). Its hold current of the 256 cells is 5.4 nA at tt with the bitlines at vdd, while the
 hold_leakage row, at ff, 1.32 V, 105 C, is taken by the leakage testbench.
 
@@ -1523,6 +1555,14 @@ sections 4.2 and 5.3 and the crossings of section 9.4 come from them, as those s
      - ``make bank``: bank_active at tt, 1.20 V, 25 C, bank_hold at tt, 1.20 V, 25 C and at ff,
        1.32 V, 105 C, pin_cap of the drawn column at tt and the sequencer's flow, each by
        ``signoff sim`` into ``build/bank``, then ``tools/bank_table.py``
+   * - supply_split
+     - the CI run's supply deck ``build/signoff/gablecolumn/spec/supply/tt/run.sp`` with each of
+       the sequencer's cells on a 0 V source of its own between vdd_seq and its supply pin, run by
+       ``ngspice -b`` in that folder; it gives 86.24 uA in all
+   * - supply_mapped
+     - a copy of the supply testbench that includes ``build/sequencer/sequencer.spice`` and its
+       subcircuit sequencer in place of the routed netlist, added as a bench to a configuration
+       that includes ``signoff/gablecolumn.toml``, and run by ``signoff sim`` at tt
    * - pin_cap_hand
      - the deck ``build/bank/pin_cap_tt/spec/pin_cap/tt/run.sp`` of run bank with its line
        ``.param signoff_spare0=0 ...`` removed, run by ``ngspice -b`` in that folder with the kit's
@@ -1564,44 +1604,44 @@ in the CI run, on eight cores.
      - transient of the whole slice with the sequencer, two passes of read, write, opposite write
        to another row and read
      - 15
-     - 67.2
+     - 126.6
    * - snm
      - DC butterfly, read or hold, then the static noise margin tool
      - 1,000
-     - 1.7
+     - 2.5
    * - write_margin
      - slow transient ramp of each bitline with the wordline at supply
      - 500
-     - 3.6
+     - 6.3
    * - sa_offset
      - transient bracket and bisection of the input to 0.5 mV
      - 500
-     - 2.1
+     - 4.2
    * - cell_leakage
      - two sampled real cells against nominal lumped rows, hold current with the bitlines at vdd
      - 50
-     - 0.4
+     - 0.6
    * - leakage
      - transient hold, average vdd current after settling
      - 1
-     - 2.1
+     - 3.9
    * - idle_settle
      - transient hold from the precharged column through pre_b rising to the floated bitlines
      - 0, no row
      - not timed
    * - supply
-     - transient, alternating write and read, vdd and vdd_seq
+     - transient, alternating write and read, vdd and vdd_seq, with the routed sequencer
      - 1
-     - 40.5
+     - 76.2
    * - precharge
      - transient restore from a full write
      - 2
-     - 2.2
+     - 3.7
    * - model
      - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
        at tt and at ss, 1.08 V, 105 C
      - 2
-     - 83
+     - 134
    * - sequencer_bench
      - 1,200 seeded accesses of the RTL with the model, each read checked against a reference
        memory, dout_q held through writes and idle accesses, and the phase rules on every access.
@@ -1613,16 +1653,16 @@ in the CI run, on eight cores.
      - the PDK's stock OpenROAD flow, then OpenSTA on the routed design with its extracted
        parasitics, one corner's Liberty at a time, with a 5 % derate
      - 1
-     - 60
+     - 99
    * - wl_far_rise
      - transient of the extracted array with wire resistance, row 7 selected, each bitline loaded
        by the rest of its column and the precharge
      - 2
-     - 319
+     - 858
    * - column_cap
      - transient ramp of bl through 2 kOhm on the drawn column and on the simulated column
      - 3
-     - 39.6
+     - 63.0
    * - pin_cap
      - transient, each input of the drawn column swung once through 500 Ohm
      - 0, no row
@@ -1634,11 +1674,13 @@ in the CI run, on eight cores.
      - not timed
 
 The other block testbenches are short. For all the runs of their row, bitcell_read, node_cap,
-tile_cap, precharge_restore and wl_rise take 0.9 to 3.5 s of wall time, and write_fall and
-sa_resolve take 11.3 and 12.3 s. The array's testbench runs beside the other configurations.
-The whole CI run took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores. A second run on
-the commit that adds the open item column_drawn_sim passed in 16.4 minutes and 105.4 CPU minutes,
-and the last, after the review's mends, in 15.4 minutes and 102.8 CPU minutes.
+tile_cap, precharge_restore and wl_rise take 2.1 to 3.1 s of wall time, and write_fall and
+sa_resolve take 7.0 and 7.1 s. The array's testbench runs beside the other configurations.
+The whole CI run took 28.6 minutes of wall time and 182.6 CPU minutes on 8 cores, over the
+20 minutes and 130 CPU minutes that CI is held to. The previous landing's commit took 26.2
+minutes and 173.9 CPU minutes on the same machine on the same day, against 15.4 minutes and
+102.8 CPU minutes when it landed, so the machine ran about 1.7 times slower, and this landing
+adds 2.4 minutes and 8.7 CPU minutes.
 
 9.3 Corners and mismatch
 ------------------------
@@ -1715,19 +1757,24 @@ leakage and a read current that falls with the bitline. A fourth checks the word
 array's testbench on small ladders, including a cut wordline and one without a pull-up, which
 must fail. The netlist tests also check that every instance of the drawn column's hand-written
 netlist has as many nodes as its subcircuit has ports, and that it names each of the 256 wordlines
-once. All 77 tests passed in the CI run.
+once. A fifth checks the writer of the routed sequencer's netlist: each net's capacitance read
+from a parasitics file of known values and units, a net without wire or a wire on no net, which
+must fail, and the decap cells taken from a layout's component list. It also holds the list of
+kit cells that the slice's configuration simulates on their own layouts to the cells that the
+testbenches and the sequencer netlists use. All 87 tests passed in the CI run.
 
 10. Open items
 ==============
 
 Every row not met and every part not built stands in the project's list of open items, which CI
-prints after each run. No row of the specification or of the project stands there as failed, and
-the CI run ended in SIGNOFF PASS on the slice, on each drawn block, on the array and on the drawn
-column. The stretch row bitline_cell is missed (section 5.2) and gates nothing, and stands in
-the list under its own key, as does a fault of the sign-off run's simulation of the drawn column
-(column_drawn_sim), whose own check stands in. The parts of the plan that are not built yet and
-these two items are listed in the following table, with the finding of the GableColumn design
-review (section 2) that asks for each.
+prints after each run. One row of the specification stands there as failed: supply_current,
+86.23 uA at tt against 80 uA (section 6), unmet after three recorded attempts. The CI run
+therefore ended in SIGNOFF OPEN on the slice, and in SIGNOFF PASS on each drawn block, on the
+array and on the drawn column. The stretch row bitline_cell is missed (section 5.2) and gates
+nothing, and stands in the list under its own key, as does a fault of the sign-off run's
+simulation of the drawn column (column_drawn_sim), whose own check stands in. The parts of the
+plan that are not built yet and these three items are listed in the following table, with the
+finding of the GableColumn design review (section 2) that asks for each.
 
 .. list-table::
    :header-rows: 1
@@ -1736,6 +1783,11 @@ review (section 2) that asks for each.
    * - Item
      - Open item
      - Finding
+   * - supply_current
+     - 86.23 uA at tt on the routed sequencer with its cells' own layouts, against 80 uA. The two
+       counter flip-flops, which see every 400 MHz edge, draw 27.4 uA, and the mapped netlist
+       with no wire already draws 82.59 uA.
+     - 30
    * - footer
      - The tap rows hold no footer fingers yet, and vssa is joined to vss by metal.
      - 26

@@ -51,7 +51,7 @@ set_output_delay {*}$outside -min 0.00 $outputs
 #   signoff sim signoff/gablecolumn.toml column --corner tt,ss,ff,sf,fs
 #       --at vdd=1.08 --at temp=-40,105 -j 2
 # With the periphery on the column pitch the CI run gives
-# 0.964 ns at the same corner, so the constraint keeps 19 ps in hand.
+# 0.934 ns at the same corner, so the constraint keeps 49 ps in hand.
 set_input_delay {*}$outside -max 1.18 [get_ports dout]
 
 # dout is held until sae falls at the falling clk edge inside P3, so it

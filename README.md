@@ -62,19 +62,22 @@ The bitcell, precharge, write driver, sense amplifier and wordline driver are si
 extracted netlists (Magic, with wiring capacitance). lumped_cells is never drawn and carries the
 per-cell wiring of the drawn column and array, 0.30 fF on each bitline and 1.19 fF on the
 wordline, as plain capacitors like the extraction's, and the mean leakage of the mismatched cell.
-The sequencer's standard cells are simulated on Magic's extraction of the kit's own cell layouts.
-The supply testbench runs the routed sequencer, the flow's final netlist with the decap cells it
-placed and the wire capacitance of its own extraction on every net, while the other testbenches
-run the mapped netlist with no wire. Because lumped_cells has no layout, the sign-off table
-labels every row "met on the schematic". Rows held at 1.08 V run every corner at -40 and 105 C, and mismatch rows take 50
-fixed-seed samples at each point.
+The sequencer's standard cells, and the kit cells that load the testbenches, are simulated on
+Magic's extraction of the kit's own cell layouts in every testbench of the slice but the model's,
+whose own column run takes the kit's schematic netlists. The supply testbench and the bank testbenches
+run the routed sequencer, the flow's final netlist with the wire capacitance of the flow's own
+extraction on every net, while the other testbenches run the mapped netlist with no wire.
+Because lumped_cells has no layout, the sign-off table labels every row "met on the schematic"
+or "missed on the schematic".
+Rows held at 1.08 V run every corner at -40 and 105 C, and mismatch rows take 50 fixed-seed
+samples at each point.
 
 The table lists every row of the specification and the project's own rows, with the worst figure
 over the corners, where it occurred and the netlist it comes from. The sequencer's rows are
 judged by command testbenches that no process corner reaches: the testbench and reset test run
 in Icarus, and the flow times its own slow and fast corners. The last column gives the figure of
-the previous landing, with the wide-short cell but the precharge, write driver and sense
-amplifier of their first drawings and 0.32 fF of lumped bitline wire a cell.
+the previous landing, whose sequencer cells were the kit's schematic netlists and whose supply
+testbench ran the mapped sequencer with no wire.
 
 | Row (testbench) | Limit | Figure | Where | Netlist | Before |
 |---|---|---|---|---|---|
@@ -82,24 +85,24 @@ amplifier of their first drawings and 0.32 fF of lumped bitline wire a cell.
 | function (column) | 0 errors | 0 | every corner | extracted | 0 |
 | read_snm (snm) | at least 50 mV | 60.42 mV | ff, 105 C, 1.08 V | extracted | 60.42 mV |
 | write_margin (write_margin) | at least 150 mV | 278.97 mV | ss, -40 C, 1.08 V | extracted | 278.97 mV |
-| read_access (column) | at most 5 ns | 2.646 ns | ss, -40 C, 1.08 V | extracted | 2.648 ns |
-| sa_offset (sa_offset) | at most 15 mV | 5.94 mV | ff, 105 C, 1.08 V | extracted | 4.94 mV |
-| bitline_split (column) | at least 100 mV | 361.2 mV | ss, 105 C, 1.08 V | extracted | 325.2 mV |
-| hold_leakage (leakage) | at most 0.6 uA | 0.446 uA | ff, 105 C, 1.32 V | extracted | 0.445 uA |
-| supply_current (supply) | at most 80 uA | 86.42 uA, missed | tt | extracted, routed sequencer | 79.57 uA |
-| model_read_access (model) | at most 15 % | 3.43 % | tt | model against extracted | 3.73 % |
+| read_access (column) | at most 5 ns | 2.650 ns | ss, -40 C, 1.08 V | extracted | 2.646 ns |
+| sa_offset (sa_offset) | at most 15 mV | 5.94 mV | ff, 105 C, 1.08 V | extracted | 5.94 mV |
+| bitline_split (column) | at least 100 mV | 361.9 mV | ss, 105 C, 1.08 V | extracted | 361.2 mV |
+| hold_leakage (leakage) | at most 0.6 uA | 0.446 uA | ff, 105 C, 1.32 V | extracted | 0.446 uA |
+| supply_current (supply) | at most 80 uA | 86.23 uA, missed | tt | extracted, routed sequencer | 78.65 uA |
+| model_read_access (model) | at most 15 % | 3.43 % | tt | model against extracted | 3.43 % |
 | hold_snm_retention, stretch (snm) | at least 50 mV | 256.5 mV | ff, 105 C, 0.8 V | extracted | 256.5 mV |
 | sequencer_bench (sequencer_bench) | 0 failed checks | 0 in 1,200 accesses | no corner | RTL with the model | 0 |
 | sequencer_reset (sequencer_bench) | 0 unknown outputs | 0 | no corner | mapped netlist | 0 |
 | sequencer_routed (sequencer_flow) | 0 violations | 0 | no corner | routed | 0 |
-| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.084 ns, setup | slow, 1.08 V, 125 C, 5 % derate | routed | 0.084 ns |
-| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.052 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed | 0.052 ns |
+| sequencer_slack_slow (sequencer_flow) | at least 0 ns | 0.174 ns, removal | slow, 1.08 V, 125 C, 5 % derate | routed | 0.084 ns |
+| sequencer_slack_fast (sequencer_flow) | at least 0 ns | 0.027 ns, hold | fast, 1.32 V, -40 C, 5 % derate | routed | 0.052 ns |
 | sequencer_constrained (sequencer_flow) | 0 endpoints | 0 | slow and fast | routed | 0 |
-| precharge_restore (precharge) | at most 10 mV | 0.254 mV | ss, 105 C | extracted | 0.365 mV |
-| precharge_equal (precharge) | at most 10 mV | 0.003 mV | ss, 105 C | extracted | 0.003 mV |
-| capture_margin (column) | at least 1.0 ns | 1.645 ns | ss, -40 C, 1.08 V | extracted | 1.637 ns |
-| model_split (model) | at most 10 % | 4.04 % | tt | model against extracted | 5.09 % |
-| model_split_slow (model) | at most 10 % | 1.79 % | ss, 105 C, 1.08 V | model against extracted | 0.60 % |
+| precharge_restore (precharge) | at most 10 mV | 0.255 mV | ss, 105 C | extracted | 0.254 mV |
+| precharge_equal (precharge) | at most 10 mV | 0.004 mV | ss, 105 C | extracted | 0.003 mV |
+| capture_margin (column) | at least 1.0 ns | 1.670 ns | ss, -40 C, 1.08 V | extracted | 1.645 ns |
+| model_split (model) | at most 10 % | 4.04 % | tt | model against extracted | 4.04 % |
+| model_split_slow (model) | at most 10 % | 1.79 % | ss, 105 C, 1.08 V | model against extracted | 1.79 % |
 | lumped_leakage (cell_leakage) | at most 1.0 | 0.983 | ff, 105 C, 1.32 V, mean of 50 samples | extracted cell | 0.983 |
 | sequencer_reset_idle (sequencer_bench) | 0 samples with pre_b low | 0 | no corner | mapped netlist | 0 |
 
@@ -115,27 +118,31 @@ by the sense amplifier's LVS (17 nets against 16); `array_one_tap_row` by the ar
 96 LU.a errors; and `column_write_driver_track` by the drawn column's LVS (803 nets against 801,
 bl split).
 
-The bitline split at ss, 105 C rose by 36 mV and supply_current fell by 0.92 uA, because
-lumped_cells now carries 0.30 fF of bitline wire a cell as a plain capacitor, which is 5 to 6%
-over the drawn column's bitline, where it carried 0.32 fF as a cparasitic that the slow corner
-raised by 10% (`doc/failures/column_bitline_cap.md`). The sense amplifier's offset sigma rose from
-4.94 to 5.94 mV with its pitch-wide drawing, whose latch nodes carry 11.10 and 10.82 fF of wire,
-and whose residual systematic offset is about -4 mV at tt (`doc/failures/sense_amp_pitch_resolve.md`).
-lumped_leakage holds lumped_cells to the mean hold current of 50 sampled cells at ff, 1.32 V,
+supply_current is missed. On the routed sequencer with its cells' own layouts the slice draws
+86.23 uA at tt, 29.92 uA on the column's vdd and 56.32 uA on the sequencer's vdd_seq, of which
+the two counter flip-flops, which see every 400 MHz edge, draw 27.4 uA. Three recorded attempts
+left the row over its limit, and the mapped netlist on extracted cells with no wire already
+draws 82.59 uA, so no placement or route reaches it (`doc/failures/sequencer_routed_supply.md`).
+The flow builds no clock tree, buffers no port, places no delay cell and fills the core with
+plain fill cells, because the first routed sequencer, with clock trees, port buffers and hold
+delay cells, drew 149.33 uA in the same testbench. The extracted kit cells moved the other rows'
+figures by less than 2%. The sense amplifier's pitch-wide drawing carries 11.10 and
+10.82 fF of wire on its latch nodes and has a residual systematic offset of about -4 mV at tt
+(`doc/failures/sense_amp_pitch_resolve.md`). lumped_cells carries 0.30 fF of bitline wire a cell
+as a plain capacitor, 5 to 6% over the drawn column's bitline
+(`doc/failures/column_bitline_cap.md`). lumped_leakage holds lumped_cells to the mean hold current of 50 sampled cells at ff, 1.32 V,
 105 C, which is 1.053 times the nominal cell's (cell_leakage testbench), and lumped_cells scales
 its devices by 1.06 for it. The array's wordline wire of 1.19 fF a cell costs about 2.9 uA of
 supply current at 100 MHz, and the wordline driver was resized to rise it with the least gate
-charge (`doc/failures/array_wordline.md`). supply_current is missed with 86.42 uA, 29.92 uA
-of it on the column's vdd and 56.51 uA on the routed sequencer's. capture_margin's worst read
-is at ss, -40 C, where dout reaches half supply 0.964 ns after the P2 edge.
+charge (`doc/failures/array_wordline.md`). capture_margin's worst read is at ss, -40 C, where
+dout reaches half supply 0.934 ns after the P2 edge.
 
 The enables of the sequencer's two clock gates are timed by data checks against the gates' clk
 pins, which OpenSTA does not infer (`doc/failures/sequencer_clock_gate_checks.md`). The worst
-slacks are 0.084 ns of setup at the slow corner, on command_clock_gate's enable, and 0.052 ns of
-hold at the fast corner, on read_clock_gate's enable. sae is held to the falling clk edge inside
-P3 by a set-reset pair of gates, because a latch or flip-flop for it broke supply_current
-(`doc/failures/sequencer_sense_hold_current.md`), and the flow's clock tree step runs without
-latency balancing, which crashed on it (`doc/failures/sequencer_clock_tree_crash.md`).
+slacks are 0.174 ns at the slow corner, in the removal of rst_n at dout_q, and 0.027 ns of hold
+at the fast corner, on command_clock_gate's enable from q0. sae is held to the falling clk edge
+inside P3 by a set-reset pair of gates, because a latch or flip-flop for it broke supply_current
+(`doc/failures/sequencer_sense_hold_current.md`).
 
 With the bitlines precharged the idle column holds 0.654 uA at ff, 1.32 V, 105 C, and with them
 floating 0.440 uA. Reset leaves the column idle with the precharge off, which the row
@@ -152,20 +159,21 @@ CI run.
 
 | Corner | Temperature | wl to 100 mV split | Outputs outside the read |
 |---|---|---|---|
-| tt | -40 C | 0.52 ns | 8.0 mV |
-| tt | 105 C | 0.54 ns | 8.3 mV |
-| ss | -40 C | 0.72 ns | 73.6 mV |
-| ss | 105 C | 0.73 ns | 25.5 mV |
-| ff | -40 C | 0.37 ns | 9.5 mV |
-| ff | 105 C | 0.40 ns | 9.8 mV |
-| sf | -40 C | 0.58 ns | 10.1 mV |
-| sf | 105 C | 0.60 ns | 10.9 mV |
-| fs | -40 C | 0.46 ns | 6.2 mV |
-| fs | 105 C | 0.49 ns | 6.3 mV |
+| tt | -40 C | 0.48 ns | 3.2 mV |
+| tt | 105 C | 0.50 ns | 3.7 mV |
+| ss | -40 C | 0.64 ns | 9.8 mV |
+| ss | 105 C | 0.66 ns | 9.2 mV |
+| ff | -40 C | 0.37 ns | 3.9 mV |
+| ff | 105 C | 0.40 ns | 4.5 mV |
+| sf | -40 C | 0.55 ns | 4.0 mV |
+| sf | 105 C | 0.56 ns | 4.6 mV |
+| fs | -40 C | 0.43 ns | 2.7 mV |
+| fs | 105 C | 0.46 ns | 2.9 mV |
 
 The real-number model (`model/column.sv`) takes its parameters from four block decks simulated at
 the run's corner on the extracted blocks, runs with the sequencer's RTL in Icarus, and is compared
-with the column testbench on the same netlists. Its read current falls with the bitline, so its
+with the column testbench on the same blocks, whose sequencer takes its cells from the kit's
+schematic netlists in the model's own run. Its read current falls with the bitline, so its
 split at sae follows the transistors' read by read. The table gives its worst read beside the
 transistors', and the largest difference of the four reads' splits, at tt and at ss, 1.08 V,
 105 C, from the CI run. The datasheet (section 8) gives its equations and
@@ -173,8 +181,8 @@ parameters.
 
 | Corner | Model access | Transistor access | Difference | Model split | Transistor split | Split difference |
 |---|---|---|---|---|---|---|
-| tt | 2.477 ns | 2.573 ns | 3.73 % | 681.1 mV | 648.0 mV | 5.09 % |
-| ss, 105 C, 1.08 V | 2.516 ns | 2.641 ns | 4.75 % | 327.2 mV | 325.2 mV | 0.60 % |
+| tt | 2.478 ns | 2.566 ns | 3.43 % | 711.7 mV | 684.1 mV | 4.04 % |
+| ss, 105 C, 1.08 V | 2.527 ns | 2.645 ns | 4.47 % | 359.4 mV | 361.2 mV | 1.79 % |
 
 The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, 105 C,
 best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 105 C). The rows precharge_restore and
@@ -199,18 +207,18 @@ LVS match, and the figure of the previous landing. The kit's own SRAM cell is gi
 
 | Block | Size (um) | Area (um2) | Width in column pitches | Row | Limit | Figure (extracted) | Before |
 |---|---|---|---|---|---|---|---|
-| bitcell | 3.22 x 1.38 | 4.44 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C | 28.05 uA, 2.50 x 3.04 um |
-| | | | | q against qb capacitance | within 3 % | 0.08 %, ss | new |
+| bitcell | 3.22 x 1.38 | 4.44 | 1 | read current | at least 15 uA | 28.05 uA, ss, 105 C | 28.05 uA |
+| | | | | q against qb capacitance | within 3 % | 0.08 %, ss | 0.08 % |
 | kit SRAM macro's cell pitch | 2.81 x 1.07 | 3.01 | | | | | |
 | tap_row | 3.22 x 1.60 | 5.15 | 1 | checked in the tile and the array | | | |
-| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.12 | 91.71 | 4 | bitline capacitance against lumped_cells | within 10 % | 4.45 %, ff | 6.77 %, ff |
-| | | | | bitline load a cell, a quarter of the tap row in each (stretch) | at most 0.50 fF | 0.525 fF, ss, missed | new |
-| precharge | 3.22 x 5.52 | 17.77 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.13 mV, ff, 105 C | 0.13 mV, 2.50 x 6.60 um |
-| write_driver | 3.22 x 11.88 | 38.25 | 1 | bitline fall | at most 1.25 ns | 0.78 ns, ss, 105 C | 0.89 ns, 2.50 x 21.90 um |
-| sense_amp | 3.22 x 50.33 | 162.06 | 1 | resolve time, 100 mV split | at most 0.5 ns | 0.46 ns, ss, 105 C | 0.44 ns, 7.85 x 21.60 um |
-| wl_driver | 11.11 x 1.91 | 21.17 | on the row side, two row pitches | wl rise with 32 columns of the array's wordline wire | at most 300 ps | 241.2 ps, ss, 105 C | 254.6 ps |
-| array (32 x 16 bitcells, two tap rows, 16 wordline drivers) | 127.26 x 28.33 | 3,605 | 32 | far-end wordline rise, wire resistance extracted | at most 300 ps | 236.8 ps, ss, 105 C | 238.0 ps |
-| column_drawn (256 rows, 32 tap rows, periphery) | 3.22 x 472.21 | 1,520.5 | 1 | bitline capacitance of the simulated column against the drawn one | within 10 % | 5.66 %, ss | new |
+| tile (4 x 4 bitcells over a tap row) | 12.88 x 7.12 | 91.71 | 4 | bitline capacitance against lumped_cells | within 10 % | 4.45 %, ff | 4.45 % |
+| | | | | bitline load a cell, a quarter of the tap row in each (stretch) | at most 0.50 fF | 0.525 fF, ss, missed | 0.525 fF |
+| precharge | 3.22 x 5.52 | 17.77 | 1 | restore 2.5 ns after pre_b, from a full write | at most 10 mV | 0.13 mV, ff, 105 C | 0.13 mV |
+| write_driver | 3.22 x 11.88 | 38.25 | 1 | bitline fall | at most 1.25 ns | 0.78 ns, ss, 105 C | 0.78 ns |
+| sense_amp | 3.22 x 50.33 | 162.06 | 1 | resolve time, 100 mV split | at most 0.5 ns | 0.46 ns, ss, 105 C | 0.46 ns |
+| wl_driver | 11.11 x 1.91 | 21.17 | on the row side, two row pitches | wl rise with 32 columns of the array's wordline wire | at most 300 ps | 241.2 ps, ss, 105 C | 241.2 ps |
+| array (32 x 16 bitcells, two tap rows, 16 wordline drivers) | 127.26 x 28.33 | 3,605 | 32 | far-end wordline rise, wire resistance extracted | at most 300 ps | 238.4 ps, ss, 105 C | 236.8 ps |
+| column_drawn (256 rows, 32 tap rows, periphery) | 3.22 x 472.21 | 1,520.5 | 1 | bitline capacitance of the simulated column against the drawn one | within 10 % | 5.66 %, ss | 5.66 % |
 
 The bitcell is point-symmetric, so q and qb see the same wiring, and it abuts mirrored in x and in
 y. Metal2 holds its bitlines and via pads alone. The wordline runs along the row on Metal3 through
@@ -252,8 +260,8 @@ resistance. The row holds the far-end 10-90% rise of row 7 at ss, 1.08 V, -40 an
 rest of each 256-row column on its bitlines. The testbench finds the driver's output and the far access gate
 among the extracted wordline's pieces (`tools/wordline_probe.py`), and prints the near-end rise,
 the wordline's resistance between them (107 Ohm over the 32 columns) and its wire capacitance a
-cell (1.20 fF). In the CI run the far end rose in 210.6 ps at -40 C and 236.8 ps at 105 C. The
-figure at 105 C came out between 235.5 and 238.2 ps in earlier runs of the same drawing, because
+cell (1.20 fF). In the CI run the far end rose in 212.2 ps at -40 C and 238.4 ps at 105 C. The
+figure at 105 C came out between 235.5 and 238.4 ps in runs of the same drawing, because
 each extraction splits the nets into pieces of its own. The planted fault `array_one_tap_row` draws the array without its top
 tap row, so the top rows lie more than 20 um from a well tie, and DRC must report LU.a.
 
@@ -308,8 +316,12 @@ The picture is generated by `doc/plots/layout.py` from the GDS files (`make plot
 
 The sequencer is not drawn by hand. The kit's stock OpenROAD flow places and routes it
 (`flow/sequencer_flow.py`, with `flow/config.mk` and `flow/sequencer.sdc`) on a core of
-4,226 um2, the smallest that the platform's power grid takes, with 44 cells in all (run sequencer).
-The flow took 44 s of wall time and 51 s of CPU time in the CI run.
+4,226 um2, the smallest that the platform's power grid takes, with the 19 cells of the mapped
+netlist and plain fill. It builds no clock tree, because clk reaches four pins and command_clk
+five, buffers no port and places no delay cell. The flow took 98 s of wall time and 113 s of CPU
+time in the CI run. The build runs it once more (`make routed`) and writes its final netlist as
+SPICE with the wire capacitance of the flow's own extraction on every net
+(`tools/yosys_to_spice.py`), which the supply and bank testbenches simulate.
 
 ## 4. Blocks and ports
 
@@ -353,14 +365,15 @@ Debian's Python refuses a pip install, and the Makefile runs the tests on Debian
 
 The main job draws the layout, maps the sequencer and runs the column testbench at the typical
 corner on the extracted blocks, printing its figures. On a clean clone with an empty HOME and only
-the system folders on PATH it took 74 s:
+the system folders on PATH it took 96 s:
 
 ```
 make column
 ```
 
-The tests build everything from source, draw the layouts, run the pytest tests, run `signoff run`
-on every configuration under `signoff/`, and print the open items:
+The tests build everything from source, draw the layouts, place and route the sequencer for the
+supply testbench (`make routed`), run the pytest tests, run `signoff run` on every configuration
+under `signoff/`, and print the open items:
 
 ```
 make check
@@ -386,45 +399,48 @@ is close to its CPU time.
 
 | Testbench | Method | Runs in CI | Time a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| column | transient, two passes of read, write, opposite write and read, with the sequencer | 15 | 67.2 | 16.8 |
-| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 1.7 | 28.2 |
-| write_margin | slow transient ramp of each bitline | 500 | 3.6 | 29.7 |
-| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 2.1 | 17.3 |
-| cell_leakage | transient hold of two sampled cells and the lumped rows | 50 | 0.4 | 0.4 |
-| leakage | transient hold, average vdd current | 1 | 2.1 | 0.04 |
-| supply | transient, alternating write and read, vdd plus vdd_seq | 1 | 40.5 | 0.7 |
-| precharge | transient restore from a full write | 2 | 2.3 | 0.08 |
-| model | command: four block decks, the model in Icarus and the column testbench, at tt and at ss, 105 C | 2 | 83 | 2.8 |
+| column | transient, two passes of read, write, opposite write and read, with the mapped sequencer | 15 | 126.6 | 31.6 |
+| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 2.5 | 41.0 |
+| write_margin | slow transient ramp of each bitline | 500 | 6.3 | 52.7 |
+| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 4.2 | 34.8 |
+| cell_leakage | transient hold of two sampled cells and the lumped rows | 50 | 0.6 | 0.5 |
+| leakage | transient hold, average vdd current | 1 | 3.9 | 0.07 |
+| supply | transient, alternating write and read, vdd plus vdd_seq, with the routed sequencer | 1 | 76.2 | 1.3 |
+| precharge | transient restore from a full write | 2 | 3.7 | 0.12 |
+| model | command: four block decks, the model in Icarus and the column testbench, at tt and at ss, 105 C | 2 | 134 | 4.5 |
 | sequencer_bench | command: 1,200 accesses of the RTL with the model, and the reset tests of the mapped netlist, in Icarus | 1 | under 1 | 0.01 |
-| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners, with the pin timing | 1 | 60 | 1.0 |
-| wl_far_rise (array) | transient of the extracted array with wire resistance, 32 columns loaded | 2 | 319 | 10.6 |
-| column_cap (drawn column) | transient ramp of bl on the drawn column and the simulated column | 3 | 39.6 | 2.0 |
+| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners, with the pin timing | 1 | 99 | 1.9 |
+| wl_far_rise (array) | transient of the extracted array with wire resistance, 32 columns loaded | 2 | 858 | 28.6 |
+| column_cap (drawn column) | transient ramp of bl on the drawn column and the simulated column | 3 | 63.0 | 3.2 |
 
 The block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
-sa_resolve and wl_rise) take under 15 s of wall time for all the runs of their row, and DRC takes
-5 to 7 s a block and 14 s on the array. The planted faults of the slice took 79 s together. The
-array's and the drawn column's configurations run beside the others, because the array's two long
-transients would otherwise add 5.4 minutes to the run. idle_settle, pin_cap, bank_active and
+sa_resolve and wl_rise) take 2 to 8 s of wall time for all the runs of their row, and DRC takes
+12 to 17 s a block. The planted faults of the slice took 155 s together. The array's and the
+drawn column's configurations run beside the others, because the array's two long transients
+would otherwise add about 14 minutes to the run. The build places and routes the sequencer once
+before the tests, which takes about 100 s more. idle_settle, pin_cap, bank_active and
 bank_hold have no row and are not run in CI. The read SNM and write margin testbenches load the
 sense outputs, which stay low there, with kit inverters in place of the flip-flop's model, which
 gave the same figures at 20 to 35% less time a run.
 
 The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
-took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores, within the 20 minutes and 130
-CPU minutes that CI is held to. A second run, on the commit that adds the open item
-column_drawn_sim and the documents' figures, passed in 16.4 minutes and 105.4 CPU minutes, and
-the last, on the commit with the review's mends (pin capacitance testbench and size reasons), in
-15.4 minutes of wall time and 102.8 CPU minutes, with 77 tests and every configuration in
-SIGNOFF PASS. A run's time varies by 15 to 30% on this machine: the same
-configurations took 19.3 minutes and 130 CPU minutes in one working-tree run before the two
-testbenches above were lightened. From its CPU time, a machine with 2 cores would take about
-53 minutes.
+took 28.6 minutes of wall time and 182.6 CPU minutes on 8 cores, with 87 tests, SIGNOFF OPEN on
+the slice (supply_current, listed in `signoff/pending`) and SIGNOFF PASS on every other
+configuration. That is over the 20 minutes and 130 CPU minutes that CI is held to. The machine
+ran slower than at the previous landing: the previous landing's commit, run by `.ci/run` on a
+clean clone on the same machine on the same day, took 26.2 minutes and 173.9 CPU minutes, where
+it had taken 15.4 minutes and 102.8 CPU minutes when it landed. This landing adds 2.4 minutes and
+8.7 CPU minutes to it: the sequencer's place and route in the build, the supply testbench on the
+routed sequencer and the extracted kit cells in every testbench of the slice. From its CPU time,
+a machine with 2 cores would take about 91 minutes.
 
 ## 7. Open items
 
 Every row not met and every part not built yet is listed in `signoff/pending`, which CI prints.
-At this landing every row of the specification and of the project is met, so the list holds no
-row with a colon. It holds four parts of the plan that are not built yet, each under a key of its
+One row of the specification is not met: supply_current, 86.23 uA at tt against 80 uA on the
+routed sequencer with its cells' own layouts. Three recorded attempts left it over its limit, and
+it stands in the list as unmet with that figure (`doc/failures/sequencer_routed_supply.md`). The
+list also holds four parts of the plan that are not built yet, each under a key of its
 own: the sleep mode's footer, sequencer input, clock gate and bias block (footer, sleep_mode,
 sequencer_clock_gate and sleep_bias). It also holds the tile's stretch row bitline_cell, 0.525 fF
 a cell against 0.50 fF, which gates nothing but is not yet met (bitline_cell), and one fault of
