@@ -57,5 +57,5 @@ export FASTROUTE_TCL      = $(SEQUENCER_FLOW)/fastroute.tcl
 
 # ---- Fill -------------------------------------------------------------------
 # Plain fill only. The platform's decap cells would fill most of the core and
-# leak 0.18 uA at tt, as much as the rest of a bank's hold current.
+# leak 0.19 uA at tt, as much as the rest of a bank's hold current.
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

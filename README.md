@@ -106,8 +106,10 @@ testbench ran the mapped sequencer with no wire.
 | lumped_leakage (cell_leakage) | at most 1.0 | 0.983 | ff, 105 C, 1.32 V, mean of 50 samples | extracted cell | 0.983 |
 | sequencer_reset_idle (sequencer_bench) | 0 samples with pre_b low | 0 | no corner | mapped netlist | 0 |
 
-The CI run ended in SIGNOFF PASS on the slice, on every drawn block, on the array and on the
-drawn column. It took 15.3 minutes of wall time and 102.2 CPU minutes on 8 cores (section 6). The
+The CI run ended in SIGNOFF OPEN on the slice, whose one failing row, supply_current, stands in
+`signoff/pending`, and in SIGNOFF PASS on every drawn block, on the array and on the drawn column.
+It took 28.6 minutes of wall time and 182.6 CPU minutes on 8 cores, over the limits that CI is
+held to (section 6). The
 planted faults were caught: `write_driver_open_bl`, which opens the write driver's bl pin in the
 column assembly, by function_typical with 5 wrong values; `lumped_pulldown_width`, which types one
 pull-down of lumped_cells 3.0 um wide in place of 0.30 um, by hold_leakage with 4.01 uA;
