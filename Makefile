@@ -39,9 +39,11 @@ $(SEQUENCER): build/sequencer/sequencer.json tools/yosys_to_spice.py
 # net, and with any decap cell that it placed.
 routed: $(ROUTED)
 
+# A flow that stops after writing its final netlist leaves no netlist behind,
+# so that the next make runs it again rather than simulate an unfinished one.
 $(FINAL)/6_final.v: rtl/sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
 	mkdir -p build/sequencer
-	$(PYTHON) flow/sequencer_flow.py > build/sequencer/flow.txt
+	$(PYTHON) flow/sequencer_flow.py > build/sequencer/flow.txt || { rm -f $@; exit 1; }
 
 build/sequencer/sequencer_routed.json: $(FINAL)/6_final.v $(SEQUENCER)
 	yosys -q -p "read_liberty -lib build/sequencer/stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
