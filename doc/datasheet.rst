@@ -866,7 +866,7 @@ block rows at -40 and 105 C. The array's configuration holds wl_far_rise at ss, 
    * - wl_far_rise (array)
      - far-end wordline 10-90 % rise of row 7, 1.08 V
      - at most 300 ps
-     - 238.4 ps
+     - 236.8 ps
      - ss, 105 C
      - extracted with wire resistance
      - CI
@@ -889,17 +889,17 @@ table (CI run, extraction with wire resistance).
      - -40 C
      - 105 C
    * - Far-end 10-90 % rise of row 7 (row wl_far_rise)
-     - 212.2 ps
-     - 238.4 ps
+     - 210.5 ps
+     - 236.8 ps
    * - Near-end 10-90 % rise, at the driver's output
-     - 212.1 ps
-     - 238.5 ps
+     - 210.4 ps
+     - 236.9 ps
    * - Far end after the near end, at half supply
      - 2.1 ps
      - 2.1 ps
    * - Peak at the far end of the unselected neighbour row 6
-     - 5.3 mV
-     - 5.7 mV
+     - 5.8 mV
+     - 6.1 mV
 
 The wordline's resistance between the driver and the far access gate is 106.8 Ohm, and its wire
 carries 1.20 fF a cell. lumped_cells carries 1.19 fF a cell, taken from the array's extraction.
@@ -1604,11 +1604,11 @@ in the CI run, on eight cores.
      - transient of the whole slice with the sequencer, two passes of read, write, opposite write
        to another row and read
      - 15
-     - 126.6
+     - 120.7
    * - snm
      - DC butterfly, read or hold, then the static noise margin tool
      - 1,000
-     - 2.5
+     - 2.8
    * - write_margin
      - slow transient ramp of each bitline with the wordline at supply
      - 500
@@ -1616,15 +1616,15 @@ in the CI run, on eight cores.
    * - sa_offset
      - transient bracket and bisection of the input to 0.5 mV
      - 500
-     - 4.2
+     - 4.1
    * - cell_leakage
      - two sampled real cells against nominal lumped rows, hold current with the bitlines at vdd
      - 50
-     - 0.6
+     - 0.7
    * - leakage
      - transient hold, average vdd current after settling
      - 1
-     - 3.9
+     - 4.7
    * - idle_settle
      - transient hold from the precharged column through pre_b rising to the floated bitlines
      - 0, no row
@@ -1632,16 +1632,16 @@ in the CI run, on eight cores.
    * - supply
      - transient, alternating write and read, vdd and vdd_seq, with the routed sequencer
      - 1
-     - 76.2
+     - 111.0
    * - precharge
      - transient restore from a full write
      - 2
-     - 3.7
+     - 5.1
    * - model
      - four block decks, the model with the sequencer's RTL in Icarus, and the column testbench,
        at tt and at ss, 1.08 V, 105 C
      - 2
-     - 134
+     - 194
    * - sequencer_bench
      - 1,200 seeded accesses of the RTL with the model, each read checked against a reference
        memory, dout_q held through writes and idle accesses, and the phase rules on every access.
@@ -1653,16 +1653,16 @@ in the CI run, on eight cores.
      - the PDK's stock OpenROAD flow, then OpenSTA on the routed design with its extracted
        parasitics, one corner's Liberty at a time, with a 5 % derate
      - 1
-     - 99
+     - 122
    * - wl_far_rise
      - transient of the extracted array with wire resistance, row 7 selected, each bitline loaded
        by the rest of its column and the precharge
      - 2
-     - 858
+     - 741
    * - column_cap
      - transient ramp of bl through 2 kOhm on the drawn column and on the simulated column
      - 3
-     - 63.0
+     - 79.8
    * - pin_cap
      - transient, each input of the drawn column swung once through 500 Ohm
      - 0, no row
@@ -1674,13 +1674,13 @@ in the CI run, on eight cores.
      - not timed
 
 The other block testbenches are short. For all the runs of their row, bitcell_read, node_cap,
-tile_cap, precharge_restore and wl_rise take 2.1 to 3.1 s of wall time, and write_fall and
-sa_resolve take 7.0 and 7.1 s. The array's testbench runs beside the other configurations.
-The whole CI run took 28.6 minutes of wall time and 182.6 CPU minutes on 8 cores, over the
+tile_cap, precharge_restore and wl_rise take 1.6 to 3.3 s of wall time, and write_fall and
+sa_resolve take 5.9 and 6.3 s. The array's testbench runs beside the other configurations.
+The whole CI run took 30.6 minutes of wall time and 188.6 CPU minutes on 8 cores, over the
 20 minutes and 130 CPU minutes that CI is held to. The previous landing's commit took 26.2
 minutes and 173.9 CPU minutes on the same machine on the same day, against 15.4 minutes and
 102.8 CPU minutes when it landed, so the machine ran about 1.7 times slower, and this landing
-adds 2.4 minutes and 8.7 CPU minutes.
+adds 2.4 to 4.4 minutes and 8.7 to 14.7 CPU minutes (two runs of it).
 
 9.3 Corners and mismatch
 ------------------------

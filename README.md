@@ -108,7 +108,7 @@ testbench ran the mapped sequencer with no wire.
 
 The CI run ended in SIGNOFF OPEN on the slice, whose one failing row, supply_current, stands in
 `signoff/pending`, and in SIGNOFF PASS on every drawn block, on the array and on the drawn column.
-It took 28.6 minutes of wall time and 182.6 CPU minutes on 8 cores, over the limits that CI is
+It took 30.6 minutes of wall time and 188.6 CPU minutes on 8 cores, over the limits that CI is
 held to (section 6). The
 planted faults were caught: `write_driver_open_bl`, which opens the write driver's bl pin in the
 column assembly, by function_typical with 5 wrong values; `lumped_pulldown_width`, which types one
@@ -219,7 +219,7 @@ LVS match, and the figure of the previous landing. The kit's own SRAM cell is gi
 | write_driver | 3.22 x 11.88 | 38.25 | 1 | bitline fall | at most 1.25 ns | 0.78 ns, ss, 105 C | 0.78 ns |
 | sense_amp | 3.22 x 50.33 | 162.06 | 1 | resolve time, 100 mV split | at most 0.5 ns | 0.46 ns, ss, 105 C | 0.46 ns |
 | wl_driver | 11.11 x 1.91 | 21.17 | on the row side, two row pitches | wl rise with 32 columns of the array's wordline wire | at most 300 ps | 241.2 ps, ss, 105 C | 241.2 ps |
-| array (32 x 16 bitcells, two tap rows, 16 wordline drivers) | 127.26 x 28.33 | 3,605 | 32 | far-end wordline rise, wire resistance extracted | at most 300 ps | 238.4 ps, ss, 105 C | 236.8 ps |
+| array (32 x 16 bitcells, two tap rows, 16 wordline drivers) | 127.26 x 28.33 | 3,605 | 32 | far-end wordline rise, wire resistance extracted | at most 300 ps | 236.8 ps, ss, 105 C | 236.8 ps |
 | column_drawn (256 rows, 32 tap rows, periphery) | 3.22 x 472.21 | 1,520.5 | 1 | bitline capacitance of the simulated column against the drawn one | within 10 % | 5.66 %, ss | 5.66 % |
 
 The bitcell is point-symmetric, so q and qb see the same wiring, and it abuts mirrored in x and in
@@ -262,7 +262,7 @@ resistance. The row holds the far-end 10-90% rise of row 7 at ss, 1.08 V, -40 an
 rest of each 256-row column on its bitlines. The testbench finds the driver's output and the far access gate
 among the extracted wordline's pieces (`tools/wordline_probe.py`), and prints the near-end rise,
 the wordline's resistance between them (107 Ohm over the 32 columns) and its wire capacitance a
-cell (1.20 fF). In the CI run the far end rose in 212.2 ps at -40 C and 238.4 ps at 105 C. The
+cell (1.20 fF). In the CI run the far end rose in 210.5 ps at -40 C and 236.8 ps at 105 C. The
 figure at 105 C came out between 235.5 and 238.4 ps in runs of the same drawing, because
 each extraction splits the nets into pieces of its own. The planted fault `array_one_tap_row` draws the array without its top
 tap row, so the top rows lie more than 20 um from a well tie, and DRC must report LU.a.
@@ -320,7 +320,7 @@ The sequencer is not drawn by hand. The kit's stock OpenROAD flow places and rou
 (`flow/sequencer_flow.py`, with `flow/config.mk` and `flow/sequencer.sdc`) on a core of
 4,226 um2, the smallest that the platform's power grid takes, with the 19 cells of the mapped
 netlist and plain fill. It builds no clock tree, because clk reaches four pins and command_clk
-five, buffers no port and places no delay cell. The flow took 98 s of wall time and 113 s of CPU
+five, buffers no port and places no delay cell. The flow took 120 s of wall time and 129 s of CPU
 time in the CI run. The build runs it once more (`make routed`) and writes its final netlist as
 SPICE with the wire capacitance of the flow's own extraction on every net
 (`tools/yosys_to_spice.py`), which the supply and bank testbenches simulate.
@@ -367,7 +367,7 @@ Debian's Python refuses a pip install, and the Makefile runs the tests on Debian
 
 The main job draws the layout, maps the sequencer and runs the column testbench at the typical
 corner on the extracted blocks, printing its figures. On a clean clone with an empty HOME and only
-the system folders on PATH it took 96 s:
+the system folders on PATH it took 113 s:
 
 ```
 make column
@@ -401,40 +401,41 @@ is close to its CPU time.
 
 | Testbench | Method | Runs in CI | Time a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| column | transient, two passes of read, write, opposite write and read, with the mapped sequencer | 15 | 126.6 | 31.6 |
-| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 2.5 | 41.0 |
-| write_margin | slow transient ramp of each bitline | 500 | 6.3 | 52.7 |
-| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 4.2 | 34.8 |
-| cell_leakage | transient hold of two sampled cells and the lumped rows | 50 | 0.6 | 0.5 |
-| leakage | transient hold, average vdd current | 1 | 3.9 | 0.07 |
-| supply | transient, alternating write and read, vdd plus vdd_seq, with the routed sequencer | 1 | 76.2 | 1.3 |
-| precharge | transient restore from a full write | 2 | 3.7 | 0.12 |
-| model | command: four block decks, the model in Icarus and the column testbench, at tt and at ss, 105 C | 2 | 134 | 4.5 |
+| column | transient, two passes of read, write, opposite write and read, with the mapped sequencer | 15 | 120.7 | 30.2 |
+| snm | DC butterfly, read or hold, then `tools/snm.py` | 1,000 | 2.8 | 46.4 |
+| write_margin | slow transient ramp of each bitline | 500 | 6.3 | 52.5 |
+| sa_offset | transient bracket and bisection to 0.5 mV | 500 | 4.1 | 33.8 |
+| cell_leakage | transient hold of two sampled cells and the lumped rows | 50 | 0.7 | 0.6 |
+| leakage | transient hold, average vdd current | 1 | 4.7 | 0.08 |
+| supply | transient, alternating write and read, vdd plus vdd_seq, with the routed sequencer | 1 | 111.0 | 1.9 |
+| precharge | transient restore from a full write | 2 | 5.1 | 0.17 |
+| model | command: four block decks, the model in Icarus and the column testbench, at tt and at ss, 105 C | 2 | 194 | 6.5 |
 | sequencer_bench | command: 1,200 accesses of the RTL with the model, and the reset tests of the mapped netlist, in Icarus | 1 | under 1 | 0.01 |
-| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners, with the pin timing | 1 | 99 | 1.9 |
-| wl_far_rise (array) | transient of the extracted array with wire resistance, 32 columns loaded | 2 | 858 | 28.6 |
-| column_cap (drawn column) | transient ramp of bl on the drawn column and the simulated column | 3 | 63.0 | 3.2 |
+| sequencer_flow | command: the stock OpenROAD flow and OpenSTA at the slow and fast corners, with the pin timing | 1 | 122 | 2.2 |
+| wl_far_rise (array) | transient of the extracted array with wire resistance, 32 columns loaded | 2 | 741 | 24.7 |
+| column_cap (drawn column) | transient ramp of bl on the drawn column and the simulated column | 3 | 79.8 | 4.0 |
 
 The block testbenches (bitcell_read, node_cap, tile_cap, precharge_restore, write_fall,
-sa_resolve and wl_rise) take 2 to 8 s of wall time for all the runs of their row, and DRC takes
-12 to 17 s a block. The planted faults of the slice took 155 s together. The array's and the
+sa_resolve and wl_rise) take 2 to 7 s of wall time for all the runs of their row, and DRC takes
+10 to 16 s a block. The planted faults of the slice took 166 s together. The array's and the
 drawn column's configurations run beside the others, because the array's two long transients
-would otherwise add about 14 minutes to the run. The build places and routes the sequencer once
-before the tests, which takes about 100 s more. idle_settle, pin_cap, bank_active and
+would otherwise add about 12 minutes to the run. The build places and routes the sequencer once
+before the tests, which takes about 120 s more. idle_settle, pin_cap, bank_active and
 bank_hold have no row and are not run in CI. The read SNM and write margin testbenches load the
 sense outputs, which stay low there, with kit inverters in place of the flip-flop's model, which
 gave the same figures at 20 to 35% less time a run.
 
 The whole of `.ci/run` on a clean clone, with an empty HOME and only the system folders on PATH,
-took 28.6 minutes of wall time and 182.6 CPU minutes on 8 cores, with 87 tests, SIGNOFF OPEN on
+took 30.6 minutes of wall time and 188.6 CPU minutes on 8 cores, with 87 tests, SIGNOFF OPEN on
 the slice (supply_current, listed in `signoff/pending`) and SIGNOFF PASS on every other
-configuration. That is over the 20 minutes and 130 CPU minutes that CI is held to. The machine
-ran slower than at the previous landing: the previous landing's commit, run by `.ci/run` on a
-clean clone on the same machine on the same day, took 26.2 minutes and 173.9 CPU minutes, where
-it had taken 15.4 minutes and 102.8 CPU minutes when it landed. This landing adds 2.4 minutes and
-8.7 CPU minutes to it: the sequencer's place and route in the build, the supply testbench on the
-routed sequencer and the extracted kit cells in every testbench of the slice. From its CPU time,
-a machine with 2 cores would take about 91 minutes.
+configuration. That is over the 20 minutes and 130 CPU minutes that CI is held to. An earlier run
+of the same code, before the Makefile's last change, took 28.6 minutes and 182.6 CPU minutes. The
+machine ran slower than at the previous landing: the previous landing's commit, run by `.ci/run`
+on a clean clone on the same machine on the same day, took 26.2 minutes and 173.9 CPU minutes,
+where it had taken 15.4 minutes and 102.8 CPU minutes when it landed. This landing adds 2.4 to
+4.4 minutes and 8.7 to 14.7 CPU minutes to it: the sequencer's place and route in the build, the
+supply testbench on the routed sequencer and the extracted kit cells in every testbench of the
+slice. From its CPU time, a machine with 2 cores would take about 94 minutes.
 
 ## 7. Open items
 
